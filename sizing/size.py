@@ -27,7 +27,7 @@ class Device:
     w_um: float
     l_um: float
     ng: int = 1
-    m: int = 1
+    m: object = 1     # a count, or a parameter expression such as "{wt}" for a cell scaled per instance
     reason: str = ""
 
 
@@ -59,6 +59,14 @@ def _number(text):
     return float(match[1]) * scale.get(match[2], 1e6 if not match[2] else 1.0)
 
 
+def _count(text):
+    """A multiplier: an integer, or a brace expression kept as written ({wt})."""
+    text = text.strip("'\"")
+    if text.startswith("{") and text.endswith("}"):
+        return text
+    return int(float(text))
+
+
 def netlist_devices():
     """{(block, instance): {'w':um, 'l':um, 'ng':n, 'm':n}} of every sg13_lv device in spice/*.sp."""
     found = {}
@@ -83,7 +91,7 @@ def netlist_devices():
                 params = dict(re.findall(r"(\w+)\s*=\s*(\S+)", match[3]))
                 params = {k.lower(): v for k, v in params.items()}
                 found[(block, match[1])] = {"w": _number(params.get("w", "0")), "l": _number(params.get("l", "0")),
-                                            "ng": int(float(params.get("ng", 1))), "m": int(float(params.get("m", 1)))}
+                                            "ng": int(float(params.get("ng", 1))), "m": _count(params.get("m", "1"))}
     return found
 
 
@@ -99,7 +107,10 @@ def differences(rows, devices):
             continue
         want = {"w": row.w_um, "l": row.l_um, "ng": row.ng, "m": row.m}
         for field in ("w", "l", "ng", "m"):
-            if abs(dev[field] - want[field]) > 1e-6 * max(1.0, abs(want[field])):
+            if isinstance(dev[field], str) or isinstance(want[field], str):
+                if str(dev[field]) != str(want[field]):
+                    out.append(f"{key[0]} {key[1]}: {field} is {dev[field]} in the netlist, size.py says {want[field]}")
+            elif abs(dev[field] - want[field]) > 1e-6 * max(1.0, abs(want[field])):
                 out.append(f"{key[0]} {key[1]}: {field} is {dev[field]:g} in the netlist, size.py says {want[field]:g}")
     for key in sorted(set(sized) - set(devices)):
         out.append(f"{key[0]} {key[1]}: sized by size.py, but not in spice/{key[0]}.sp")
@@ -111,9 +122,9 @@ def main():
     parser.add_argument("--check", action="store_true")
     args = parser.parse_args()
     rows = gather()
-    print(f"{'block':<14}{'device':<10}{'W um':>9}{'L um':>8}{'ng':>4}{'m':>4}  reason")
+    print(f"{'block':<14}{'device':<10}{'W um':>9}{'L um':>8}{'ng':>4}{'m':>5}  reason")
     for r in rows:
-        print(f"{r.block:<14}{r.name:<10}{r.w_um:>9.2f}{r.l_um:>8.2f}{r.ng:>4}{r.m:>4}  {r.reason}")
+        print(f"{r.block:<14}{r.name:<10}{r.w_um:>9.2f}{r.l_um:>8.2f}{r.ng:>4}{str(r.m):>5}  {r.reason}")
     if args.check:
         diff = differences(rows, netlist_devices())
         for line in diff:

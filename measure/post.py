@@ -1,0 +1,188 @@
+#!/usr/bin/env python3
+"""Figures of the converter's transient benches, from the waveforms their decks write.
+
+    python3 -m measure.post convert|ramp|step|glitch [--dir FOLDER]
+
+Reads FOLDER/<bench>.dat (ngspice wrdata, one time column, named vectors; FOLDER defaults to
+$SIGNOFF_DIR, the run's folder), the bench's code sequence from benches/stimulus.py, and prints
+figures as `name = number`. Output currents are the bench's ammeters in series with the 25 ohm
+loads (ip, in: into the load, amperes); the launching edges are the falling 50% crossings of
+the clk macro pin (clkpin). It exits non-zero, printing why, when a figure can't be measured.
+"""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches import stimulus as stim  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from measure.dynamic import glitch_area, output_delay, settle_time  # noqa: E402
+from measure.edges import launching_edges  # noqa: E402
+from measure.static import dnl_inl, drift, endpoint_error  # noqa: E402
+from measure.wave import mean_over, read, sample  # noqa: E402
+
+UNITS = 256             # array units, the spare included
+LEVEL_WINDOW = 1e-9     # a held code's level: mean over the last ns before the next launching edge
+DROOP_WINDOW = 10e-9    # supply droop: lowest pin voltage within this time after a launching edge
+
+
+def launches(t, clkpin, codes):
+    """Launching edge of each code of the sequence (code j launches at pin falling edge j + 1)."""
+    edges = launching_edges(t, clkpin, stim.PERIOD)
+    if edges.size < len(codes) + 1:
+        raise MeasureError(f"{edges.size} launching edges for {len(codes)} codes")
+    launch = edges[1:len(codes) + 1]
+    first = launch[stim.LEAD]
+    if first < stim.RELEASE + stim.UNMEASURED:
+        raise MeasureError(f"the first measured code launches {first * 1e9:.2f} ns after t = 0, within "
+                           f"{stim.UNMEASURED * 1e9:.0f} ns of the release of rst_n")
+    return launch
+
+
+def readings(wave, codes):
+    """Differential output current (ip - in) read 4.9 ns after each measured code's launch."""
+    t = wave["time"]
+    launch = launches(t, wave["clkpin"], codes)
+    at = launch[stim.LEAD:] + stim.READ_AFTER
+    diff = wave["ip"] - wave["in"]
+    return np.array(codes[stim.LEAD:]), sample(t, diff, at), sample(t, wave["ip"], at), launch
+
+
+def convert(wave, codes):
+    code, diff, ip, launch = readings(wave, codes)
+    error, lsb = endpoint_error(code, diff)
+    full = ip[code == 255].mean()
+    return {"error_lsb": error, "fullscale_ma": full * 1e3, "drift_lsb": drift(code, diff, lsb),
+            "lsb_ua": lsb / 2 * 1e6, "launch_edge_ns": launch[stim.LEAD] * 1e9}
+
+
+def ramp(wave, codes):
+    code, diff, ip, launch = readings(wave, codes)
+    dnl, inl = dnl_inl(code, diff)
+    return {"dnl_lsb": float(np.abs(dnl).max()), "inl_lsb": float(np.abs(inl).max()),
+            "dnl_worst_code": int(np.abs(dnl).argmax()), "fullscale_ma": ip[code == 255].mean() * 1e3,
+            "launch_edge_ns": launch[stim.LEAD] * 1e9}
+
+
+def held_runs(codes):
+    """(index of the first code of a run, run length) for every run of equal codes after LEAD."""
+    runs, j = [], stim.LEAD
+    while j < len(codes):
+        k = j
+        while k < len(codes) and codes[k] == codes[j]:
+            k += 1
+        runs.append((j, k - j))
+        j = k
+    return runs
+
+
+def step(wave, codes):
+    t = wave["time"]
+    diff = wave["ip"] - wave["in"]
+    launch = launches(t, wave["clkpin"], codes)
+    runs = held_runs(codes)
+    if [codes[j] for j, _ in runs] != [255, 0]:
+        raise MeasureError("the step sequence is not 0 -> 255 -> 0")
+    (up_j, _), (down_j, _) = runs
+    up, down = launch[up_j], launch[down_j]
+    # DC levels from the operating point (the record's first point): rst_n low steers all 256
+    # units to outn, so code 0 is that point, and code 255 (every unit but the spare on outp)
+    # is the total array current less twice one mean unit. The spare's own mismatch (sigma
+    # ~0.6% of a unit) moves it by ~0.006 LSB; the units' output resistance, by far less.
+    total = wave["ip"][0] + wave["in"][0]
+    final_zero = diff[0]
+    final_full = total * (1 - 2 / UNITS)
+    lsb = (final_full - final_zero) / 255
+    if not lsb > 0:
+        raise MeasureError("code 255 does not lie above code 0")
+    up_ns = settle_time(t, diff, up, final_full, 0.5 * lsb, down) * 1e9
+    down_ns = settle_time(t, diff, down, final_zero, 0.5 * lsb, t[-1]) * 1e9
+    held = (mean_over(t, diff, down - LEVEL_WINDOW, down) - final_full) / lsb
+    out = {"settle_ns": max(up_ns, down_ns), "settle_up_ns": up_ns, "settle_down_ns": down_ns,
+           "hold_end_lsb": held, "up_edge_ns": up * 1e9, "down_edge_ns": down * 1e9}
+    for pin, name in (("dvddpin", "droop_mv"), ("avddpin", "avdd_droop_mv")):
+        worst = 0.0
+        for edge in (up, down):
+            before = mean_over(t, wave[pin], edge - LEVEL_WINDOW, edge)
+            inside = (t >= edge) & (t <= edge + DROOP_WINDOW)
+            worst = max(worst, before - float(wave[pin][inside].min()))
+        out[name] = worst * 1e3
+    return out
+
+
+def glitch(wave, codes, slots=20):
+    t = wave["time"]
+    diff = wave["ip"] - wave["in"]
+    launch = launches(t, wave["clkpin"], codes)
+    runs = held_runs(codes)
+    events = []   # (from, to, edge, window end, level before, level after)
+    for (j0, n0), (j1, n1) in zip(runs, runs[1:]):
+        edge = launch[j1]
+        end_index = j1 + min(n1, stim.GLITCH_HOLD)
+        if end_index >= len(launch):
+            raise MeasureError(f"code {codes[j1]} at position {j1} is not held for {stim.GLITCH_HOLD} cycles")
+        end = launch[end_index]
+        before = mean_over(t, diff, edge - LEVEL_WINDOW, edge)
+        after = mean_over(t, diff, end - LEVEL_WINDOW, end)
+        events.append((codes[j0], codes[j1], edge, end, before, after))
+    timing = [e for e in events if (e[0], e[1]) == (128, 129)]
+    carries = [e for e in events if {e[0], e[1]} == {127, 128}]
+    if not timing or not carries:
+        raise MeasureError("the glitch sequence needs 127 <-> 128 and 128 -> 129")
+    _, _, edge, end, before, after = timing[0]
+    lsb = after - before
+    if not lsb > 0:
+        raise MeasureError("code 129 does not lie above code 128")
+    delay = output_delay(t, diff, edge, before, after, end)
+    areas = []
+    for frm, to, edge, end, before, after in carries:
+        areas.append((frm, to, glitch_area(t, diff, edge, delay, before, after, end) / lsb * 1e9))
+    up = [a for f, _, a in areas if f == 127]
+    down = [a for f, _, a in areas if f == 128]
+    worst = max(areas, key=lambda item: abs(item[2]))
+    lift = 0.0
+    for k in range(1, slots + 1):
+        v = wave[f"cs{k}"]
+        for _, _, edge, end, _, _ in carries:
+            base = mean_over(t, v, edge - LEVEL_WINDOW, edge)
+            inside = (t >= edge) & (t <= end)
+            lift = max(lift, float(v[inside].max()) - base)
+    return {"area_lsb_ns": abs(worst[2]), "area_up_lsb_ns": max(up, key=abs), "area_down_lsb_ns": max(down, key=abs),
+            "delay_ns": delay * 1e9, "lsb_ua": lsb / 2 * 1e6, "cs_lift_mv": lift * 1e3}
+
+
+BENCHES = {"convert": (convert, ["clkpin", "ip", "in"]),
+           "ramp": (ramp, ["clkpin", "ip", "in"]),
+           "step": (step, ["clkpin", "ip", "in", "dvddpin", "avddpin"]),
+           "glitch": (glitch, ["clkpin", "ip", "in"] + [f"cs{k}" for k in range(1, 21)])}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if not args.dir:
+        print("post: no run folder (--dir or $SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    function, columns = BENCHES[args.bench]
+    codes = stim.sequences()[args.bench]
+    try:
+        wave = read(Path(args.dir) / f"{args.bench}.dat", columns)
+        figures = function(wave, codes)
+    except MeasureError as error:
+        print(f"post {args.bench}: can't measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

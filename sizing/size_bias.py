@@ -1,0 +1,321 @@
+"""Sizes of the bias chain: dac_opamp, dac_ref, dac_casbias (and the passives of dac_bias).
+
+Every size comes from the gm/ID tables (build/tables) and the unit's own sizes (sizing/size_array.py):
+  - dac_ref: four replicas of the unit (XM1 + cascode XM2, the very W, L and ng of dac_unit) into
+    the rppd Rset = Vref / (4 x 23.53 uA); Rset's length from the kit's rppd formula (sheet
+    resistance over width + 12 nm, plus a head of 35 ohm um / w at each end: resistors_mod.lib;
+    sizing/design/bias_rppd.sp checks it against ngspice).
+  - the loop (op-amp gain x gm_ref x Rset, gm_ref x Rset = (gm/ID of M1) x Vref): crossover
+    UGF_TT at typical; the output pole gm6 / C_vbp at P2_RATIO x crossover, C_vbp = 256 unit
+    gates (Cgg per um from the tables x W x 256) + 4 replica gates + the casbias mirror gate +
+    the vbp decoupling + wire; the Miller zero resistor puts the zero at ZERO_RATIO x p2.
+  - dac_casbias: the diode XMD gives vbc = avdd - Vsg(XMD) so that M1's Vsd = Vsg(XMD) - Vsg(M2)
+    = Vdsat1 + 50 mV at ss_1p08V_0C (headroom corner); cascode_margins() gives the figure at every
+    corner from the tables.
+
+size() returns sizing.size.Device rows; passives() the rppd and cap_cmim sizes that the netlists use;
+report() prints the figures the design note quotes:  python3 sizing/size_bias.py
+check_passives() compares passives() with the rppd and cap_cmim lines of spice/dac_*.sp (size.py
+checks the transistors):  python3 sizing/size_bias.py --check
+"""
+import math
+import re
+import sys
+from pathlib import Path
+
+if __name__ == "__main__":
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from sizing.gmid import Table
+from sizing.size import Device, rounded
+
+I_UNIT = 23.53e-6          # one LSB, A
+N_REF = 4                  # unit replicas in dac_ref
+N_UNITS = 256              # gates on vbp in the array (255 + spare)
+VREF = 0.5                 # V, from the bench
+TYPICAL = "tt_1p20V_27C"
+HEADROOM = "ss_1p08V_0C"
+CORNERS = ["tt_1p20V_27C", "ss_1p08V_100C", "ss_1p08V_0C", "ff_1p32V_0C"]
+AVDD = {"tt_1p20V_27C": 1.2, "ss_1p08V_100C": 1.08, "ss_1p08V_0C": 1.08, "ff_1p32V_0C": 1.32}
+
+# kit constants (resistors_mod.lib, capacitors_mod.lib, cornerRES.lib, cornerCAP.lib at typical)
+RSH_RPPD = 260.0           # ohm/sq
+RPPD_DW = 0.012            # um: weff = w + 6 nm (subckt) + xw 6 nm (model)
+RPPD_HEAD = 35.0           # ohm um per end (rzspec 35e-6 ohm m / w)
+CMIM_AREA = 1.5e-15        # F/um2
+CMIM_PERIM = 40e-18        # F/um
+
+# --- loop plan
+UGF_TT = 0.5e6             # Hz, loop crossover at typical (the resistor-set bias moves it ~2x: <= 1 MHz at ff)
+P2_RATIO = 3.2             # output pole gm6 / C_vbp over the crossover (>= 2.5 at every corner)
+ZERO_RATIO = 2.0           # Miller zero (Cc, Rz) at this multiple of the output pole
+CC = 15e-12                # Miller capacitor, F (sets the input current: gm1 = crossover x Cc / gm_ref Rset)
+C_DEC_VBP = 20e-12         # vbp decoupling to avdd (kit MIM): kicks from the array's Cgd
+C_DEC_VBC = 20e-12         # vbc decoupling to avdd (kit MIM): cascode-gate kicks (R3)
+C_WIRE = 50e-15            # bias-to-array route estimate, per net (vbp, vbc): ~200 um of Metal at ~0.25 fF/um
+
+# --- op-amp devices
+I_BIAS = 10e-6             # A, rppd into the NMOS diode XMB at typical
+L_NB, GMID_NB = 2.0, 12.0  # NMOS bias family (XMB, tail XM5, second-stage sink XM7), long L for matching
+L_IN, GMID_IN = 4.0, 22.0  # NMOS input pair: long L (Vth ~0.2 V) at vcm 0.5 V, weak inversion: most gate area (offset)
+L_P, GMID_P = 0.5, 12.0    # PMOS second stage XM6
+L_LOAD = 2.0               # PMOS mirror load XM3/XM4: long L (offset); its gm/ID gives Vsg(XM3) = Vsg(XM6) at tt (no systematic offset)
+NG_BIG = 2                 # fingers for the wide devices
+
+# --- casbias
+VSD1_MARGIN = 0.05         # M1 at Vdsat + 50 mV
+I_CAS_RATIO = 1            # casbias branch current in units (XMP is one unit M1)
+# M1's Vsd - Vdsat in simulation (sizing/design/bias_op.sp, array at mid code) minus the table
+# figure of _margins(), per corner, for XMD at 1.30 um: the tables hold XMD at Vsd
+# 0.6 V (it sits at ~0.8 V) and M2 at 0.3 V (it sits at 0.3 to 0.46 V), and XMP's current grows
+# with its larger Vsd. XMD is sized so that table + gap >= 50 mV at every corner.
+SIM_GAP = {"tt_1p20V_27C": -0.008, "ss_1p08V_100C": -0.032, "ss_1p08V_0C": -0.022, "ff_1p32V_0C": 0.011}
+
+
+def _rows_unit():
+    from sizing import size_array
+    rows = {r.name: r for r in size_array.size() if r.block == "dac_unit"}
+    return rows["XM1"], rows["XM2"]
+
+
+def _top(table, l_um, hi=26.0):
+    """The highest gm/ID (<= hi) in the table at this length (weak-inversion peak is lower when hot)."""
+    while hi > 4.0:
+        try:
+            table.at(l_um, hi)
+            return hi
+        except ValueError:
+            hi -= 0.25
+    raise ValueError(f"no gm/ID range at L={l_um} ({table.corner})")
+
+
+def gmid_for_density(table, l_um, id_per_um, lo=2.0, hi=26.0):
+    """The gm/ID at which a device of length l_um carries id_per_um (bisection on the table)."""
+    hi = _top(table, l_um, hi)
+    if not table.at(l_um, hi)["id_per_um"] < id_per_um < table.at(l_um, lo)["id_per_um"]:
+        raise ValueError(f"density {id_per_um:g} A/um is outside gm/ID {lo}..{hi} at L={l_um} ({table.corner})")
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        if table.at(l_um, mid)["id_per_um"] > id_per_um:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+def gmid_for_vgs(table, l_um, vgs, lo=2.0, hi=26.0):
+    """The gm/ID at which a device of length l_um has this Vgs (bisection on the table)."""
+    hi = _top(table, l_um, hi)
+    if not table.at(l_um, hi)["vgs"] < vgs < table.at(l_um, lo)["vgs"]:
+        raise ValueError(f"Vgs {vgs:.3f} is outside gm/ID {lo}..{hi} at L={l_um} ({table.corner})")
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        if table.at(l_um, mid)["vgs"] > vgs:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+def rppd_length(r_ohm, w_um, rsh=RSH_RPPD):
+    """Drawn length (um, b=0) of an rppd of width w_um for r_ohm, heads counted."""
+    return (r_ohm - 2 * RPPD_HEAD / w_um) * (w_um + RPPD_DW) / rsh
+
+
+def rppd_ohm(l_um, w_um, rsh=RSH_RPPD):
+    return rsh * l_um / (w_um + RPPD_DW) + 2 * RPPD_HEAD / w_um
+
+
+def cmim_side(c_f):
+    """Side (um) of a square cap_cmim of capacitance c_f: area and perimeter terms."""
+    a, b = CMIM_AREA, 4 * CMIM_PERIM
+    return (-b + math.sqrt(b * b + 4 * a * c_f)) / (2 * a)
+
+
+def unit_figures(corner):
+    """M1 of the unit at this corner: gm/ID, Vsg, Vdsat, gate capacitance per device."""
+    m1, _ = _rows_unit()
+    t = Table("pmos", corner, vds=0.3, vsb=0.0)
+    g = gmid_for_density(t, m1.l_um, I_UNIT / m1.w_um)
+    p = t.at(m1.l_um, g)
+    return {"gmid": g, "vsg": p["vgs"], "vdsat": p["vdsat"], "cgg": p["cgg_per_um"] * m1.w_um}
+
+
+def c_vbp(corner=TYPICAL):
+    """Capacitance on vbp: 256 unit gates, 4 replica gates, the casbias mirror gate, decoupling, wire."""
+    u = unit_figures(corner)
+    return (N_UNITS + N_REF + I_CAS_RATIO) * u["cgg"] + C_DEC_VBP + C_WIRE
+
+
+def _opamp():
+    tt = TYPICAL
+    u = unit_figures(tt)
+    k_loop = u["gmid"] * VREF                        # gm_ref x Rset
+    gm1 = 2 * math.pi * UGF_TT * CC / k_loop         # crossover = k_loop x gm1 / Cc
+    i_side = gm1 / GMID_IN
+    i_tail = 2 * i_side
+    gm6 = 2 * math.pi * P2_RATIO * UGF_TT * c_vbp(tt)
+    i6 = gm6 / GMID_P
+    rz = (1 + c_vbp(tt) / (ZERO_RATIO * CC)) / gm6   # zero at 1/(Cc (Rz - 1/gm6)) = ZERO_RATIO x gm6 / C_vbp
+    nin = Table("nmos", tt, vds=0.6, vsb=0.3)
+    nb = Table("nmos", tt, vds=0.3, vsb=0.0)
+    pp = Table("pmos", tt, vds=0.6, vsb=0.0)
+    w_in = nin.width_um(i_side, L_IN, GMID_IN)
+    p_nb = nb.at(L_NB, GMID_NB)
+    w_b = I_BIAS / p_nb["id_per_um"]
+    w6 = pp.width_um(i6, L_P, GMID_P)
+    g_load = gmid_for_vgs(pp, L_LOAD, pp.at(L_P, GMID_P)["vgs"])
+    w_p = pp.width_um(i_side, L_LOAD, g_load)
+    r_bias = (AVDD[tt] - p_nb["vgs"]) / I_BIAS
+    return {"k_loop": k_loop, "gm1": gm1, "i_side": i_side, "i_tail": i_tail, "gm6": gm6, "i6": i6, "rz": rz,
+            "w_in": w_in, "w_b": w_b, "w5": w_b * i_tail / I_BIAS, "w7": w_b * i6 / I_BIAS,
+            "w_p": w_p, "g_load": g_load, "w6": w6, "r_bias": r_bias, "vgs_b": p_nb["vgs"]}
+
+
+def _diode(extra=0.0):
+    """XMD (diode at vbc) with Vsg(XMD) = Vsg(M2) + Vdsat1 + 50 mV + extra at the headroom corner."""
+    m1, m2 = _rows_unit()
+    u = unit_figures(HEADROOM)
+    t2 = Table("pmos", HEADROOM, vds=0.3, vsb=0.3)   # M2: source one Vsd1 below its body (avdd)
+    vsg2 = t2.at(m2.l_um, gmid_for_density(t2, m2.l_um, I_UNIT / m2.w_um))["vgs"]
+    target = vsg2 + u["vdsat"] + VSD1_MARGIN + extra
+    td = Table("pmos", HEADROOM, vds=0.6, vsb=0.0)   # diode: Vsd = Vsg ~ 0.8 V
+    l_d = m2.l_um                                    # same length as M2: their thresholds track
+    g_d = gmid_for_vgs(td, l_d, target)
+    w_d = rounded(I_CAS_RATIO * I_UNIT / td.at(l_d, g_d)["id_per_um"], 0.01 * NG_BIG)
+    return {"l_d": l_d, "w_d": w_d, "gmid_d": g_d, "vsg_d": target, "vsg2": vsg2, "extra": extra}
+
+
+def _margins(cb):
+    """Per corner from the tables: Vsd1 = Vsg(XMD) - Vsg(M2) against Vdsat1."""
+    m1, m2 = _rows_unit()
+    out = {}
+    for c in CORNERS:
+        u = unit_figures(c)
+        t2 = Table("pmos", c, vds=0.3, vsb=0.3)
+        vsg2 = t2.at(m2.l_um, gmid_for_density(t2, m2.l_um, I_UNIT / m2.w_um))["vgs"]
+        td = Table("pmos", c, vds=0.6, vsb=0.0)
+        vsgd = td.at(cb["l_d"], gmid_for_density(td, cb["l_d"], I_CAS_RATIO * I_UNIT / cb["w_d"]))["vgs"]
+        out[c] = {"vsd1": vsgd - vsg2, "vdsat1": u["vdsat"], "margin": vsgd - vsg2 - u["vdsat"]}
+    return out
+
+
+def _casbias():
+    """XMD sized at the headroom corner, then raised until M1 keeps >= 50 mV above Vdsat at every corner."""
+    extra = 0.0
+    for _ in range(20):
+        cb = _diode(extra)
+        worst = min(m["margin"] + SIM_GAP[c] for c, m in _margins(cb).items())
+        if worst >= VSD1_MARGIN - 0.001:
+            return cb
+        extra += VSD1_MARGIN - worst
+    raise ValueError("no XMD size keeps M1 50 mV above Vdsat at every corner")
+
+
+def cascode_margins():
+    return _margins(_casbias())
+
+
+def passives():
+    """rppd and cap_cmim sizes (um) of the bias chain, as the netlists carry them."""
+    op = _opamp()
+    rset = VREF / (N_REF * I_UNIT)
+    w_set, w_b, w_z = 2.0, 0.5, 1.0
+    return {
+        "dac_ref XRSET": {"w": w_set, "l": rounded(rppd_length(rset, w_set)), "ohm": rset},
+        "dac_opamp XRB": {"w": w_b, "l": rounded(rppd_length(op["r_bias"], w_b)), "ohm": op["r_bias"]},
+        "dac_opamp XRZ": {"w": w_z, "l": rounded(rppd_length(op["rz"], w_z)), "ohm": op["rz"]},
+        "dac_opamp XCC": {"side": rounded(cmim_side(CC)), "farad": CC},
+        "dac_bias XCVBP": {"side": rounded(cmim_side(C_DEC_VBP)), "farad": C_DEC_VBP},
+        "dac_bias XCVBC": {"side": rounded(cmim_side(C_DEC_VBC)), "farad": C_DEC_VBC},
+    }
+
+
+def size():
+    m1, m2 = _rows_unit()
+    op = _opamp()
+    cb = _casbias()
+    r = []
+    # dac_ref: four separate replicas (four mismatch draws average), the unit's own sizes
+    for k in "ABCD":
+        r.append(Device("dac_ref", f"XM1{k}", m1.w_um, m1.l_um, m1.ng, 1, "replica of dac_unit XM1 (size_array.py)"))
+        r.append(Device("dac_ref", f"XM2{k}", m2.w_um, m2.l_um, m2.ng, 1, "replica of dac_unit XM2 (size_array.py)"))
+    # dac_opamp
+    tail = f"tail {op['i_tail']*1e6:.2f} uA"
+    r += [
+        Device("dac_opamp", "XMB", rounded(op["w_b"]), L_NB, 1, 1,
+               f"bias diode, {I_BIAS*1e6:g} uA from rppd at gm/ID {GMID_NB:g} (tt), long L"),
+        Device("dac_opamp", "XM5", rounded(op["w5"]), L_NB, 1, 1, f"{tail}: XMB density"),
+        Device("dac_opamp", "XM1", rounded(op["w_in"]), L_IN, 1, 1,
+               f"input (inn), gm/ID {GMID_IN:g} at {op['i_side']*1e6:.2f} uA: gm1 {op['gm1']*1e6:.2f} uS for "
+               f"{UGF_TT/1e6:g} MHz crossover with Cc {CC*1e12:g} pF, gm_ref Rset {op['k_loop']:.2f}"),
+        Device("dac_opamp", "XM2", rounded(op["w_in"]), L_IN, 1, 1, "input (inp), matches XM1"),
+        Device("dac_opamp", "XM3", rounded(op["w_p"]), L_LOAD, 1, 1,
+               f"mirror diode, gm/ID {op['g_load']:.1f}: Vsg equal to XM6's at tt (no systematic offset), long L"),
+        Device("dac_opamp", "XM4", rounded(op["w_p"]), L_LOAD, 1, 1, "mirror, matches XM3"),
+        Device("dac_opamp", "XM6", rounded(op["w6"], 0.01 * NG_BIG), L_P, NG_BIG, 1,
+               f"second stage, gm {op['gm6']*1e3:.2f} mS at gm/ID {GMID_P:g} ({op['i6']*1e6:.0f} uA): "
+               f"output pole {P2_RATIO:g} x crossover on C_vbp {c_vbp()*1e12:.1f} pF"),
+        Device("dac_opamp", "XM7", rounded(op["w7"], 0.01 * NG_BIG), L_NB, NG_BIG, 1,
+               f"second-stage sink {op['i6']*1e6:.0f} uA: XMB density"),
+    ]
+    # dac_casbias
+    xn = Table("nmos", TYPICAL, vds=0.3, vsb=0.0).width_um(I_CAS_RATIO * I_UNIT, L_NB, GMID_NB)
+    r += [
+        Device("dac_casbias", "XMP", m1.w_um, m1.l_um, m1.ng, I_CAS_RATIO,
+               "unit XM1 size at vbp: the branch current tracks the unit current"),
+        Device("dac_casbias", "XMN1", rounded(xn, 0.01 * NG_BIG), L_NB, NG_BIG, 1,
+               f"NMOS mirror diode, gm/ID {GMID_NB:g} (tt), long L"),
+        Device("dac_casbias", "XMN2", rounded(xn, 0.01 * NG_BIG), L_NB, NG_BIG, 1, "mirror, matches XMN1"),
+        Device("dac_casbias", "XMD", rounded(cb["w_d"], 0.01 * NG_BIG), cb["l_d"], NG_BIG, 1,
+               f"vbc diode: Vsg {cb['vsg_d']*1e3:.0f} mV = Vsg(M2) {cb['vsg2']*1e3:.0f} + Vdsat1 + 50 mV at "
+               f"{HEADROOM} + {cb['extra']*1e3:.0f} mV so every corner keeps 50 mV (gm/ID {cb['gmid_d']:.1f}); M2's L: thresholds track"),
+    ]
+    return r
+
+
+def report():
+    op = _opamp()
+    print(f"C_vbp at {TYPICAL}: {c_vbp()*1e12:.2f} pF (256 gates {N_UNITS*unit_figures(TYPICAL)['cgg']*1e12:.2f} pF)")
+    for k, v in op.items():
+        print(f"  {k}: {v:.4g}")
+    for c in CORNERS:
+        u = unit_figures(c)
+        print(f"{c}: M1 gm/ID {u['gmid']:.2f}, gm_ref x Rset {u['gmid']*VREF:.2f}, Vsg1 {u['vsg']:.3f}, "
+              f"Vdsat1 {u['vdsat']:.3f}, C_vbp {c_vbp(c)*1e12:.1f} pF")
+    for c, m in cascode_margins().items():
+        print(f"{c}: Vsd1 {m['vsd1']*1e3:.0f} mV, Vdsat1 {m['vdsat1']*1e3:.0f} mV, margin {m['margin']*1e3:.0f} mV")
+    for k, v in passives().items():
+        print(k, {a: (round(b, 3) if isinstance(b, float) and b > 1e-6 else b) for a, b in v.items()})
+
+
+def check_passives():
+    """Differences between passives() and the netlists' rppd / cap_cmim lines (w, l in um)."""
+    root = Path(__file__).resolve().parent.parent
+    out = []
+    for key, want in passives().items():
+        block, name = key.split()
+        path = root / "spice" / f"{block}.sp"
+        line = next((l for l in path.read_text().split("\n") if l.split() and l.split()[0] == name), None) \
+            if path.exists() else None
+        if line is None:
+            out.append(f"{key}: no such line in spice/{block}.sp")
+            continue
+        got = {k.lower(): float(v) for k, v in re.findall(r"\b(w|l)=([0-9.]+)u", line.split(";")[0])}
+        exp = {"w": want["side"], "l": want["side"]} if "side" in want else {"w": want["w"], "l": want["l"]}
+        for f in ("w", "l"):
+            if f not in got or abs(got[f] - exp[f]) > 1e-6:
+                out.append(f"{key}: {f} is {got.get(f)} in the netlist, size_bias.py says {exp[f]}")
+    return out
+
+
+if __name__ == "__main__":
+    if "--check" in sys.argv[1:]:
+        diff = check_passives()
+        for line in diff:
+            print("DIFFERS:", line)
+        print(f"passives: {len(passives())} checked, {len(diff)} differ")
+        sys.exit(1 if diff else 0)
+    for row in size():
+        print(row.block, row.name, row.w_um, row.l_um, row.ng, row.m, "|", row.reason)
+    report()

@@ -1,0 +1,196 @@
+"""Sizes of dac_latch: TSPC flip-flops with reset and the crossing-point driver (spice/dac_latch.sp).
+
+Every width comes from the project's tables: drive per um from the unit drive stage of the delay
+table (build/tables/<corner>/delay.csv, sizing/delay.py), gate capacitance per um and the switch
+load from the gm/ID tables (build/tables/<corner>/{nmos,pmos}.csv). The sizing corner is
+ss_1p08V_0C, the slow cold corner where the crossing point and the delay budget are tightest.
+All devices are at the kit's minimum length, 0.13 um (digital stages: speed, not matching).
+
+Structure (names as in spice/dac_latch.sp):
+  clock gate   XMC1..5  ck = NAND(clk, rst_n): ck follows NOT clk, held high in reset
+  reset inv.   XMR1, 2  rst = NOT rst_n
+  data inv.    XMI1, 2  db = NOT d (the second flip-flop samples db)
+  flip-flops   XMP1..14 (samples d, q_p = NOT d) and XMN1..14 (samples db, q_n = d): the same
+               conditional-precharge TSPC but for the reset devices, stage 1 (ck low transparent), stage 2 (precharged
+               only when stage 1 holds 0, so it moves only on changed data), stage 3 (output)
+  drivers      XMA1..8 (q_p -> gp) and XMB1..8 (q_n -> gn): a fixed inverter, then two
+               pre-drivers and the output stage, all three m={wt}: the fixed inverter sees a small
+               load at every weight, so the delay hardly moves with the weight. A flip-flop
+               output falls one stage after the clock edge and rises two stages after it, and
+               the output stage rises 1.5x slower than it falls: the gate that turns its switch
+               on falls before the other one rises, so gp and gn cross low (both switches on,
+               never both off).
+"""
+import csv
+import functools
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from sizing.gmid import Table  # noqa: E402
+from sizing.size import Device, rounded  # noqa: E402
+
+CORNER = "ss_1p08V_0C"
+L_DIG = 0.13          # um, kit minimum: every latch device
+W_MIN = 0.15          # um, kit minimum width
+I_UNIT = 23.53e-6     # A, one LSB
+SWITCH_GMID = 12.0    # the switch's gm/ID (architecture)
+MILLER = 1.5          # switch gate charge over Cgg x swing: the drain (cs) moves while it switches
+C_WIRE_FF = 10.0      # fF per output, estimated latch-to-switch wire (also in the netlist)
+T_OUT_FALL_PS = 30.0  # output stage fall: load-dependent part of its delay at ss 0 C
+RISE_OVER_FALL = 1.5  # output stage: rise this many times slower than its fall (crossing low)
+MILLER_OUT = 1.5      # output stage input: gate capacitance x this (its drain swings against it)
+FANOUT = 4.0          # each pre-driver: the next stage's input capacitance over its own
+SKEW_FIXED_PS = 8.0   # fixed inverter: its delay may move this much from weight 1 to weight 16
+T_FF_PS = 20.0        # flip-flop stages 1 and 3, load-dependent part of the delay
+T_EVAL_PS = 10.0      # flip-flop stage 2 (evaluate): fast, so that a rising output lags little
+DIFFUSION = 1.5       # a flip-flop node's capacitance over the gate capacitance it drives
+N_STACK = 2           # devices in series in the clocked stacks of the flip-flop
+
+
+@functools.lru_cache(maxsize=None)
+def delay_rows(corner=CORNER):
+    path = ROOT / "build" / "tables" / corner / "delay.csv"
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing: run 'python3 sizing/delay.py' first")
+    with open(path) as handle:
+        rows = [r for r in csv.DictReader(handle) if r["cell"] == "unit_stage"]
+    if len(rows) < 3:
+        raise ValueError(f"{path} holds no unit_stage rows")
+    return sorted(((float(r["load_ff"]), float(r["tpd_fall_ps"]), float(r["tpd_rise_ps"])) for r in rows))
+
+
+def ps_per_ff_um(edge, corner=CORNER):
+    """Delay per fF of load for 1 um of pull-down (edge 'fall') or pull-up ('rise') width: the
+    slope of the unit stage's delay against load in the delay table, fitted from 10 to 100 fF
+    (the stage's own delay at no load, with its input slope, is the intercept and not counted)."""
+    col = 1 if edge == "fall" else 2
+    pts = [(row[0], row[col]) for row in delay_rows(corner) if 10 <= row[0] <= 100]
+    if len(pts) < 2:
+        raise ValueError(f"the unit stage has fewer than 2 loads between 10 and 100 fF at {corner}")
+    n = len(pts)
+    mx, my = sum(p[0] for p in pts) / n, sum(p[1] for p in pts) / n
+    slope = sum((x - mx) * (y - my) for x, y in pts) / sum((x - mx) ** 2 for x, _ in pts)
+    if slope <= 0:
+        raise ValueError(f"the unit stage's {edge} delay does not grow with load at {corner}")
+    return slope
+
+
+def gate_cap_per_um(dev, corner=CORNER):
+    """Gate capacitance per um of a digital device, on (|Vgs| = dvdd) at L = 0.13 um, from the table."""
+    vdd = {"ss_1p08V_0C": 1.08, "ss_1p08V_100C": 1.08, "tt_1p20V_27C": 1.2, "ff_1p32V_0C": 1.32}[corner]
+    path = ROOT / "build" / "tables" / corner / f"{dev}.csv"
+    with open(path) as handle:
+        rows = [r for r in csv.DictReader(handle) if float(r["l_um"]) == L_DIG and float(r["vds"]) == 0.6
+                and float(r["vsb"]) == 0.0]
+    best = min(rows, key=lambda r: abs(float(r["vgs"]) - vdd))
+    return float(best["cgg_per_um"]) * 1e15
+
+
+def switch_load_ff(corner=CORNER):
+    """Gate load per unit of weight: a PMOS switch at gm/ID 12 carrying one LSB, its L the first
+    swept length whose |Vth| is within 30 mV of the 1 um value (above the reverse-short-channel
+    knee). MILLER covers the moving drain. spice/dac_switch.sp has the same gate area per unit
+    (3.5 um2); the design decks simulate dac_switch itself."""
+    t = Table("pmos", corner, vds=0.3, vsb=0.0)
+    vth_long = t.at(1.0, SWITCH_GMID)["vth"]
+    l_sw = next(l for l in t.lengths if t.at(l, SWITCH_GMID)["vth"] - vth_long <= 0.030)
+    p = t.at(l_sw, SWITCH_GMID)
+    w = I_UNIT / p["id_per_um"]
+    return w * p["cgg_per_um"] * 1e15 * MILLER, w, l_sw
+
+
+def width(c_ff, t_ps, edge, stack=1):
+    """Width (um) whose load-dependent delay into c_ff is t_ps; a stack of n in series needs n x."""
+    return max(W_MIN, rounded(stack * c_ff * ps_per_ff_um(edge) / t_ps))
+
+
+def inv(block, name_n, name_p, wn, wp, m, why):
+    return [Device(block, name_n, wn, L_DIG, 1, m, f"{why}: pull-down"),
+            Device(block, name_p, wp, L_DIG, 1, m, f"{why}: pull-up")]
+
+
+def size():
+    b = "dac_latch"
+    cgn, cgp = gate_cap_per_um("nmos"), gate_cap_per_um("pmos")
+    c_sw, w_sw, l_sw = switch_load_ff()
+    # output stage, per unit of weight: switch gate + the wire at weight 1
+    c_out = c_sw + C_WIRE_FF
+    wn_out = width(c_out, T_OUT_FALL_PS, "fall")
+    wp_out = max(W_MIN, rounded(wn_out * ps_per_ff_um("rise") / ps_per_ff_um("fall") / RISE_OVER_FALL))
+    c_in_out = (wn_out * cgn + wp_out * cgp) * MILLER_OUT
+    # two pre-drivers, per unit of weight, at FANOUT each, balanced edges
+    ratio = ps_per_ff_um("rise") / ps_per_ff_um("fall")  # PMOS over NMOS width for equal edges
+    pre = []
+    c_next = c_in_out
+    for _ in range(2):
+        c_in = c_next / FANOUT
+        wn = max(W_MIN, rounded(c_in / (cgn + ratio * cgp)))
+        wp = max(W_MIN, rounded(wn * ratio))
+        pre.append((wn, wp, c_next))
+        c_next = wn * cgn + wp * cgp
+    pre.reverse()  # first pre-driver first
+    c_in_pre = c_next
+    # fixed inverter: drives the first pre-driver of weight 1..16; its delay moves with 15 x c_in_pre
+    c_fix = 15 * c_in_pre
+    wn_fix = width(c_fix, SKEW_FIXED_PS, "fall")
+    wp_fix = width(c_fix, SKEW_FIXED_PS, "rise")
+    c_q = (wn_fix * cgn + wp_fix * cgp) * DIFFUSION  # flip-flop output load
+    # flip-flop stages: stage 3 drives the fixed inverter, stages 1 and 2 the next stage's gates
+    wn3 = width(c_q, T_FF_PS, "fall", N_STACK)
+    wp3 = width(c_q, T_FF_PS, "rise")
+    c_y = (wn3 * cgn + wp3 * cgp) * DIFFUSION
+    wn2 = width(c_y, T_EVAL_PS, "fall", N_STACK)
+    wp2 = width(c_y, T_FF_PS, "rise", N_STACK)
+    c_x = (wn2 * cgn + wp2 * cgp) * DIFFUSION
+    wn1 = width(c_x, T_FF_PS, "fall")
+    wp1 = width(c_x, T_FF_PS, "rise", N_STACK)
+    c_ck = 2 * (wp1 + wp2 + wn2 + wn3) * max(cgn, cgp) * DIFFUSION  # clock gate load: both flip-flops
+    wp_ck = width(c_ck, T_FF_PS, "rise")
+    wn_ck = width(c_ck, T_FF_PS, "fall", N_STACK)
+    w_rst = W_MIN
+    rows = []
+    rows += [Device(b, "XMC1", wp_ck, L_DIG, 1, 1, f"clock gate pull-up on clk: {c_ck:.1f} fF of clock load in {T_FF_PS:.0f} ps"),
+             Device(b, "XMC2", w_rst, L_DIG, 1, 1, "clock gate: holds ck high in reset, static only"),
+             Device(b, "XMC3", wn_ck, L_DIG, 1, 1, "clock gate pull-down stack, rst_n side: 2 in series"),
+             Device(b, "XMC4", wn_ck, L_DIG, 1, 1, "clock gate pull-down stack, clk side: 2 in series"),
+             Device(b, "XMC5", w_rst, L_DIG, 1, 1, "reset: clock gate stack node low, static only")]
+    rows += inv(b, "XMR2", "XMR1", w_rst, w_rst, 1, "reset inverter, static only, minimum width")
+    rows += inv(b, "XMI2", "XMI1", wn1, wp1, 1, "data inverter, has half a cycle: as stage 1")
+    for ff in ("P", "N"):
+        why = "flip-flop on d" if ff == "P" else "flip-flop on db"
+        rows += [Device(b, f"XM{ff}1", wp1, L_DIG, 1, 1, f"{why} stage 1 pull-up (data), 2 in series, {c_x:.1f} fF"),
+                 Device(b, f"XM{ff}2", wp1, L_DIG, 1, 1, f"{why} stage 1 pull-up (clock), 2 in series"),
+                 Device(b, f"XM{ff}3", wn1, L_DIG, 1, 1, f"{why} stage 1 pull-down, {c_x:.1f} fF in {T_FF_PS:.0f} ps"),
+                 Device(b, f"XM{ff}4", W_MIN, L_DIG, 1, 1, f"{why} reset: stage 1 node low, static only"),
+                 Device(b, f"XM{ff}5", W_MIN, L_DIG, 1, 1, f"{why} reset: stage 1 stack node high, static only"),
+                 Device(b, f"XM{ff}6", wp2, L_DIG, 1, 1, f"{why} stage 2 conditional precharge (data), 2 in series, {c_y:.1f} fF"),
+                 Device(b, f"XM{ff}7", wp2, L_DIG, 1, 1, f"{why} stage 2 conditional precharge (clock)"),
+                 Device(b, f"XM{ff}8", wn2, L_DIG, 1, 1, f"{why} stage 2 evaluate (clock), 2 in series, {c_y:.1f} fF in {T_EVAL_PS:.0f} ps"),
+                 Device(b, f"XM{ff}9", wn2, L_DIG, 1, 1, f"{why} stage 2 evaluate (data)"),
+                 Device(b, f"XM{ff}10", W_MIN, L_DIG, 1, 1,
+                        f"{why} reset: stage 2 node {'low' if ff == 'P' else 'high'}, static only"),
+                 Device(b, f"XM{ff}11", wp3, L_DIG, 1, 1, f"{why} stage 3 pull-up, {c_q:.1f} fF in {T_FF_PS:.0f} ps"),
+                 Device(b, f"XM{ff}12", wn3, L_DIG, 1, 1, f"{why} stage 3 pull-down (clock), 2 in series"),
+                 Device(b, f"XM{ff}13", wn3, L_DIG, 1, 1, f"{why} stage 3 pull-down (data)"),
+                 Device(b, f"XM{ff}14", W_MIN, L_DIG, 1, 1,
+                        f"{why} reset: stage {'3' if ff == 'P' else '2'} stack node high, static only")]
+    for chain, out in (("A", "gp"), ("B", "gn")):
+        rows += inv(b, f"XM{chain}1", f"XM{chain}2", wn_fix, wp_fix, 1,
+                    f"fixed inverter to {out}: weight 1..16 moves its delay by {SKEW_FIXED_PS:.0f} ps ({c_fix:.1f} fF)")
+        for k, (wn, wp, c_load) in enumerate(pre):
+            rows += inv(b, f"XM{chain}{3 + 2 * k}", f"XM{chain}{4 + 2 * k}", wn, wp, "{wt}",
+                        f"pre-driver {k + 1} to {out}: fanout {FANOUT:g} into {c_load:.1f} fF per weight, equal edges")
+        rows += [Device(b, f"XM{chain}7", wn_out, L_DIG, 1, "{wt}",
+                        f"{out} pull-down: {c_out:.1f} fF per weight (switch gate {w_sw:.2f}/{l_sw:g} um from the table x{MILLER:g}, + wire) in {T_OUT_FALL_PS:.0f} ps"),
+                 Device(b, f"XM{chain}8", wp_out, L_DIG, 1, "{wt}",
+                        f"{out} pull-up: rise {RISE_OVER_FALL:g}x slower than the fall, crossing low")]
+    return rows
+
+
+if __name__ == "__main__":
+    for r in size():
+        print(f"{r.name:<7}{r.w_um:>7.2f}{r.l_um:>6.2f} m={r.m}  {r.reason}")
