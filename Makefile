@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT := tt_1p20V_27C
 
-.PHONY: all tables sizes decoder stimulus test check signoff pending convert clean
+.PHONY: all tables sizes decoder decoder-check latch-design stimulus test check signoff pending convert clean
 
 all: tables decoder
 
@@ -29,6 +29,18 @@ decoder: build/decoder/dac_decoder.sp
 build/decoder/dac_decoder.sp: rtl/dac_decoder.sv flow/synth_decoder.ys flow/decoder_spice.py
 	yosys -q -c flow/synth_decoder.ys
 	$(PYTHON) flow/decoder_spice.py
+
+# design-time checks of the digital path (not part of make check: a few minutes each)
+decoder-check: decoder
+	sh flow/decoder_gate_check.sh
+	$(PYTHON) flow/decoder_spice_check.py --corner $(TT)
+
+latch-design: tables
+	$(PYTHON) sizing/size.py --check
+	$(PYTHON) sizing/sim.py sizing/design/latch_op.sp --corner $(TT)
+	$(PYTHON) sizing/sim.py sizing/design/latch_op.sp --corner ss_1p08V_0C
+	$(PYTHON) sizing/sim.py sizing/design/latch_tran.sp --corner $(TT)
+	$(PYTHON) sizing/sim.py sizing/design/latch_tran.sp --corner ss_1p08V_0C
 
 # committed, generated sources: rewrite them (tests check that they equal their generator's output)
 stimulus:

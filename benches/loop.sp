@@ -2,7 +2,7 @@
 * The bias chain (dac_bias) drives the whole array at mid code 128: segments 0..7 (slots cs3, cs4,
 * cs5, cs2, cs6, cs12, cs13, cs7 as dac_top wires them) to outp, the rest and the spare to outn,
 * the switch gates held by the package-fed digital supply. Supplies through the package model:
-* 0.5 ohm + 1 nH per supply pin, 2 nF + 0.2 ohm decoupling across each pair at the pins. vref
+* 0.5 ohm + 1 nH in avdd and in dvdd (grounds on the chip grid), 2 nF + 0.2 ohm decoupling across each pair at the pins. vref
 * 0.5 V through 1 kohm. Outputs: 25 ohm per side to the board ground.
 * The probe: vprobe (0 V) opens the loop between the op-amp output vdrv and the gate line vbp;
 * iprobe draws current out of vbp. Two ac runs (voltage, then current injection) give the loop
@@ -20,21 +20,18 @@
 .include spice/dac_casbias.sp
 .include spice/dac_bias.sp
 
-* ---- supplies through the package
+* ---- supplies: avdd and dvdd through the package; avss and dvss on the chip's ground grid
+* (the board ground, as in benches/harness.inc)
 vsa sa 0 {vdd}
 rpa sa sa1 0.5
 lpa sa1 avdd 1n
-vsas sas 0 0
-rpas sas sas1 0.5
-lpas sas1 avss 1n
+vsas avss 0 0
 rda avdd da1 0.2
 cda da1 avss 2n
 vsd sd 0 {dvdd}
 rpd sd sd1 0.5
 lpd sd1 dvdd 1n
-vsds sds 0 0
-rpds sds sds1 0.5
-lpds sds1 dvss 1n
+vsds dvss 0 0
 rdd dvdd dd1 0.2
 cdd dd1 dvss 2n
 

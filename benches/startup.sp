@@ -19,21 +19,18 @@
 .include spice/dac_casbias.sp
 .include spice/dac_bias.sp
 
-* ---- supplies through the package
+* ---- supplies: avdd and dvdd through the package; avss and dvss on the chip's ground grid
+* (the board ground, as in benches/harness.inc)
 vsa sa 0 pwl(0 0 1u {vdd})
 rpa sa sa1 0.5
 lpa sa1 avdd 1n
-vsas sas 0 0
-rpas sas sas1 0.5
-lpas sas1 avss 1n
+vsas avss 0 0
 rda avdd da1 0.2
 cda da1 avss 2n
 vsd sd 0 pwl(0 0 1u {dvdd})
 rpd sd sd1 0.5
 lpd sd1 dvdd 1n
-vsds sds 0 0
-rpds sds sds1 0.5
-lpds sds1 dvss 1n
+vsds dvss 0 0
 rdd dvdd dd1 0.2
 cdd dd1 dvss 2n
 

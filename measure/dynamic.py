@@ -25,7 +25,10 @@ def settle_time(t, y, edge, final, tolerance, stop):
     frac = (a - bound) / (a - b) if a != b else 0.0
     leave = grid[last] + frac * (grid[last + 1] - grid[last])
     if leave - edge > 0.9 * (stop - edge):
-        raise MeasureError(f"settled only {(stop - leave) * 1e9:.3f} ns before the end of the window: too short to tell")
+        late = grid >= edge + 0.5 * (stop - edge)
+        worst = float(np.abs(values[late] - final).max())
+        raise MeasureError(f"settled only {(stop - leave) * 1e9:.3f} ns before the end of the window: too short to tell; "
+                           f"in the window's second half the output still strays {worst / tolerance:.2f} x the band")
     return float(leave - edge)
 
 

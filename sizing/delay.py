@@ -36,7 +36,7 @@ def loads(cell):
     return LOADS_FF if drive >= STRONG else [c for c in LOADS_FF if c <= 200]
 INVERTING = {c: c.startswith("sg13g2_inv") or c == "unit_stage" for c in CELLS}
 FIELDS = ["cell", "load_ff", "tpd_rise_ps", "tpd_fall_ps", "slew_rise_ps", "slew_fall_ps"]
-MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
+MEAS = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)  # the value's whole token: a garbled number fails in parse
 
 
 def corners():
@@ -48,48 +48,77 @@ def tag(cell, load):
     return f"{cell.replace('sg13g2_', '')}_{load}"
 
 
-def deck():
+def plan():
+    """Every (cell, load) pair of the table, in table order."""
+    return [(cell, load) for cell in CELLS for load in loads(cell)]
+
+
+def deck(pairs=None, template=TEMPLATE, inverting=INVERTING):
+    """The deck of the (cell, load) pairs (default: the whole table), filled into the template's markers."""
     duts, meas = [], []
-    for cell in CELLS:
-        for load in loads(cell):
-            t = tag(cell, load)
-            duts += [f"Xd_{t} a_{t} in vdd vss sg13g2_inv_4",
-                     f"Xu_{t} y_{t} a_{t} vdd vss {cell}",
-                     f"XC_{t} y_{t} vss cparasitic c={load}f"]
-            # the driver inverts: a falls at 0.2 ns and rises at 4.2 ns
-            out_rises_first = INVERTING[cell]  # a falls first (0.2 ns): an inverting cell's output rises
-            first, second = ("rise", "fall") if out_rises_first else ("fall", "rise")
-            edge_a = {"rise": "fall", "fall": "rise"} if INVERTING[cell] else {"rise": "rise", "fall": "fall"}
-            for n, direction in ((1, first), (1, second)):
-                meas.append(f".meas tran tpd{direction[0]}_{t} trig v(a_{t}) val='sup/2' {edge_a[direction]}=1 "
-                            f"targ v(y_{t}) val='sup/2' {direction}=1")
-                lo, hi = ("0.2", "0.8") if direction == "rise" else ("0.8", "0.2")
-                meas.append(f".meas tran sl{direction[0]}_{t} trig v(y_{t}) val='{lo}*sup' {direction}=1 "
-                            f"targ v(y_{t}) val='{hi}*sup' {direction}=1")
-    text = TEMPLATE.read_text()
+    for cell, load in plan() if pairs is None else pairs:
+        t = tag(cell, load)
+        duts += [f"Xd_{t} a_{t} in vdd vss sg13g2_inv_4",
+                 f"Xu_{t} y_{t} a_{t} vdd vss {cell}",
+                 f"XC_{t} y_{t} vss cparasitic c={load}f"]
+        # the driver inverts: a falls at 0.2 ns and rises at 4.2 ns
+        out_rises_first = inverting[cell]  # a falls first (0.2 ns): an inverting cell's output rises
+        first, second = ("rise", "fall") if out_rises_first else ("fall", "rise")
+        edge_a = {"rise": "fall", "fall": "rise"} if inverting[cell] else {"rise": "rise", "fall": "fall"}
+        for direction in (first, second):
+            meas.append(f".meas tran tpd{direction[0]}_{t} trig v(a_{t}) val='sup/2' {edge_a[direction]}=1 "
+                        f"targ v(y_{t}) val='sup/2' {direction}=1")
+            lo, hi = ("0.2", "0.8") if direction == "rise" else ("0.8", "0.2")
+            meas.append(f".meas tran sl{direction[0]}_{t} trig v(y_{t}) val='{lo}*sup' {direction}=1 "
+                        f"targ v(y_{t}) val='{hi}*sup' {direction}=1")
+    text = template.read_text()
     if "@DUTS@" not in text or "@MEAS@" not in text:
-        raise SystemExit(f"delay: {TEMPLATE} lacks the @DUTS@/@MEAS@ markers")
+        raise SystemExit(f"delay: {template} lacks the @DUTS@/@MEAS@ markers")
     return text.replace("@DUTS@", "\n".join(duts)).replace("@MEAS@", "\n".join(meas))
 
 
-def parse(output):
-    """{(cell, load): row} from the ngspice output; raises on a missing or failed measurement."""
-    found = {k.lower(): float(v) for k, v in MEAS.findall(output)}
+def measurements(output):
+    """{name: [value text, ...]} of every 'name = value' line of the ngspice output (names in lower case)."""
+    found = {}
+    for name, value in MEAS.findall(output):
+        found.setdefault(name.lower(), []).append(value)
+    return found
+
+
+def parse(output, pairs=None):
+    """The table rows of the (cell, load) pairs (default: the whole table) from the ngspice output.
+
+    Raises on a missing, unparsed, twice-reported or out-of-range measurement."""
+    found = measurements(output)
     rows = []
-    for cell in CELLS:
-        for load in loads(cell):
-            t = tag(cell, load).lower()
-            row = {"cell": cell, "load_ff": load}
-            for key, name in (("tpdr", "tpd_rise_ps"), ("tpdf", "tpd_fall_ps"), ("slr", "slew_rise_ps"),
-                              ("slf", "slew_fall_ps")):
-                value = found.get(f"{key}_{t}")
-                if value is None:
-                    raise ValueError(f"measurement {key}_{t} is missing from the run")
-                if not 0 < value < 3.5e-9:
-                    raise ValueError(f"measurement {key}_{t} = {value} is outside 0..3.5 ns (the half period)")
-                row[name] = round(value * 1e12, 2)
-            rows.append(row)
+    for cell, load in plan() if pairs is None else pairs:
+        t = tag(cell, load).lower()
+        row = {"cell": cell, "load_ff": load}
+        for key, name in (("tpdr", "tpd_rise_ps"), ("tpdf", "tpd_fall_ps"), ("slr", "slew_rise_ps"),
+                          ("slf", "slew_fall_ps")):
+            texts = found.get(f"{key}_{t}")
+            if not texts:
+                raise ValueError(f"measurement {key}_{t} is missing from the run")
+            if len(texts) > 1:
+                raise ValueError(f"measurement {key}_{t} is reported {len(texts)} times: {texts}")
+            try:
+                value = float(texts[0])
+            except ValueError:
+                raise ValueError(f"measurement {key}_{t} = {texts[0]!r} is not a number") from None
+            if not 0 < value < 3.5e-9:
+                raise ValueError(f"measurement {key}_{t} = {value} is outside 0..3.5 ns (the half period)")
+            row[name] = round(value * 1e12, 2)
+        rows.append(row)
     return rows
+
+
+def simulate(path, corner):
+    """The ngspice output of the deck at path, run through sizing/sim.py; raises when the run fails."""
+    done = subprocess.run([sys.executable, str(ROOT / "sizing" / "sim.py"), str(path), "--corner", corner],
+                          capture_output=True, text=True, cwd=ROOT)
+    if done.returncode != 0:
+        raise RuntimeError(f"ngspice failed at {corner}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return done.stdout
 
 
 def run(corner):
@@ -97,11 +126,7 @@ def run(corner):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "delay_cells.sp"
     path.write_text(deck())
-    done = subprocess.run([sys.executable, str(ROOT / "sizing" / "sim.py"), str(path), "--corner", corner],
-                          capture_output=True, text=True, cwd=ROOT)
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice failed at {corner}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    return parse(done.stdout)
+    return parse(simulate(path, corner))
 
 
 def write(corner, rows):
@@ -114,10 +139,10 @@ def write(corner, rows):
     return out
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", action="append")
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
     status = 0
     for corner in args.corner or corners():
         try:

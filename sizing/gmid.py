@@ -70,5 +70,18 @@ class Table:
         """The model's threshold at this length (read at the weak-inversion edge, gm/ID 20)."""
         return self.at(l_um, 20.0)["vth"]
 
+    def gm_id_for(self, l_um, column, target, lo, hi):
+        """The gm/ID in lo..hi at which `column` (id_per_um or vgs, both falling as gm/ID rises)
+        reaches `target` at this length: bisection on the table, 60 halvings."""
+        if not self.at(l_um, hi)[column] < target < self.at(l_um, lo)[column]:
+            raise ValueError(f"{column} {target:g} is outside gm/ID {lo}..{hi} at L={l_um} ({self.dev}, {self.corner})")
+        for _ in range(60):
+            mid = 0.5 * (lo + hi)
+            if self.at(l_um, mid)[column] > target:
+                lo = mid
+            else:
+                hi = mid
+        return 0.5 * (lo + hi)
+
     def width_um(self, current_a, l_um, gm_id):
         return current_a / self.at(l_um, gm_id)["id_per_um"]

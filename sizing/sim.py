@@ -61,14 +61,28 @@ def main():
     args = parser.parse_args()
     deck = Path(args.deck).resolve()
     text = deck.read_text()
-    title, _, body = text.partition("\n")
     folder = ROOT / "build" / "design" / deck.stem / (args.corner + (f"_s{args.seed}" if args.seed is not None else ""))
     folder.mkdir(parents=True, exist_ok=True)
+    lock = folder / ".running"
+    try:
+        lock.open("x").close()        # one run a folder: a second run of this deck and corner fails
+    except FileExistsError:
+        print(f"sim.py: {folder} is in use by another run (remove {lock} if none is running)", file=sys.stderr)
+        return 1
+    try:
+        return run(args, folder, text)
+    finally:
+        lock.unlink()
+
+
+def run(args, folder, text):
+    deck = Path(args.deck).resolve()
+    title, _, body = text.partition("\n")
     (folder / ".spiceinit").write_text(spiceinit())
-    run = folder / deck.name
-    run.write_text(f"{title}\n{header(corner(args.corner), args.seed)}{body}")
+    job = folder / deck.name
+    job.write_text(f"{title}\n{header(corner(args.corner), args.seed)}{body}")
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", ROOT=str(ROOT))
-    done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True, env=env,
+    done = subprocess.run(["ngspice", "-b", job.name], cwd=folder, capture_output=True, text=True, env=env,
                           timeout=args.minutes * 60)
     out = done.stdout + done.stderr
     (folder / "run.log").write_text(out)

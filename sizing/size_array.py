@@ -58,17 +58,8 @@ def unit_sigma(w_um, l_um, gm_id):
 
 
 def gmid_for_density(table, l_um, id_per_um):
-    """Invert the table: the gm/ID at which a device of this length carries id_per_um (bisection)."""
-    lo, hi = 3.0, 24.0
-    if not table.at(l_um, hi)["id_per_um"] < id_per_um < table.at(l_um, lo)["id_per_um"]:
-        raise ValueError(f"current density {id_per_um:g} A/um is outside gm/ID {lo}..{hi} at L={l_um}")
-    for _ in range(60):
-        mid = 0.5 * (lo + hi)
-        if table.at(l_um, mid)["id_per_um"] > id_per_um:
-            lo = mid
-        else:
-            hi = mid
-    return 0.5 * (lo + hi)
+    """Invert the table: the gm/ID (3..24) at which a device of this length carries id_per_um."""
+    return table.gm_id_for(l_um, "id_per_um", id_per_um, 3.0, 24.0)
 
 
 def _m1():

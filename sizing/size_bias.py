@@ -91,30 +91,12 @@ def _top(table, l_um, hi=26.0):
 
 def gmid_for_density(table, l_um, id_per_um, lo=2.0, hi=26.0):
     """The gm/ID at which a device of length l_um carries id_per_um (bisection on the table)."""
-    hi = _top(table, l_um, hi)
-    if not table.at(l_um, hi)["id_per_um"] < id_per_um < table.at(l_um, lo)["id_per_um"]:
-        raise ValueError(f"density {id_per_um:g} A/um is outside gm/ID {lo}..{hi} at L={l_um} ({table.corner})")
-    for _ in range(60):
-        mid = 0.5 * (lo + hi)
-        if table.at(l_um, mid)["id_per_um"] > id_per_um:
-            lo = mid
-        else:
-            hi = mid
-    return 0.5 * (lo + hi)
+    return table.gm_id_for(l_um, "id_per_um", id_per_um, lo, _top(table, l_um, hi))
 
 
 def gmid_for_vgs(table, l_um, vgs, lo=2.0, hi=26.0):
     """The gm/ID at which a device of length l_um has this Vgs (bisection on the table)."""
-    hi = _top(table, l_um, hi)
-    if not table.at(l_um, hi)["vgs"] < vgs < table.at(l_um, lo)["vgs"]:
-        raise ValueError(f"Vgs {vgs:.3f} is outside gm/ID {lo}..{hi} at L={l_um} ({table.corner})")
-    for _ in range(60):
-        mid = 0.5 * (lo + hi)
-        if table.at(l_um, mid)["vgs"] > vgs:
-            lo = mid
-        else:
-            hi = mid
-    return 0.5 * (lo + hi)
+    return table.gm_id_for(l_um, "vgs", vgs, lo, _top(table, l_um, hi))
 
 
 def rppd_length(r_ohm, w_um, rsh=RSH_RPPD):

@@ -108,10 +108,14 @@ Xbias avdd avss vref vbp vbp vbc dac_bias        ; op-amp output and vbp are one
 * ---- output wiring and supply decoupling
 XCwop outp avss cparasitic c=150f                ; estimate: central bus to the pad, ~600 um at 0.25 fF/um
 XCwon outn avss cparasitic c=150f
-XCdd1 dvdd dvss cap_cmim w=50u l=50u             ; dvdd decoupling, 4 x 3.7 pF: switch-gate charge
+* dvdd decoupling, 4 x 3.7 pF (kit MIM, 50 x 50 um): with the bench's 2 nF + 0.2 ohm at the pin,
+* four times as much moved neither the clock-edge dip nor the full-scale droop by more than 8%
+* (docs/notes/top-clock-feedthrough.md): at these edge rates the pin's series 0.2 ohm sets them
+XCdd1 dvdd dvss cap_cmim w=50u l=50u
 XCdd2 dvdd dvss cap_cmim w=50u l=50u
 XCdd3 dvdd dvss cap_cmim w=50u l=50u
 XCdd4 dvdd dvss cap_cmim w=50u l=50u
-XCda1 avdd avss cap_cmim w=50u l=50u             ; avdd decoupling, 2 x 3.7 pF
+* avdd decoupling, 2 x 3.7 pF
+XCda1 avdd avss cap_cmim w=50u l=50u
 XCda2 avdd avss cap_cmim w=50u l=50u
 .ends dac_top

@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+"""Write the README's results table from a sign-off run.
+
+Reads build/signoff/<config>/spec/values.csv (row, where, value, unit, netlist: written by
+`signoff run` or `signoff sim`), the limits of signoff/dac.limits.toml and signoff/pending, and
+replaces the block between the RESULTS markers in README.md with one line per locked row: its
+limit, the worst figure over its corners and samples, where it comes from (schematic, extracted
+layout or model), whether it is met, and the run that made it. A row the run did not report is
+printed as "not run", with its pending reason. Wall times per bench come from the run folders
+(first file written to last file written of each corner's run).
+
+    python3 docs/results.py --run build/signoff/dac --label "signoff run signoff/dac.toml, 2026-12-23"
+"""
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BEGIN, END = "<!-- RESULTS: written by docs/results.py -->", "<!-- /RESULTS -->"
+
+
+def limits():
+    with open(ROOT / "signoff" / "dac.limits.toml", "rb") as handle:
+        return tomllib.load(handle)["spec"]
+
+
+def pending():
+    rows = {}
+    path = ROOT / "signoff" / "pending"
+    for line in path.read_text().split("\n"):
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.partition(" ")
+            rows[key] = reason.strip()
+    return rows
+
+
+def values(run):
+    path = Path(run) / "spec" / "values.csv"
+    if not path.exists():
+        raise SystemExit(f"{path} is missing: run signoff first")
+    found = {}
+    with open(path) as handle:
+        for row in csv.DictReader(handle):
+            found.setdefault(row["row"], []).append(row)
+    return found
+
+
+def worst(spec, rows):
+    """The row's figure furthest on the wrong side of its bound (max: largest; min: smallest)."""
+    numbers = [(float(r["value"]), r) for r in rows]
+    if "max" in spec:
+        return max(numbers, key=lambda item: item[0])
+    return min(numbers, key=lambda item: item[0])
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f">= {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"<= {spec['max']:g}")
+    return " and ".join(parts) + f" {spec.get('unit', '')}".rstrip()
+
+
+def met(spec, value):
+    return ("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
+
+
+def wall_times(run):
+    """{bench: [seconds of each corner's run]} from the files of build/signoff/<config>/spec/<bench>/<corner>/."""
+    times = {}
+    for folder in sorted((Path(run) / "spec").glob("*/*")):
+        files = [p for p in folder.iterdir() if p.is_file()]
+        if not files:
+            continue
+        stamps = [p.stat().st_mtime for p in files]
+        times.setdefault(folder.parent.name, []).append(max(stamps) - min(stamps))
+    return times
+
+
+def table(run, label):
+    found = values(run)
+    open_rows = pending()
+    lines = ["| row | limit | figure | from | where | status |", "|---|---|---|---|---|---|"]
+    for spec in limits():
+        name = spec["name"]
+        rows = found.get(name)
+        if not rows:
+            reason = open_rows.get(f"dac:spec:{name}", "")
+            lines.append(f"| {name} | {limit_text(spec)} | not run | - | - | pending: {reason} |")
+            continue
+        value, row = worst(spec, rows)
+        status = "met" if met(spec, value) else "not met (pending)"
+        if spec.get("stretch"):
+            status += ", stretch"
+        lines.append(f"| {name} | {limit_text(spec)} | {value:.4g} {spec.get('unit', '')} | {row['netlist']} | "
+                     f"{row['where']} | {status} |")
+    lines.append("")
+    lines.append(f"Run: {label}. Every figure is the worst over the row's corners and mismatch samples; "
+                 "'from' says whether it comes from the schematic, an extracted layout or the model.")
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--run", default="build/signoff/dac")
+    parser.add_argument("--label", required=True)
+    args = parser.parse_args()
+    text = table(args.run, args.label)
+    times = wall_times(args.run)
+    if times:
+        text += "\n\nWall time of each bench's runs (seconds, one per corner and sample, side by side):\n\n"
+        text += "| bench | runs | longest s | each |\n|---|---|---|---|\n"
+        for bench, secs in sorted(times.items()):
+            text += f"| {bench} | {len(secs)} | {max(secs):.0f} | {' '.join(f'{s:.0f}' for s in secs)} |\n"
+    readme = (ROOT / "README.md").read_text()
+    block = f"{BEGIN}\n{text}\n{END}"
+    if BEGIN in readme:
+        readme = re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda _: block, readme, flags=re.S)
+    elif "RESULTS_TABLE" in readme:
+        readme = readme.replace("RESULTS_TABLE", block)
+    else:
+        raise SystemExit("README.md has no results block")
+    (ROOT / "README.md").write_text(readme)
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

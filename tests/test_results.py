@@ -1,0 +1,35 @@
+"""docs/results.py: the README's table picks each row's worst figure and fails without a run."""
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "docs"))
+import results  # noqa: E402
+
+
+def rows(*numbers):
+    return [{"value": str(n), "where": f"c{i}", "netlist": "schematic"} for i, n in enumerate(numbers)]
+
+
+@pytest.mark.parametrize("numbers", [(0.2, 0.7), (0.7, 0.2)])
+def test_worst_of_a_max_row_in_both_orders(numbers):
+    value, row = results.worst({"max": 0.5}, rows(*numbers))
+    assert value == 0.7
+
+
+@pytest.mark.parametrize("numbers", [(40.0, 60.0), (60.0, 40.0)])
+def test_worst_of_a_min_row_in_both_orders(numbers):
+    value, row = results.worst({"min": 55}, rows(*numbers))
+    assert value == 40.0
+
+
+def test_met_reads_both_bounds():
+    assert results.met({"min": 5.88, "max": 6.12}, 6.0)
+    assert not results.met({"min": 5.88, "max": 6.12}, 6.2)
+    assert not results.met({"min": 5.88, "max": 6.12}, 5.8)
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        results.values(tmp_path)

@@ -1,0 +1,24 @@
+# Clock edges reach the outputs through the off switches (settle row open at ff 0 C)
+
+**Seen:** step bench at ff_1p32V_0C (signoff sim step, schematic): the output never stays inside
+the 0.5 LSB band, because every clock edge, rising and falling, with the data unchanged, moves
+the differential output by ~0.55 LSB for ~100 ps (1.06 x the band). At tt and the ss corners the
+same spikes stay inside the band (settle 1.86 / 2.37 / 2.08 ns).
+
+**Cause (sizing/design/top_probe_hold.sp at ff 0 C, code 255 held):** each clock edge draws a
+current spike from dvdd (clock buffer, latch clock gates, decoder flip-flops); the dvdd pin dips
+1.56 mV. The off switch of every unit has its gate at dvdd through its driver's pull-up, so all
+255 off gates dip with it: through their gate-source capacitance they pull the cs nodes down
+(0.45 mV), which dips the on switches' current into outp (0.49 LSB), and through their
+gate-drain overlap they pull charge out of outn (0.37 LSB).
+
+**Tried:** four times the on-macro decoupling (dvdd 15 pF to 67 pF, avdd 7.4 pF to 34 pF of
+MIM): the clock-edge dip stayed at 1.56 mV and the step's dvdd droop went from 33 to 30 mV at tt
+(avdd 10.3 to 9.9 mV), since at these edge rates the bench's pin decoupling (2 nF with 0.2 ohm
+in series) and not the on-macro capacitance sets the pin's impedance. For 8% the area (4.5 x)
+was not worth it: the decoupling went back to 15 pF and 7.4 pF.
+
+**Still open (signoff/pending, dac:spec:settle):** the off level of the switch gates must come from
+a rail that the clock's current does not cross: the drivers' output stages on their own
+filtered dvdd branch (rppd and MIM), apart from the clock buffer, the latches' flip-flops and
+the decoder.
