@@ -12,7 +12,6 @@ exit 1 on any mismatch, a missing netlist, a missing or unparsed measurement or 
     python3 flow/decoder_spice_check.py [--corner tt_1p20V_27C] [--netlist build/decoder/dac_decoder.sp]
 """
 import argparse
-import math
 import re
 import subprocess
 import sys
@@ -20,6 +19,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+from sizing.ngmeas import measured  # noqa: E402
 NETLIST = ROOT / "build" / "decoder" / "dac_decoder.sp"
 PERIOD = 5.0   # ns
 FIRST = 10.0   # ns: first clk rising edge with rst_n high
@@ -81,23 +83,6 @@ def deck(netlist=NETLIST, vectors=VECTORS, step="5p"):
             lines.append(f".meas tran v{k}_{out} find v({out}) at={t:.2f}n")
     lines.append(".end")
     return "\n".join(lines) + "\n"
-
-
-def measured(found, key):
-    """The value of one measurement from {name: [value text, ...]}; raises when missing, twice, unparsed
-    or not finite."""
-    texts = found.get(key)
-    if not texts:
-        raise ValueError(f"measurement {key} is missing from the run")
-    if len(texts) > 1:
-        raise ValueError(f"measurement {key} is reported {len(texts)} times: {texts}")
-    try:
-        value = float(texts[0])
-    except ValueError:
-        raise ValueError(f"measurement {key} = {texts[0]!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ValueError(f"measurement {key} = {texts[0]!r} is not a finite number")
-    return value
 
 
 def compare(output, vdd, vectors=VECTORS):

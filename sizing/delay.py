@@ -24,6 +24,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+from sizing.ngmeas import measured  # noqa: E402
 TEMPLATE = ROOT / "sizing" / "design" / "delay_cells.sp"
 CELLS = ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_8", "sg13g2_inv_16",
          "sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_buf_4", "sg13g2_buf_8", "sg13g2_buf_16", "unit_stage"]
@@ -96,15 +99,7 @@ def parse(output, pairs=None):
         row = {"cell": cell, "load_ff": load}
         for key, name in (("tpdr", "tpd_rise_ps"), ("tpdf", "tpd_fall_ps"), ("slr", "slew_rise_ps"),
                           ("slf", "slew_fall_ps")):
-            texts = found.get(f"{key}_{t}")
-            if not texts:
-                raise ValueError(f"measurement {key}_{t} is missing from the run")
-            if len(texts) > 1:
-                raise ValueError(f"measurement {key}_{t} is reported {len(texts)} times: {texts}")
-            try:
-                value = float(texts[0])
-            except ValueError:
-                raise ValueError(f"measurement {key}_{t} = {texts[0]!r} is not a number") from None
+            value = measured(found, f"{key}_{t}")
             if not 0 < value < 3.5e-9:
                 raise ValueError(f"measurement {key}_{t} = {value} is outside 0..3.5 ns (the half period)")
             row[name] = round(value * 1e12, 2)
