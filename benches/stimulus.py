@@ -4,7 +4,7 @@
 One place defines what each bench plays, so the decks (through the files this script writes,
 benches/stim/<bench>.inc) and the measurements (measure/post.py) read the same sequence.
 
-Timing (architecture.md, signal flow): clk period 5 ns from t = 0 (rising at 0, falling at
+Timing (the macro's signal flow, README.md): clk period 5 ns from t = 0 (rising at 0, falling at
 2.5 ns + k x 5 ns at the source). Code j of a sequence is put on d at source falling edge j
 (50 ps ramps; code 0 of the list from t = 0), sampled by the decoder at the clk rising edge
 that follows, and launched by the next clk falling edge at the macro pin: launching edge j + 1,

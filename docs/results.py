@@ -5,8 +5,8 @@ Reads build/signoff/<config>/spec/values.csv (row, where, value, unit, netlist: 
 `signoff run` or `signoff sim`), the limits of signoff/dac.limits.toml and signoff/pending, and
 replaces the block between the RESULTS markers in README.md with one line per locked row: its
 limit, the worst figure over its corners and samples, where it comes from (schematic, extracted
-layout or model), whether it is met, and the run that made it. A row the run did not report is
-printed as "not run", with its pending reason. Wall times per bench come from the run folders
+layout or model), whether it is met, and the run that made it. A row the run gave no value for is
+printed so, with its pending reason. Wall times per bench come from the run folders
 (first file written to last file written of each corner's run).
 
     python3 docs/results.py --run build/signoff/dac --label "signoff run signoff/dac.toml, 2026-12-23"
@@ -70,14 +70,15 @@ def met(spec, value):
 
 
 def wall_times(run):
-    """{bench: [seconds of each corner's run]} from the files of build/signoff/<config>/spec/<bench>/<corner>/."""
+    """{bench: [(corner, seconds of its run)]} from the files of build/signoff/<config>/spec/<bench>/<corner>/:
+    first file written to last."""
     times = {}
     for folder in sorted((Path(run) / "spec").glob("*/*")):
         files = [p for p in folder.iterdir() if p.is_file()]
         if not files:
             continue
         stamps = [p.stat().st_mtime for p in files]
-        times.setdefault(folder.parent.name, []).append(max(stamps) - min(stamps))
+        times.setdefault(folder.parent.name, []).append((folder.name, max(stamps) - min(stamps)))
     return times
 
 
@@ -90,7 +91,9 @@ def table(run, label):
         rows = found.get(name)
         if not rows:
             reason = open_rows.get(f"dac:spec:{name}", "")
-            lines.append(f"| {name} | {limit_text(spec)} | not run | - | - | pending: {reason} |")
+            if spec.get("stretch") and not reason:
+                reason = "a stretch row (printed, gating nothing) of the model bench, which is not built yet (signoff/pending: model)"
+            lines.append(f"| {name} | {limit_text(spec)} | no value in the run | - | - | open: {reason} |")
             continue
         value, row = worst(spec, rows)
         status = "met" if met(spec, value) else "not met (pending)"
@@ -113,9 +116,10 @@ def main():
     times = wall_times(args.run)
     if times:
         text += "\n\nWall time of each bench's runs (seconds, one per corner and sample, side by side):\n\n"
-        text += "| bench | runs | longest s | each |\n|---|---|---|---|\n"
-        for bench, secs in sorted(times.items()):
-            text += f"| {bench} | {len(secs)} | {max(secs):.0f} | {' '.join(f'{s:.0f}' for s in secs)} |\n"
+        text += "| bench | runs | longest s | each run, s |\n|---|---|---|---|\n"
+        for bench, runs in sorted(times.items()):
+            each = ", ".join(f"{corner.replace('_sample_', ' s')} {secs:.0f}" for corner, secs in runs)
+            text += f"| {bench} | {len(runs)} | {max(secs for _, secs in runs):.0f} | {each} |\n"
     readme = (ROOT / "README.md").read_text()
     block = f"{BEGIN}\n{text}\n{END}"
     if BEGIN in readme:

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The thermometer switching order: which array slot each segment seg[i] switches.
 
-Slot k (k = 0..15) is the left half of row k plus the right half of row 15-k (architecture.md),
+Slot k (k = 0..15) is the left half of row k plus the right half of row 15-k (spice/dac_array.sp),
 so a linear gradient in x or y cancels inside every slot, and a slot's quadratic
 (centre-to-edge) error is that of its rows' distance from the centre, d = |k - 7.5| rows:
 q(k) = d^2 - mean(d^2) over the 16 rows (arbitrary units). Slot 7 holds the binary bits and the

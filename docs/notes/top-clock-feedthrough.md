@@ -2,7 +2,7 @@
 
 **Seen:** step bench at ff_1p32V_0C (signoff sim step, schematic): the output never stays inside
 the 0.5 LSB band, because every clock edge, rising and falling, with the data unchanged, moves
-the differential output by ~0.55 LSB for ~100 ps (1.06 x the band). At tt and the ss corners the
+the differential output by ~0.55 LSB for ~100 ps (1.10 x the band). At tt and the ss corners the
 same spikes stay inside the band (settle 1.86 / 2.37 / 2.08 ns).
 
 **Cause (sizing/design/top_probe_hold.sp at ff 0 C, code 255 held):** each clock edge draws a
