@@ -10,7 +10,7 @@ Timing (the macro's signal flow, README.md): clk period 5 ns from t = 0 (rising 
 that follows, and launched by the next clk falling edge at the macro pin: launching edge j + 1,
 counting the pin's falling edges from 0. Each code is read 4.9 ns after its launching edge.
 rst_n is low from t = 0 (through the operating point) and released at 1.25 ns, between edges;
-LEAD codes of 0 come first, so no measured code launches within 20 ns of the release.
+LEAD_IN codes of 0 come first, so no measured code launches within 20 ns of the release.
 
     python3 benches/stimulus.py          # rewrites benches/stim/*.inc
 """
@@ -24,7 +24,7 @@ FIRST_FALL = 2.5e-9        # source falling edge 0
 RAMP = 50e-12              # edge time of clk, data and rst_n at their sources
 RELEASE = 1.25e-9          # rst_n rises here
 READ_AFTER = 4.9e-9        # read each code this long after its launching edge
-LEAD = 3                   # codes of 0 played before a bench's own sequence
+LEAD_IN = 3                   # codes of 0 played before a bench's own sequence
 UNMEASURED = 20e-9         # after the release of rst_n
 
 # convert: 0 and 255 at the start and at the end; the carries and the binary codes between
@@ -46,9 +46,9 @@ POWER_CODES = 42           # 200 ns of pseudo-random codes after the first two
 
 
 def sequences():
-    """{bench: list of codes (the LEAD zeros included)}."""
+    """{bench: list of codes (the LEAD_IN zeros included)}."""
     rng = random.Random(POWER_SEED)
-    lead = [0] * LEAD
+    lead = [0] * LEAD_IN
     return {
         "convert": lead + CONVERT,
         "ramp": lead + list(range(256)),
@@ -66,7 +66,7 @@ def stop_time(codes):
 def window(codes):
     """The measured span: from the first measured code's launch (at the source) for 200 ns, or to
     the end of the run if that comes first (the power bench's averaging window)."""
-    start = FIRST_FALL + (LEAD + 1) * PERIOD
+    start = FIRST_FALL + (LEAD_IN + 1) * PERIOD
     return start, min(start + 200e-9, stop_time(codes))
 
 

@@ -38,7 +38,7 @@ def launches(t, clkpin, codes):
     if edges.size < len(codes) + 1:
         raise MeasureError(f"{edges.size} launching edges for {len(codes)} codes")
     launch = edges[1:len(codes) + 1]
-    first = launch[stim.LEAD]
+    first = launch[stim.LEAD_IN]
     if first < stim.RELEASE + stim.UNMEASURED:
         raise MeasureError(f"the first measured code launches {first * 1e9:.2f} ns after t = 0, within "
                            f"{stim.UNMEASURED * 1e9:.0f} ns of the release of rst_n")
@@ -49,9 +49,9 @@ def readings(wave, codes):
     """Differential output current (ip - in) read 4.9 ns after each measured code's launch."""
     t = wave["time"]
     launch = launches(t, wave["clkpin"], codes)
-    at = launch[stim.LEAD:] + stim.READ_AFTER
+    at = launch[stim.LEAD_IN:] + stim.READ_AFTER
     diff = wave["ip"] - wave["in"]
-    return np.array(codes[stim.LEAD:]), sample(t, diff, at), sample(t, wave["ip"], at), launch
+    return np.array(codes[stim.LEAD_IN:]), sample(t, diff, at), sample(t, wave["ip"], at), launch
 
 
 def convert(wave, codes):
@@ -59,7 +59,7 @@ def convert(wave, codes):
     error, lsb = endpoint_error(code, diff)
     full = ip[code == 255].mean()
     return {"error_lsb": error, "fullscale_ma": full * 1e3, "drift_lsb": drift(code, diff, lsb),
-            "lsb_ua": lsb / 2 * 1e6, "launch_edge_ns": launch[stim.LEAD] * 1e9}
+            "lsb_ua": lsb / 2 * 1e6, "launch_edge_ns": launch[stim.LEAD_IN] * 1e9}
 
 
 def ramp(wave, codes):
@@ -67,12 +67,12 @@ def ramp(wave, codes):
     dnl, inl = dnl_inl(code, diff)
     return {"dnl_lsb": float(np.abs(dnl).max()), "inl_lsb": float(np.abs(inl).max()),
             "dnl_worst_code": int(np.abs(dnl).argmax()), "fullscale_ma": ip[code == 255].mean() * 1e3,
-            "launch_edge_ns": launch[stim.LEAD] * 1e9}
+            "launch_edge_ns": launch[stim.LEAD_IN] * 1e9}
 
 
 def held_runs(codes):
-    """(index of the first code of a run, run length) for every run of equal codes after LEAD."""
-    runs, j = [], stim.LEAD
+    """(index of the first code of a run, run length) for every run of equal codes after LEAD_IN."""
+    runs, j = [], stim.LEAD_IN
     while j < len(codes):
         k = j
         while k < len(codes) and codes[k] == codes[j]:

@@ -26,7 +26,7 @@ def test_stimulus_changes_data_at_clk_falling_only():
 
 
 def test_no_measured_code_within_20_ns_of_reset_release():
-    first_launch = stim.FIRST_FALL + (stim.LEAD + 1) * stim.PERIOD
+    first_launch = stim.FIRST_FALL + (stim.LEAD_IN + 1) * stim.PERIOD
     assert first_launch >= stim.RELEASE + stim.UNMEASURED
 
 

@@ -176,7 +176,7 @@ def test_convert_reads_each_code_after_its_own_launching_edge():
     wave, launch = synth.record(codes, lambda c: c * LSB, delay=0.6e-9)
     t = wave["time"]
     diff = wave["ip"] - wave["in"]
-    j = codes.index(127, stim.LEAD)
+    j = codes.index(127, stim.LEAD_IN)
     early = (t >= launch[j] + 0.6e-9) & (t < launch[j] + 4.5e-9)
     diff[early] += 50 * LSB             # wrong until 4.5 ns after the launch
     wave["ip"], wave["in"] = (255 * synth.UNIT + diff) / 2, (255 * synth.UNIT - diff) / 2
@@ -197,8 +197,8 @@ def step_record(tail_up=0.0, tail_down=0.0, tau=2e-9):
     point), all but the spare on outp at code 255; an exponential tail of the given size (LSB)
     after either step."""
     codes = stim.sequences()["step"]
-    up_at = stim.LEAD
-    down_at = stim.LEAD + stim.STEP_HOLD
+    up_at = stim.LEAD_IN
+    down_at = stim.LEAD_IN + stim.STEP_HOLD
 
     def tails(t, launch):
         out = np.zeros_like(t)
@@ -234,7 +234,7 @@ def test_step_final_levels_are_dc_so_a_slow_tail_fails():
 def test_step_droop():
     wave, codes = step_record()
     t = wave["time"]
-    up = synth.falling_edges(len(codes) + 1)[1:][stim.LEAD]
+    up = synth.falling_edges(len(codes) + 1)[1:][stim.LEAD_IN]
     wave["dvddpin"] = wave["dvddpin"] - np.where((t > up + 0.2e-9) & (t < up + 0.5e-9), 0.025, 0.0)
     wave["avddpin"] = wave["avddpin"] - np.where((t > up + 0.2e-9) & (t < up + 0.5e-9), 0.004, 0.0)
     got = post.step(wave, codes)
@@ -249,7 +249,7 @@ def glitch_record(up_glitch, down_glitch, delay=0.6e-9, skew=0.2e-9):
 
     def pulses(t, launch):
         out = np.zeros_like(t)
-        for j in range(stim.LEAD + 1, len(codes)):
+        for j in range(stim.LEAD_IN + 1, len(codes)):
             a, b = codes[j - 1], codes[j]
             height = up_glitch if (a, b) == (127, 128) else down_glitch if (a, b) == (128, 127) else 0.0
             start = launch[j] + delay
