@@ -18,6 +18,12 @@ MIM): the clock-edge dip stayed at 1.56 mV and the step's dvdd droop went from 3
 in series) and not the on-macro capacitance sets the pin's impedance. For 8% the area (4.5 x)
 was not worth it: the decoupling went back to 15 pF and 7.4 pF.
 
+**Also measured (same deck, ff 0 C, with a copy of dac_top whose clock buffer was smaller):** the
+dvdd dip is 1.56 mV with sg13g2_buf_16, 1.41 mV with buf_8 and 1.17 mV with buf_4, and the
+largest excursion of the differential output below its held level 0.74, 0.71 and 0.52 LSB (of
+52.6 uA, ff's LSB; the probe's own reading, not the bench's band): a slower clock edge helps by
+30% at most, since the latches and the decoder draw their own share at each edge.
+
 **Still open (signoff/pending, dac:spec:settle):** the off level of the switch gates must come from
 a rail that the clock's current does not cross: the drivers' output stages on their own
 filtered dvdd branch (rppd and MIM), apart from the clock buffer, the latches' flip-flops and
