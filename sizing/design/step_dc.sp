@@ -3,7 +3,8 @@ step_dc: design-time check of the step bench's final level for code 255 (long ho
 * steers to outn, so I_total = ip + in there, and code 255 (all but the spare to outp) is
 * diff = I_total x (1 - 2/256). This deck holds code 255 for 2.5 us (7 loop time constants at
 * tt: crossover 0.36 MHz, tau 0.44 us) after a 0 -> 255 step and prints both.
-* Run: python3 sizing/sim.py sizing/design/step_dc.sp --corner tt_1p20V_27C   (~60 minutes)
+* Run: python3 sizing/sim.py sizing/design/step_dc.sp --corner tt_1p20V_27C --minutes 120  (~55 minutes
+* on a core of its own; the 30-minute default of sim.py is too short)
 .include sg13g2_stdcell.spice
 .include benches/harness.inc
 Vd0 d0_src 0 PWL(0 0 17.5n 0 17.55n {dvdd})

@@ -18,3 +18,8 @@ directions against DC levels, so a slow bias tail after either step fails the be
 slow the loop is (tests/test_measure.py, test_step_final_levels_are_dc_so_a_slow_tail_fails).
 The end of the 100 ns hold of code 255 lies 0.014 to 0.019 LSB from that DC level at tt and the
 two ss corners (the step bench's hold_end_lsb, schematic, signoff sim step).
+
+**Checked (sizing/design/step_dc.sp, tt_1p20V_27C, schematic, no mismatch):** after a 0 -> 255 step
+held for 2.5 us (seven loop time constants at tt), code 255 reads 1.1e-4 LSB from the level the
+bench takes from the operating point; 100 ns after the step it reads 3.2e-4 LSB from it, and
+after 1 us 1.3e-4 LSB.
