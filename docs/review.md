@@ -21,5 +21,5 @@ finding whose answer is a later part, listed in signoff/pending.
 | R12 | the extracted array would never be simulated | waits: the drawn array; signoff/pending keeps `dnl-extracted` and `settle-extracted`, and the README marks dnl and settle as schematic | open |
 | R13 | CI time: 24 transients and 12 model runs | measured (signoff sim, one bench alone on the machine): convert 245 s for 142.5 ns at tt, 1.7 s per simulated ns with the operating point and set-up; 1.2 s/ns of transient alone (sizing/design/top_probe.sp: 43.6 s for 36 ns); ramp and step: see README; reductions applied: dummies out of the netlist, only needed vectors saved. Measured and not applied: gear with reltol 1e-4 (2.3 x slower on the same 36 ns), KLU (4% faster), the decoder replaced by static sources (15% faster: the clock's edges, not the decoder, set the cost, so d_cosim would not bring the long runs into two 15-minute waves) ; CI prints each bench's wall time through README.md's table (docs/results.py from the run's folders): the CI run took 57 min 50 s, each ramp run 2,350 to 2,590 s | open: the long runs do not fit two waves in 30 minutes; signoff/pending `ci-time` |
 | C1 | minimum clock found at the slow corner, where dynamic latches leak least | not built yet: the minimum-clock bench runs at ff, 1.32 V, 100 C, both data values, clock stopped high and low (rule in signoff/pending `min-clock`) | open |
-| C2 | step bench too short to see a bias kick | step bench: both final levels are DC levels from the operating point (code 0: the operating point; code 255: its total array current x (1 - 2/256)), and both directions are judged against them (measure/post.py step); tests/test_measure.py: a 2 LSB tail with a 1 us time constant fails the bench; end of a 100 ns hold of code 255 lies 0.014 to 0.019 LSB from that DC level at tt and the ss corners (hold_end_lsb) | fixed; settle at ff_1p32V_0C stands open (clock-edge spikes of 0.55 LSB, signoff/pending) |
+| C2 | step bench too short to see a bias kick | step bench: both final levels are DC levels from the operating point (code 0: the operating point; code 255: its total array current x (1 - 2/256)), and both directions are judged against them (measure/post.py step); tests/test_measure.py: a 2 LSB tail with a 1 us time constant fails the bench; end of a 100 ns hold of code 255 lies 0.014 to 0.019 LSB from that DC level at tt and the ss corners (hold_end_lsb); sizing/design/step_dc.sp at tt: after a 2.5 us hold (seven loop time constants) code 255 lies 1.1e-4 LSB from it | fixed; settle at ff_1p32V_0C stands open (clock-edge spikes of 0.55 LSB, signoff/pending) |
 | C3 | glitch timed from the clock edge lets the converter's delay cancel glitch area | glitch bench: the ideal step is placed at the converter's own output delay, timed on 128 -> 129 (bit 0 alone), and the worse direction of 127 -> 128 and 128 -> 127 is taken (measure/post.py glitch); tests/test_measure.py checks a misplaced step's false area and both orders. Delay 0.55 / 0.81 / 0.80 / 0.41 ns, area 0.52 / 0.71 / 0.73 / 0.43 LSB*ns at tt / ss 100 C / ss 0 C / ff 0 C (signoff sim glitch, schematic) | fixed |
