@@ -24,11 +24,16 @@ sizes: tables
 	$(PYTHON) sizing/size.py
 
 # the decoder: SystemVerilog -> kit cells (yosys) -> SPICE netlist of kit-cell instances
-decoder: build/decoder/dac_decoder.sp
+decoder: build/decoder/dac_decoder.sp build/decoder/dac_decoder.vvp
 
 build/decoder/dac_decoder.sp: rtl/dac_decoder.sv flow/synth_decoder.ys flow/decoder_spice.py
 	yosys -q -c flow/synth_decoder.ys
 	$(PYTHON) flow/decoder_spice.py
+
+# the same RTL compiled for d_cosim (Icarus), played by the ramp bench in place of the kit cells
+build/decoder/dac_decoder.vvp: rtl/dac_decoder.sv benches/decoder_cosim.v
+	@mkdir -p build/decoder
+	iverilog -g2012 -o $@ benches/decoder_cosim.v rtl/dac_decoder.sv
 
 # design-time checks of the digital path (not part of make check: a few minutes each)
 decoder-check: decoder
@@ -42,23 +47,49 @@ latch-design: tables
 	$(PYTHON) sizing/sim.py sizing/design/latch_tran.sp --corner $(TT)
 	$(PYTHON) sizing/sim.py sizing/design/latch_tran.sp --corner ss_1p08V_0C
 
+# the drawn array: build/layout/dac_array.gds (kit PCells through KLayout, gdstk) and its picture
+.PHONY: layout check-layout cs-cap extracted
+layout: build/layout/dac_array.gds
+
+build/layout/dac_array.gds: layout/dac_array.py layout/pcell.py spice/dac_unit.sp sizing/array_map.py
+	$(PYTHON) layout/dac_array.py --png docs/dac_array.png
+
+# the drawn array's placement against the slot map: positions, dummy ring, gradient error per slot
+# (KLayout's Python module, in the image's $PYTHON_EXE)
+KPYTHON ?= $(PYTHON_EXE)
+check-layout: layout
+	$(KPYTHON) layout/check_placement.py build/layout/dac_array.gds
+
+# the extracted array as the converter's benches simulate it: Magic's netlist with each device's
+# fingers merged and the shorted dummies left out (layout/merge_fingers.py)
+extracted: build/extracted/dac_array_sim.spice
+
+build/extracted/dac_array_sim.spice: build/layout/dac_array.gds layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/dac_array.toml dac_array
+	$(PYTHON) layout/merge_fingers.py build/extracted/dac_array.spice $@
+
+# cs wiring capacitance per unit of slot current in the extracted array (design review R3)
+cs-cap: layout
+	$(SIGNOFF) extract signoff/dac_array.toml dac_array
+	$(PYTHON) layout/cs_cap.py build/extracted/dac_array.spice
+
 # committed, generated sources: rewrite them (tests check that they equal their generator's output)
 stimulus:
 	$(PYTHON) benches/stimulus.py
 
 # unit tests: measurements, sizes against the netlists, generated files, slot map, decoder netlist
-test: all
+test: all layout
 	$(PYTHON) -m pytest -q tests
 
 # the project's sign-off: every configuration in signoff/, whole; only SIGNOFF PASS is signed off
-signoff: all
+signoff: all layout extracted
 	@set -e; for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config; done
 
 pending:
 	@echo "== signoff/pending: figures not met and parts not built yet"; cat signoff/pending
 
 # the README's test command: unit tests, then sign-off, then the open items
-check: test signoff pending
+check: test check-layout signoff pending
 
 # the main job: the whole converter's convert bench at the typical corner, printing its figures
 convert: all
@@ -66,3 +97,40 @@ convert: all
 
 clean:
 	rm -rf build
+
+# mismatch of the array with its bias chain and switches (benches/array.sp): 30 seeds at typical and
+# ss 0 C, mean and 3 sigma of DNL, INL and full scale (outside make check; a few minutes)
+MISMATCH_CORNERS := tt_1p20V_27C ss_1p08V_0C
+.PHONY: mismatch
+mismatch:
+	@set -e; for c in $(MISMATCH_CORNERS); do \
+	  $(SIGNOFF) sim signoff/dac_array.toml array -j 2 --samples 30 --corner $$c --out build/mismatch/$$c; \
+	  $(PYTHON) -m measure.spread build/mismatch/$$c/spec/array --samples 30 | tee build/mismatch/$$c.md; \
+	done
+
+# ---- CORNER CROSSINGS (outside make check): each block's shortest bench once at each case of
+# sizing/crossings.toml, two runs at once, each in build/crossings/CASE/BENCH with its log beside
+# it; sizing/crossings.py collects the figures into docs/design/crossings.md. The bias and array
+# benches take seconds a case; glitch and step take minutes a run.
+CROSS_CONFIG := sizing/crossings.toml
+CROSS_CASES := ss_1p08V_0C ff_1p08V_100C ss_1p32V_100C ss_bcs_1p08V_100C ss_bcs_1p08V_0C \
+  ff_wcs_1p32V_0C ff_wcs_1p32V_100C tt_1p08V_drv1p32V_27C tt_1p32V_drv1p08V_27C
+CROSS_DRV_CASES := tt_1p08V_drv1p32V_27C tt_1p32V_drv1p08V_27C
+CROSS_BIAS_RUNS := $(foreach c,$(CROSS_CASES),$(foreach b,loop startup rout array,$(c)/$(b)))
+CROSS_CONV_RUNS := $(foreach c,$(CROSS_CASES),$(c)/glitch) $(foreach c,$(CROSS_DRV_CASES),$(c)/step)
+CROSS_RUN = xargs -P 2 -n 1 sh -c 'c=$${0%%/*}; b=$${0\#*/}; log=build/crossings/$$c/$$b.log; \
+  mkdir -p build/crossings/$$c; echo "start: $$(date -u +%Y-%m-%dT%H:%M:%SZ)" > $$log; \
+  $(SIGNOFF) sim $(CROSS_CONFIG) $$b --corner $$c -j 1 --out build/crossings/$$c/$$b >> $$log 2>&1; \
+  rc=$$?; echo "end: $$(date -u +%Y-%m-%dT%H:%M:%SZ) exit $$rc" >> $$log; echo "== $$c $$b"; tail -n 4 $$log'
+.PHONY: crossings crossings-bias crossings-converter crossings-doc
+crossings: crossings-bias crossings-converter
+	$(MAKE) crossings-doc
+
+crossings-bias: extracted
+	@printf '%s\n' $(CROSS_BIAS_RUNS) | $(CROSS_RUN)
+
+crossings-converter: decoder extracted
+	@printf '%s\n' $(CROSS_CONV_RUNS) | $(CROSS_RUN)
+
+crossings-doc:
+	$(PYTHON) sizing/crossings.py $(CROSS_CONFIG) build/crossings docs/design/crossings.md $(CROSS_BIAS_RUNS) $(CROSS_CONV_RUNS)

@@ -1,15 +1,16 @@
 convert: whole converter, code sequence at 200 MS/s, each code read 4.9 ns after its launching edge
-* Figures (measure/post.py convert, from the waveform written here): error_lsb (worst error from the
-* endpoint line), fullscale_ma (outp at code 255), drift_lsb (0 and 255 read at start and end)
+* CONVERTER AND STIMULUS
 .include benches/harness.inc
+.include build/decoder/dac_decoder.sp
 .include benches/stim/convert.inc
 
+* TRANSIENT
 .control
 set wr_singlescale
 set wr_vecnames
 save clk outp outn vmp#branch vmn#branch
-op
-tran 50p $&tstop
+option method=gear
+tran 50p $&tstop 0 500p
 let clkpin = v(clk)
 let ip = i(vmp)
 let in = i(vmn)

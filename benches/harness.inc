@@ -1,36 +1,27 @@
-* Harness of the whole-converter benches (convert, ramp, step, glitch, power): the macro as its
-* system drives it. Included by each deck, with that deck's code sequence (benches/stim/*.inc).
-* - avdd and dvdd: each from the board through 0.5 ohm + 1 nH (package) to its macro pin, with
-*   2 nF + 0.2 ohm of decoupling at the pin. avss and dvss join the chip's ground grid, which is
-*   the reference (node 0) of vref, the clock, the data and the 25 ohm loads: a 1 nH path in
-*   the ground alone rang the ground pins by 0.4 V on each full-scale step (docs/notes/
-*   bench-ground-bounce.md), which the SoC's ground grid does not do.
-* - clk: 200 MHz from a 50 ohm source with 50 ps edges; the launching edge is clk falling at the
-*   macro pin (node clk).
-* - d0..d7 and rst_n: from the sequence's PWL sources through kit buffers on the system's own
-*   logic supply (soc), changing at clk falling; rst_n low through the operating point.
-* - vref: 0.5 V through 1 kohm. test_en and test_idx: held low.
-* - outp, outn: an ammeter (Vmp, Vmn: current into the load) and 25 ohm each to ground.
+* harness: the whole converter as its system drives it (convert, ramp, step, glitch, power)
 .include spice/dac_top.sp
+.include benches/supplies.inc
 
+* SUPPLIES: each pair through the package, decoupled across the pair at its pins; the drivers'
+* pair (drvdd, drvss) sits at dvdd's level
 Vavdd avdd_src 0 {vdd}
-Rpka avdd_src avdd_pk 0.5
-Lpka avdd_pk avdd 1n
-Cdca avdd avdd_esr 2n
-Rdca avdd_esr 0 0.2
+Xpa avdd_src avdd avss supply_pair
 Vdvdd dvdd_src 0 {dvdd}
-Rpkd dvdd_src dvdd_pk 0.5
-Lpkd dvdd_pk dvdd 1n
-Cdcd dvdd dvdd_esr 2n
-Rdcd dvdd_esr 0 0.2
+Xpd dvdd_src dvdd dvss supply_pair
+.param drvdd = {dvdd}
+Vdrvdd drvdd_src 0 {drvdd}
+Xpr drvdd_src drvdd drvss supply_pair
 Vsoc soc 0 {dvdd}
 
+* REFERENCE
 Vref vref_src 0 0.5
 Rref vref_src vref 1k
 
+* CLOCK: 200 MHz, 50 ohm source, 50 ps edges; launching edge clk falling at the pin
 Vclk clk_src 0 PULSE(0 {dvdd} 0 50p 50p 2.45n 5n)
 Rclk clk_src clk 50
 
+* DATA AND RESET: the sequence's PWL sources through buffers on the system's logic supply
 Xbd0 d0 d0_src soc 0 sg13g2_buf_2
 Xbd1 d1 d1_src soc 0 sg13g2_buf_2
 Xbd2 d2 d2_src soc 0 sg13g2_buf_2
@@ -41,8 +32,10 @@ Xbd6 d6 d6_src soc 0 sg13g2_buf_2
 Xbd7 d7 d7_src soc 0 sg13g2_buf_2
 Xbrst rst_n rst_src soc 0 sg13g2_buf_2
 
-Xdut avdd 0 dvdd 0 vref clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 0 0 0 0 0 0 outp outn dac_top
+* MACRO: test_en and test_idx held low
+Xdut avdd avss dvdd dvss drvdd drvss vref clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 0 0 0 0 0 0 outp outn dac_top
 
+* LOADS: ammeter (current into the load) and 25 ohm to the board ground
 Vmp outp outp_r 0
 Rlp outp_r 0 25
 Vmn outn outn_r 0

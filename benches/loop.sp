@@ -1,17 +1,4 @@
 * loop: phase margin of the full-scale current loop (Tian probe between vdrv and vbp), full array load
-* The bias chain (dac_bias) drives the whole array at mid code 128: segments 0..7 (slots cs3, cs4,
-* cs5, cs2, cs6, cs12, cs13, cs7 as dac_top wires them) to outp, the rest and the spare to outn,
-* the switch gates held by the package-fed digital supply. Supplies through the package model:
-* 0.5 ohm + 1 nH in avdd and in dvdd (grounds on the chip grid), 2 nF + 0.2 ohm decoupling across each pair at the pins. vref
-* 0.5 V through 1 kohm. Outputs: 25 ohm per side to the board ground.
-* The probe: vprobe (0 V) opens the loop between the op-amp output vdrv and the gate line vbp;
-* iprobe draws current out of vbp. Two ac runs (voltage, then current injection) give the loop
-* gain T = 1 / (2 (i1 v2 - v1 i2) + v1 + i2) - 1, with v = v(vdrv) and i = i(vprobe) (Tian),
-* positive for negative feedback. Figures: ugf_mhz (first 0 dB crossing), pm_deg (180 + phase
-* there), gm_db (-|T| in dB where the phase first reaches -180 deg after the crossing; printed
-* only if the sweep reaches it). A figure that is not found is not printed (the row then fails);
-* nor is any figure when the loop gain's phase at 10 Hz is not within +-90 deg (positive feedback).
-* sizing/design/bias_tian_check.sp runs the same arithmetic on a loop of known gain.
 .include spice/dac_unit.sp
 .include spice/dac_array.sp
 .include spice/dac_switch.sp
@@ -20,30 +7,25 @@
 .include spice/dac_casbias.sp
 .include spice/dac_bias.sp
 
-* ---- supplies: avdd and dvdd through the package; avss and dvss on the chip's ground grid
-* (the board ground, as in benches/harness.inc)
+* SUPPLIES: each pair through the package, decoupled across the pair at its pins; the switch
+* gates sit on dvdd and dvss here (drvdd and drvss in dac_top, at dvdd's level)
+.include benches/supplies.inc
 vsa sa 0 {vdd}
-rpa sa sa1 0.5
-lpa sa1 avdd 1n
-vsas avss 0 0
-rda avdd da1 0.2
-cda da1 avss 2n
+xpa sa avdd avss supply_pair
 vsd sd 0 {dvdd}
-rpd sd sd1 0.5
-lpd sd1 dvdd 1n
-vsds dvss 0 0
-rdd dvdd dd1 0.2
-cdd dd1 dvss 2n
+xpd sd dvdd dvss supply_pair
 
-* ---- reference
+* REFERENCE
 vrs vrs 0 0.5
 rrs vrs vref 1k
 
-* ---- bias chain, probe, array at mid code
+* BIAS CHAIN, TIAN PROBE, ARRAY AT MID CODE 128
+* vprobe (0 V) opens the loop between the op-amp output vdrv and the gate line vbp; iprobe injects at vbp
 xbias avdd avss vref vdrv vbp vbc dac_bias
 vprobe vdrv vbp dc 0 ac 0
 iprobe vbp 0 dc 0 ac 0
 xarr avdd vbp vbc cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 cs16 cs17 cs18 cs19 cs20 dac_array
+* segments 0..7 (dac_top's slots) to outp, the rest and the spare to outn
 xs3 cs3 dvss dvdd outp outn dac_switch wt=16
 xs4 cs4 dvss dvdd outp outn dac_switch wt=16
 xs5 cs5 dvss dvdd outp outn dac_switch wt=16
@@ -67,6 +49,8 @@ xs20 cs20 dvdd dvss outp outn dac_switch wt=1
 rlp outp 0 25
 rln outn 0 25
 
+* MEASUREMENT: voltage, then current injection; the loop gain tl is positive for negative feedback
+* sizing/design/bias_tian_check.sp runs a copy of this arithmetic on loops of known gain: keep the two equal
 .control
 save vdrv vbp vprobe#branch
 op

@@ -1,15 +1,17 @@
-ramp: whole converter, code sequence at 200 MS/s, each code read 4.9 ns after its launching edge
-* Figures (measure/post.py ramp, from the waveform written here): dnl_lsb, inl_lsb (endpoint
-* line) from one reading of every code 0..255
+ramp: whole converter, codes 0 to 255 at 200 MS/s, decoder as d_cosim of its RTL
+* CONVERTER AND STIMULUS
 .include benches/harness.inc
+.include benches/decoder_cosim.inc
 .include benches/stim/ramp.inc
 
+* TRANSIENT
 .control
 set wr_singlescale
 set wr_vecnames
 save clk outp outn vmp#branch vmn#branch
-op
-tran 50p $&tstop
+option method=gear
+set xtrtol=7
+tran 50p $&tstop 0 500p
 let clkpin = v(clk)
 let ip = i(vmp)
 let in = i(vmn)

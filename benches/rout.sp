@@ -1,12 +1,4 @@
 * rout: output resistance of one unit cell with its switch on, output at 150 mV, bias loop closed
-* The whole bias chain (dac_bias: op-amp loop on the reference replicas, dac_casbias) sets vbp and
-* vbc (vdrv and vbp one net, as in dac_top) for ONE dac_unit, whose drain (cs) feeds a dac_switch
-* wt=1 with gp low (on, to outp) and gn high (outn off, 25 ohm to the board ground). The bench holds outp at
-* 150 mV with a source (vout); supplies through the package model (0.5 ohm + 1 nH, 2 nF + 0.2 ohm
-* at the pins); vref 0.5 V through 1 kohm; the switch gates from the package-fed digital supply.
-* rout_mohm = dV/dI at outp from a small-signal run at 1 Hz (loop closed: its gain there is its
-* dc gain): -1 / Re(i(vout)) for 1 V on vout (i(vout) is the current the unit drives into outp,
-* which falls as outp rises); the unit's dc current into outp is echoed as a note.
 .include spice/dac_unit.sp
 .include spice/dac_switch.sp
 .include spice/dac_opamp.sp
@@ -14,32 +6,27 @@
 .include spice/dac_casbias.sp
 .include spice/dac_bias.sp
 
-* ---- supplies: avdd and dvdd through the package; avss and dvss on the chip's ground grid
-* (the board ground, as in benches/harness.inc)
+* SUPPLIES: each pair through the package, decoupled across the pair at its pins; the switch
+* gates sit on dvdd and dvss here (drvdd and drvss in dac_top, at dvdd's level)
+.include benches/supplies.inc
 vsa sa 0 {vdd}
-rpa sa sa1 0.5
-lpa sa1 avdd 1n
-vsas avss 0 0
-rda avdd da1 0.2
-cda da1 avss 2n
+xpa sa avdd avss supply_pair
 vsd sd 0 {dvdd}
-rpd sd sd1 0.5
-lpd sd1 dvdd 1n
-vsds dvss 0 0
-rdd dvdd dd1 0.2
-cdd dd1 dvss 2n
+xpd sd dvdd dvss supply_pair
 
-* ---- reference
+* REFERENCE
 vrs vrs 0 0.5
 rrs vrs vref 1k
 
-* ---- bias chain, one unit, its switch on
+* BIAS CHAIN (vdrv and vbp one net, as in dac_top), ONE UNIT, ITS SWITCH ON TO outp
 xbias avdd avss vref vbp vbp vbc dac_bias
 xu avdd vbp vbc cs dac_unit
 xsw cs dvss dvdd outp outn dac_switch wt=1
 vout outp 0 dc 0.15 ac 1
 rln outn 0 25
 
+* MEASUREMENT: small signal at 1 Hz, where the loop's gain is its dc gain; i(vout) is the unit's current into outp,
+* which falls as outp rises, so -Re(i(vout)) for 1 V on vout is the output conductance
 .control
 save vout#branch
 op

@@ -1,16 +1,4 @@
 * startup: the bias chain and the array from a supply ramp, every node at 0 (uic)
-* dac_bias (vdrv and vbp joined as in dac_top) and the whole array at mid code 128 (segments 0..7
-* to outp, the rest and the spare to outn). avdd and dvdd ramp from 0 to {vdd}, {dvdd} in 1 us
-* through the package model (0.5 ohm + 1 nH, 2 nF + 0.2 ohm at the pins); vref 0.5 V through
-* 1 kohm. Case 1: vref ramps with the supplies (0 to 0.5 V in 1 us). Case 2: vref stays at 0
-* until 5 us (avdd long up), then ramps in 1 us.
-* The figure is judged on the total array current i(vmp) + i(vmn) (outp + outn): settle_us is
-* the time after which it stays within 1% of its final value; late_settle_us is the same for
-* case 2, counted from the start of vref's ramp (5 us). The final value is the mean of the last
-* 2 us of the run (18 us after the ramp it waits for); if the current moves by more than 0.2%
-* there, no figure is printed (the row then fails). The search walks back from the end to the
-* last point outside the band and interpolates the crossing.
-* sizing/design/bias_startup_check.sp runs the same arithmetic on waveforms of known answer.
 .include spice/dac_unit.sp
 .include spice/dac_array.sp
 .include spice/dac_switch.sp
@@ -19,29 +7,23 @@
 .include spice/dac_casbias.sp
 .include spice/dac_bias.sp
 
-* ---- supplies: avdd and dvdd through the package; avss and dvss on the chip's ground grid
-* (the board ground, as in benches/harness.inc)
+* SUPPLIES: each pair through the package, decoupled across the pair at its pins; the switch
+* gates sit on dvdd and dvss here (drvdd and drvss in dac_top, at dvdd's level)
+.include benches/supplies.inc
 vsa sa 0 pwl(0 0 1u {vdd})
-rpa sa sa1 0.5
-lpa sa1 avdd 1n
-vsas avss 0 0
-rda avdd da1 0.2
-cda da1 avss 2n
+xpa sa avdd avss supply_pair
 vsd sd 0 pwl(0 0 1u {dvdd})
-rpd sd sd1 0.5
-lpd sd1 dvdd 1n
-vsds dvss 0 0
-rdd dvdd dd1 0.2
-cdd dd1 dvss 2n
+xpd sd dvdd dvss supply_pair
 
-* ---- reference: case 1 ramps with the supplies (tvr ~ 0); case 2 starts at tvr = 5 us
+* REFERENCE: case 1 ramps with the supplies (tvr ~ 0); case 2 starts at tvr = 5 us
 .param tvr=1n
 vrs vrs 0 pwl(0 0 {tvr} 0 {tvr+1u} 0.5)
 rrs vrs vref 1k
 
-* ---- bias chain (vdrv and vbp one net, as in dac_top), array at mid code
+* BIAS CHAIN (vdrv and vbp one net, as in dac_top), ARRAY AT MID CODE 128
 xbias avdd avss vref vbp vbp vbc dac_bias
 xarr avdd vbp vbc cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 cs16 cs17 cs18 cs19 cs20 dac_array
+* segments 0..7 (dac_top's slots) to outp, the rest and the spare to outn
 xs3 cs3 dvss dvdd outp outn dac_switch wt=16
 xs4 cs4 dvss dvdd outp outn dac_switch wt=16
 xs5 cs5 dvss dvdd outp outn dac_switch wt=16
@@ -62,15 +44,18 @@ xs17 cs17 dvdd dvss outp outn dac_switch wt=2
 xs18 cs18 dvdd dvss outp outn dac_switch wt=4
 xs19 cs19 dvdd dvss outp outn dac_switch wt=8
 xs20 cs20 dvdd dvss outp outn dac_switch wt=1
+* AMMETERS AND LOADS
 vmp outp outpr 0
 vmn outn outnr 0
 rlp outpr 0 25
 rln outnr 0 25
 
 
+* MEASUREMENT: the total array current into 1% of its final value (the mean of the last 2 us)
+* sizing/design/bias_startup_check.sp runs a copy of this arithmetic on waveforms of known answer: keep the two equal
 .control
 save vmp#branch vmn#branch vbp vbc vref
-* ---- case 1
+* CASE 1: vref with the supplies
 tran 5n 20u 0 20n uic
 let itot = i(vmp) + i(vmn)
 let tt = time
@@ -106,7 +91,7 @@ else
   end
 end
 let j = 0
-* ---- case 2: vref late
+* CASE 2: vref from 5 us, late_settle_us counted from there
 alterparam tvr = 5u
 reset
 tran 5n 25u 0 20n uic

@@ -1,15 +1,15 @@
 #!/usr/bin/env python3
 """Write the README's results table from a sign-off run.
 
-Reads build/signoff/<config>/spec/values.csv (row, where, value, unit, netlist: written by
-`signoff run` or `signoff sim`), the limits of signoff/dac.limits.toml and signoff/pending, and
-replaces the block between the RESULTS markers in README.md with one line per locked row: its
-limit, the worst figure over its corners and samples, where it comes from (schematic, extracted
-layout or model), whether it is met, and the run that made it. A row the run gave no value for is
-printed so, with its pending reason. Wall times per bench come from the run folders
-(first file written to last file written of each corner's run).
+Reads build/signoff/<config>/spec/values.csv of each configuration's run (row, where, value,
+unit, netlist: written by `signoff run`), the limits of signoff/<config>.limits.toml and
+signoff/pending, and replaces the block between the RESULTS markers in README.md with one line
+per locked row: its limit, the worst figure over its corners and samples, where it comes from
+(schematic, extracted layout or model), whether it is met. A row the run gave no value for is
+printed so, with its pending reason. Wall times per bench come from the run folders (first file
+written to last file written of each corner's run), and their sum in core-minutes.
 
-    python3 docs/results.py --run build/signoff/dac --label "signoff run signoff/dac.toml, 2026-12-23"
+    python3 docs/results.py --run build/signoff/dac --run build/signoff/dac_array --label "..."
 """
 import argparse
 import csv
@@ -22,8 +22,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BEGIN, END = "<!-- RESULTS: written by docs/results.py -->", "<!-- /RESULTS -->"
 
 
-def limits():
-    with open(ROOT / "signoff" / "dac.limits.toml", "rb") as handle:
+def limits(config):
+    with open(ROOT / "signoff" / f"{config}.limits.toml", "rb") as handle:
         return tomllib.load(handle)["spec"]
 
 
@@ -82,15 +82,30 @@ def wall_times(run):
     return times
 
 
-def table(run, label):
-    found = values(run)
+def core_minutes(times):
+    """Sum of every run's wall time, in minutes: each run holds one core."""
+    return sum(secs for runs in times.values() for _, secs in runs) / 60.0
+
+
+def table(runs, label):
     open_rows = pending()
     lines = ["| row | limit | figure | from | where | status |", "|---|---|---|---|---|---|"]
-    for spec in limits():
+    for run in runs:
+        config = Path(run).name
+        lines += config_rows(config, values(run), open_rows)
+    lines.append("")
+    lines.append(f"Run: {label}. Every figure is the worst over the row's corners and mismatch samples; "
+                 "'from' says whether it comes from the schematic, an extracted layout or the model.")
+    return "\n".join(lines)
+
+
+def config_rows(config, found, open_rows):
+    lines = []
+    for spec in limits(config):
         name = spec["name"]
         rows = found.get(name)
         if not rows:
-            reason = open_rows.get(f"dac:spec:{name}", "")
+            reason = open_rows.get(f"{config}:spec:{name}", "")
             if spec.get("stretch") and not reason:
                 reason = "a stretch row (printed, gating nothing) of the model bench, which is not built yet (signoff/pending: model)"
             lines.append(f"| {name} | {limit_text(spec)} | no value in the run | - | - | open: {reason} |")
@@ -101,25 +116,27 @@ def table(run, label):
             status += ", stretch"
         lines.append(f"| {name} | {limit_text(spec)} | {value:.4g} {spec.get('unit', '')} | {row['netlist']} | "
                      f"{row['where']} | {status} |")
-    lines.append("")
-    lines.append(f"Run: {label}. Every figure is the worst over the row's corners and mismatch samples; "
-                 "'from' says whether it comes from the schematic, an extracted layout or the model.")
-    return "\n".join(lines)
+    return lines
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--run", default="build/signoff/dac")
+    parser.add_argument("--run", action="append", required=True, help="build/signoff/<config>, once each")
     parser.add_argument("--label", required=True)
     args = parser.parse_args()
     text = table(args.run, args.label)
-    times = wall_times(args.run)
-    if times:
-        text += "\n\nWall time of each bench's runs (seconds, one per corner and sample, side by side):\n\n"
-        text += "| bench | runs | longest s | each run, s |\n|---|---|---|---|\n"
-        for bench, runs in sorted(times.items()):
-            each = ", ".join(f"{corner.replace('_sample_', ' s')} {secs:.0f}" for corner, secs in runs)
-            text += f"| {bench} | {len(runs)} | {max(secs for _, secs in runs):.0f} | {each} |\n"
+    times = {}
+    for run in args.run:
+        for bench, runs in wall_times(run).items():
+            times[f"{Path(run).name}: {bench}"] = runs
+    if not times:
+        raise SystemExit("no run folders with files: no wall times to report")
+    text += "\n\nWall time of each bench's runs (seconds, one per corner and sample, side by side):\n\n"
+    text += "| bench | runs | longest s | each run, s |\n|---|---|---|---|\n"
+    for bench, runs in sorted(times.items()):
+        each = ", ".join(f"{corner.replace('_sample_', ' s')} {secs:.0f}" for corner, secs in runs)
+        text += f"| {bench} | {len(runs)} | {max(secs for _, secs in runs):.0f} | {each} |\n"
+    text += f"\nSum of the runs: {core_minutes(times):.0f} core-minutes.\n"
     readme = (ROOT / "README.md").read_text()
     block = f"{BEGIN}\n{text}\n{END}"
     if BEGIN in readme:

@@ -25,11 +25,14 @@ from measure import MeasureError  # noqa: E402
 from measure.dynamic import glitch_area, output_delay, settle_time  # noqa: E402
 from measure.edges import launching_edges  # noqa: E402
 from measure.static import dnl_inl, drift, endpoint_error  # noqa: E402
-from measure.wave import mean_over, read, sample  # noqa: E402
+from measure.wave import mean_over, read, sample, window  # noqa: E402
 
 UNITS = 256             # array units, the spare included
 LEVEL_WINDOW = 1e-9     # a held code's level: mean over the last ns before the next launching edge
 DROOP_WINDOW = 10e-9    # supply droop: lowest pin voltage within this time after a launching edge
+HELD_AFTER = 4          # held-code feedthrough: cycles from this many launching edges after a change
+PAIRS = (("dvddpin", "droop_mv"), ("avddpin", "avdd_droop_mv"), ("drvpin", "drv_droop_mv"))
+GROUNDS = ("avssg", "dvssg", "drvssg")   # ground pins against the board ground
 
 
 def launches(t, clkpin, codes):
@@ -82,6 +85,42 @@ def held_runs(codes):
     return runs
 
 
+def cycle_excursion(t, diff, launch, j, lsb):
+    """Largest distance of diff from its mean over the cycle [launch j, launch j + 1], in LSB."""
+    start, stop = launch[j], launch[j + 1]
+    level = mean_over(t, diff, start, stop)
+    _, values = window(t, diff, start, stop)
+    return float(np.abs(values - level).max()) / lsb
+
+
+def feedthrough(t, diff, launch, codes, lsb):
+    """Held-code feedthrough: {code: largest excursion of diff from its own cycle's mean, in LSB},
+    over every clock cycle [launch j, launch j + 1] whose code equals the HELD_AFTER codes before
+    it and the code after it: the data unchanged at the pins through the cycle (the next code's
+    data arrive at launch j), the last change long past."""
+    worst = {}
+    for j in range(max(HELD_AFTER, stim.LEAD_IN), min(len(codes) - 1, launch.size - 1)):
+        if any(codes[k] != codes[j] for k in range(j - HELD_AFTER, j + 2)):
+            continue
+        worst[codes[j]] = max(worst.get(codes[j], 0.0), cycle_excursion(t, diff, launch, j, lsb))
+    if not worst:
+        raise MeasureError(f"no cycle holds its code for {HELD_AFTER} launching edges before it and one after")
+    return worst
+
+
+def data_kick(t, diff, launch, codes, lsb):
+    """Largest excursion (LSB) of a held output in the cycle in which the next, different code's
+    data arrive at the pins (the last cycle of a hold of at least HELD_AFTER + 1 cycles)."""
+    worst = None
+    for j in range(max(HELD_AFTER, stim.LEAD_IN), min(len(codes) - 1, launch.size - 1)):
+        if codes[j + 1] != codes[j] and all(codes[k] == codes[j] for k in range(j - HELD_AFTER, j)):
+            size = cycle_excursion(t, diff, launch, j, lsb)
+            worst = size if worst is None else max(worst, size)
+    if worst is None:
+        raise MeasureError("no held code is followed by a change")
+    return worst
+
+
 def step(wave, codes):
     t = wave["time"]
     diff = wave["ip"] - wave["in"]
@@ -104,15 +143,26 @@ def step(wave, codes):
     up_ns = settle_time(t, diff, up, final_full, 0.5 * lsb, down) * 1e9
     down_ns = settle_time(t, diff, down, final_zero, 0.5 * lsb, t[-1]) * 1e9
     held = (mean_over(t, diff, down - LEVEL_WINDOW, down) - final_full) / lsb
+    held_codes = feedthrough(t, diff, launch, codes, lsb)
+    if set(held_codes) != {0, 255}:
+        raise MeasureError(f"held-code feedthrough measured at codes {sorted(held_codes)}, not at 255 and 0")
     out = {"settle_ns": max(up_ns, down_ns), "settle_up_ns": up_ns, "settle_down_ns": down_ns,
-           "hold_end_lsb": held, "up_edge_ns": up * 1e9, "down_edge_ns": down * 1e9}
-    for pin, name in (("dvddpin", "droop_mv"), ("avddpin", "avdd_droop_mv")):
+           "hold_end_lsb": held, "up_edge_ns": up * 1e9, "down_edge_ns": down * 1e9,
+           "feedthrough_lsb": max(held_codes.values()), "feedthrough_255_lsb": held_codes[255],
+           "feedthrough_0_lsb": held_codes[0], "data_kick_lsb": data_kick(t, diff, launch, codes, lsb)}
+    for pin, name in PAIRS:
         worst = 0.0
         for edge in (up, down):
             before = mean_over(t, wave[pin], edge - LEVEL_WINDOW, edge)
             inside = (t >= edge) & (t <= edge + DROOP_WINDOW)
             worst = max(worst, before - float(wave[pin][inside].min()))
         out[name] = worst * 1e3
+    bounce = 0.0
+    for pin in GROUNDS:
+        for edge in (up, down):
+            inside = (t >= edge) & (t <= edge + DROOP_WINDOW)
+            bounce = max(bounce, float(np.abs(wave[pin][inside]).max()))
+    out["ground_mv"] = bounce * 1e3
     return out
 
 
@@ -159,7 +209,7 @@ def glitch(wave, codes, slots=20):
 
 BENCHES = {"convert": (convert, ["clkpin", "ip", "in"]),
            "ramp": (ramp, ["clkpin", "ip", "in"]),
-           "step": (step, ["clkpin", "ip", "in", "dvddpin", "avddpin"]),
+           "step": (step, ["clkpin", "ip", "in"] + [pin for pin, _ in PAIRS] + list(GROUNDS)),
            "glitch": (glitch, ["clkpin", "ip", "in"] + [f"cs{k}" for k in range(1, 21)])}
 
 

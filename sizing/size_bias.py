@@ -1,8 +1,8 @@
 """Sizes of the bias chain: dac_opamp, dac_ref, dac_casbias (and the passives of dac_bias).
 
 Every size comes from the gm/ID tables (build/tables) and the unit's own sizes (sizing/size_array.py):
-  - dac_ref: four replicas of the unit (XM1 + cascode XM2, the very W, L and ng of dac_unit) into
-    the rppd Rset = Vref / (4 x 23.53 uA); Rset's length from the kit's rppd formula (sheet
+  - dac_ref: N_REF replicas of the unit (XM1 + cascode XM2, the very W, L and ng of dac_unit) into
+    the rppd Rset = Vref / (N_REF x 23.53 uA); Rset's length from the kit's rppd formula (sheet
     resistance over width + 12 nm, plus a head of 35 ohm um / w at each end: resistors_mod.lib;
     sizing/design/bias_rppd.sp checks it against ngspice).
   - the loop (op-amp gain x gm_ref x Rset, gm_ref x Rset = (gm/ID of M1) x Vref): crossover
@@ -11,7 +11,11 @@ Every size comes from the gm/ID tables (build/tables) and the unit's own sizes (
     the vbp decoupling + wire; the Miller zero resistor puts the zero at ZERO_RATIO x p2.
   - dac_casbias: the diode XMD gives vbc = avdd - Vsg(XMD) so that M1's Vsd = Vsg(XMD) - Vsg(M2)
     = Vdsat1 + 50 mV at ss_1p08V_0C (headroom corner); cascode_margins() gives the figure at every
-    corner from the tables.
+    corner from the tables. The branch carries N_CAS unit currents (XMP = N_CAS unit M1s of the
+    unit's own fingers) so that XMD and the NMOS mirror have the area for matching: vbc_sigma()
+    gives sigma(vbc) from the kit's mismatch coefficients.
+  - mirrors: every mirror of the op-amp's bias diode XMB is built of XMB's own finger (width W_FB,
+    L_NB), so the narrow-width effect is the same in each and the ratios are finger counts.
 
 size() returns sizing.size.Device rows; passives() the rppd and cap_cmim sizes that the netlists use;
 report() prints the figures the design note quotes:  python3 sizing/size_bias.py
@@ -30,7 +34,7 @@ from sizing.gmid import Table
 from sizing.size import Device, rounded
 
 I_UNIT = 23.53e-6          # one LSB, A
-N_REF = 4                  # unit replicas in dac_ref
+N_REF = 8                  # unit replicas in dac_ref: their mismatch against the array's mean, 0.6% / sqrt(8)
 N_UNITS = 256              # gates on vbp in the array (255 + spare)
 VREF = 0.5                 # V, from the bench
 TYPICAL = "tt_1p20V_27C"
@@ -57,19 +61,29 @@ C_WIRE = 50e-15            # bias-to-array route estimate, per net (vbp, vbc): ~
 # --- op-amp devices
 I_BIAS = 10e-6             # A, rppd into the NMOS diode XMB at typical
 L_NB, GMID_NB = 2.0, 12.0  # NMOS bias family (XMB, tail XM5, second-stage sink XM7), long L for matching
+I_FINGER = 1.0e-6          # A, one finger of the NMOS bias family at tt: XMB is I_BIAS / I_FINGER fingers
 L_IN, GMID_IN = 4.0, 22.0  # NMOS input pair: long L (Vth ~0.2 V) at vcm 0.5 V, weak inversion: most gate area (offset)
 L_P, GMID_P = 0.5, 12.0    # PMOS second stage XM6
-L_LOAD = 2.0               # PMOS mirror load XM3/XM4: long L (offset); its gm/ID gives Vsg(XM3) = Vsg(XM6) at tt (no systematic offset)
+L_LOAD = 4.0               # PMOS mirror load XM3/XM4: long L (offset: 4x the area of L 2 um); its gm/ID gives Vsg(XM3) = Vsg(XM6) at tt (no systematic offset)
 NG_BIG = 2                 # fingers for the wide devices
 
 # --- casbias
 VSD1_MARGIN = 0.05         # M1 at Vdsat + 50 mV
-I_CAS_RATIO = 1            # casbias branch current in units (XMP is one unit M1)
+VBC_SIGMA = 0.00153        # sigma(vbc) from vbc_sigma() (mismatch): M1 is set 3 sigma above its 50 mV, so that a
+                           # 3-sigma vbc keeps it there; vbc_sigma() must stay at or below this figure
+I_CAS_RATIO = 2            # casbias branch current in units (XMP is two unit M1s): area for matching
+L_XMD = 1.0                # vbc diode: 4x M2's length, 25x the area of a 0.25 um diode at the same current
+                           # (sigma(Vt) 0.8 mV, not 4 mV); its threshold no longer tracks M2's by length, so the
+                           # per-corner check below (tables + SIM_GAP) carries the difference
+L_XMN = 4.0                # NMOS mirror of the casbias branch: long L for matching (sigma(I)/I 0.3% a device)
 # M1's Vsd - Vdsat in simulation (sizing/design/bias_op.sp, array at mid code) minus the table
-# figure of _margins(), per corner, for XMD at 1.30 um: the tables hold XMD at Vsd
-# 0.6 V (it sits at ~0.8 V) and M2 at 0.3 V (it sits at 0.3 to 0.46 V), and XMP's current grows
-# with its larger Vsd. XMD is sized so that table + gap >= 50 mV at every corner.
-SIM_GAP = {"tt_1p20V_27C": -0.008, "ss_1p08V_100C": -0.032, "ss_1p08V_0C": -0.022, "ff_1p32V_0C": 0.011}
+# figure of _margins(), per corner, for XMD at 7.36 / 1.0 um (N_CAS 2): the tables hold XMD at
+# Vsd 0.6 V (it sits at ~0.8 V) and M2 at 0.3 V (it sits at 0.14 to 0.45 V), XMP's current grows
+# with its larger Vsd, and XMD (L 1 um) and M2 (L 0.25 um) differ in threshold by a corner-dependent
+# amount. XMD is sized so that table + gap >= 50 mV + 3 sigma(vbc) at every corner.
+SIM_GAP = {"tt_1p20V_27C": 0.0058, "ss_1p08V_100C": -0.0220, "ss_1p08V_0C": -0.0082, "ff_1p32V_0C": 0.0267}
+# kit mismatch (sg13g2_moslv_mismatch.lib): sigma(Vt) per sqrt(WL um2)
+NMOS_AVT, PMOS_AVT = 3.9e-3, 2.2e-3
 
 
 def _rows_unit():
@@ -154,6 +168,13 @@ def _opamp():
             "w_p": w_p, "g_load": g_load, "w6": w6, "r_bias": r_bias, "vgs_b": p_nb["vgs"]}
 
 
+def nmos_fingers(op):
+    """Finger width of the NMOS bias family and the finger counts of XMB, XM5 and XM7."""
+    nb = round(I_BIAS / I_FINGER)
+    wf = rounded(op["w_b"] / nb)
+    return wf, nb, max(1, round(op["i_tail"] / I_FINGER)), max(1, round(op["i6"] / I_FINGER))
+
+
 def _diode(extra=0.0):
     """XMD (diode at vbc) with Vsg(XMD) = Vsg(M2) + Vdsat1 + 50 mV + extra at the headroom corner."""
     m1, m2 = _rows_unit()
@@ -162,9 +183,9 @@ def _diode(extra=0.0):
     vsg2 = t2.at(m2.l_um, gmid_for_density(t2, m2.l_um, I_UNIT / m2.w_um))["vgs"]
     target = vsg2 + u["vdsat"] + VSD1_MARGIN + extra
     td = Table("pmos", HEADROOM, vds=0.6, vsb=0.0)   # diode: Vsd = Vsg ~ 0.8 V
-    l_d = m2.l_um                                    # same length as M2: their thresholds track
+    l_d = L_XMD
     g_d = gmid_for_vgs(td, l_d, target)
-    w_d = rounded(I_CAS_RATIO * I_UNIT / td.at(l_d, g_d)["id_per_um"], 0.01 * NG_BIG)
+    w_d = rounded(I_CAS_RATIO * I_UNIT / td.at(l_d, g_d)["id_per_um"], 0.01 * NG_BIG * I_CAS_RATIO)
     return {"l_d": l_d, "w_d": w_d, "gmid_d": g_d, "vsg_d": target, "vsg2": vsg2, "extra": extra}
 
 
@@ -183,26 +204,46 @@ def _margins(cb):
 
 
 def _casbias():
-    """XMD sized at the headroom corner, then raised until M1 keeps >= 50 mV above Vdsat at every corner."""
+    """XMD sized at the headroom corner, then moved until the worst corner keeps M1 50 mV + 3 sigma(vbc) above Vdsat."""
     extra = 0.0
     for _ in range(20):
         cb = _diode(extra)
         worst = min(m["margin"] + SIM_GAP[c] for c, m in _margins(cb).items())
-        if worst >= VSD1_MARGIN - 0.001:
+        need = VSD1_MARGIN + 3 * VBC_SIGMA
+        if abs(worst - need) <= 0.001:
             return cb
-        extra += VSD1_MARGIN - worst
-    raise ValueError("no XMD size keeps M1 50 mV above Vdsat at every corner")
+        extra += need - worst
+    raise ValueError("no XMD size keeps M1 50 mV + 3 sigma(vbc) above Vdsat at every corner")
 
 
 def cascode_margins():
     return _margins(_casbias())
 
 
+def _xmn_width():
+    return Table("nmos", TYPICAL, vds=0.3, vsb=0.0).width_um(I_CAS_RATIO * I_UNIT, L_XMN, GMID_NB)
+
+
+def vbc_sigma(corner=HEADROOM):
+    """sigma(vbc) from mismatch (V): XMD's threshold, and the branch current's error (XMP against
+    the units, XMN1 against XMN2) over XMD's gm/ID. Each term and the total."""
+    from sizing import size_array
+    m1, _ = _rows_unit()
+    cb = _casbias()
+    td = Table("pmos", corner, vds=0.6, vsb=0.0)
+    g_d = gmid_for_density(td, cb["l_d"], I_CAS_RATIO * I_UNIT / cb["w_d"])
+    g_p = unit_figures(corner)["gmid"]
+    xmd = PMOS_AVT / math.sqrt(cb["w_d"] * cb["l_d"])
+    xmp = size_array.unit_sigma(m1.w_um * I_CAS_RATIO, m1.l_um, g_p) / g_d
+    xmn = math.sqrt(2) * GMID_NB * NMOS_AVT / math.sqrt(_xmn_width() * L_XMN) / g_d
+    return {"xmd": xmd, "xmp": xmp, "xmn": xmn, "total": math.sqrt(xmd ** 2 + xmp ** 2 + xmn ** 2)}
+
+
 def passives():
     """rppd and cap_cmim sizes (um) of the bias chain, as the netlists carry them."""
     op = _opamp()
     rset = VREF / (N_REF * I_UNIT)
-    w_set, w_b, w_z = 2.0, 0.5, 1.0
+    w_set, w_b, w_z = 4.0, 0.5, 1.0   # Rset 4 um wide: ~80 um2 of rppd, as with 4 replicas at 2 um
     return {
         "dac_ref XRSET": {"w": w_set, "l": rounded(rppd_length(rset, w_set)), "ohm": rset},
         "dac_opamp XRB": {"w": w_b, "l": rounded(rppd_length(op["r_bias"], w_b)), "ohm": op["r_bias"]},
@@ -218,16 +259,17 @@ def size():
     op = _opamp()
     cb = _casbias()
     r = []
-    # dac_ref: four separate replicas (four mismatch draws average), the unit's own sizes
-    for k in "ABCD":
+    # dac_ref: N_REF separate replicas (their mismatch draws average), the unit's own sizes
+    for k in "ABCDEFGH"[:N_REF]:
         r.append(Device("dac_ref", f"XM1{k}", m1.w_um, m1.l_um, m1.ng, 1, "replica of dac_unit XM1 (size_array.py)"))
         r.append(Device("dac_ref", f"XM2{k}", m2.w_um, m2.l_um, m2.ng, 1, "replica of dac_unit XM2 (size_array.py)"))
     # dac_opamp
-    tail = f"tail {op['i_tail']*1e6:.2f} uA"
+    wf, nb, n5, n7 = nmos_fingers(op)
     r += [
-        Device("dac_opamp", "XMB", rounded(op["w_b"]), L_NB, 1, 1,
-               f"bias diode, {I_BIAS*1e6:g} uA from rppd at gm/ID {GMID_NB:g} (tt), long L"),
-        Device("dac_opamp", "XM5", rounded(op["w5"]), L_NB, 1, 1, f"{tail}: XMB density"),
+        Device("dac_opamp", "XMB", rounded(wf * nb), L_NB, nb, 1,
+               f"bias diode, {I_BIAS*1e6:g} uA from rppd at gm/ID {GMID_NB:g} (tt), long L; {nb} fingers of {wf:g} um"),
+        Device("dac_opamp", "XM5", rounded(wf * n5), L_NB, n5, 1,
+               f"tail {n5 * I_FINGER * 1e6:.2f} uA ({op['i_tail']*1e6:.2f} for the crossover): {n5} XMB finger"),
         Device("dac_opamp", "XM1", rounded(op["w_in"]), L_IN, 1, 1,
                f"input (inn), gm/ID {GMID_IN:g} at {op['i_side']*1e6:.2f} uA: gm1 {op['gm1']*1e6:.2f} uS for "
                f"{UGF_TT/1e6:g} MHz crossover with Cc {CC*1e12:g} pF, gm_ref Rset {op['k_loop']:.2f}"),
@@ -238,20 +280,25 @@ def size():
         Device("dac_opamp", "XM6", rounded(op["w6"], 0.01 * NG_BIG), L_P, NG_BIG, 1,
                f"second stage, gm {op['gm6']*1e3:.2f} mS at gm/ID {GMID_P:g} ({op['i6']*1e6:.0f} uA): "
                f"output pole {P2_RATIO:g} x crossover on C_vbp {c_vbp()*1e12:.1f} pF"),
-        Device("dac_opamp", "XM7", rounded(op["w7"], 0.01 * NG_BIG), L_NB, NG_BIG, 1,
-               f"second-stage sink {op['i6']*1e6:.0f} uA: XMB density"),
+        Device("dac_opamp", "XM7", rounded(wf * n7), L_NB, n7, 1,
+               f"second-stage sink {n7 * I_FINGER * 1e6:.0f} uA: {n7} XMB fingers"),
     ]
     # dac_casbias
-    xn = Table("nmos", TYPICAL, vds=0.3, vsb=0.0).width_um(I_CAS_RATIO * I_UNIT, L_NB, GMID_NB)
+    xn = _xmn_width()
+    ng_n = NG_BIG * I_CAS_RATIO
+    s = vbc_sigma()
+    if s["total"] > VBC_SIGMA + 1e-5:
+        raise ValueError(f"sigma(vbc) {s['total']*1e3:.2f} mV is above the {VBC_SIGMA*1e3:.2f} mV that XMD is set for")
     r += [
-        Device("dac_casbias", "XMP", m1.w_um, m1.l_um, m1.ng, I_CAS_RATIO,
-               "unit XM1 size at vbp: the branch current tracks the unit current"),
-        Device("dac_casbias", "XMN1", rounded(xn, 0.01 * NG_BIG), L_NB, NG_BIG, 1,
-               f"NMOS mirror diode, gm/ID {GMID_NB:g} (tt), long L"),
-        Device("dac_casbias", "XMN2", rounded(xn, 0.01 * NG_BIG), L_NB, NG_BIG, 1, "mirror, matches XMN1"),
-        Device("dac_casbias", "XMD", rounded(cb["w_d"], 0.01 * NG_BIG), cb["l_d"], NG_BIG, 1,
+        Device("dac_casbias", "XMP", rounded(m1.w_um * I_CAS_RATIO), m1.l_um, m1.ng * I_CAS_RATIO, 1,
+               f"{I_CAS_RATIO} unit XM1s (the unit's fingers) at vbp: the branch current tracks the unit current"),
+        Device("dac_casbias", "XMN1", rounded(xn, 0.01 * ng_n), L_XMN, ng_n, 1,
+               f"NMOS mirror diode, gm/ID {GMID_NB:g} (tt), long L: {s['xmn']*1e3:.2f} mV of sigma(vbc) with XMN2"),
+        Device("dac_casbias", "XMN2", rounded(xn, 0.01 * ng_n), L_XMN, ng_n, 1, "mirror, matches XMN1"),
+        Device("dac_casbias", "XMD", rounded(cb["w_d"], 0.01 * ng_n), cb["l_d"], ng_n, 1,
                f"vbc diode: Vsg {cb['vsg_d']*1e3:.0f} mV = Vsg(M2) {cb['vsg2']*1e3:.0f} + Vdsat1 + 50 mV at "
-               f"{HEADROOM} + {cb['extra']*1e3:.0f} mV so every corner keeps 50 mV (gm/ID {cb['gmid_d']:.1f}); M2's L: thresholds track"),
+               f"{HEADROOM} + {cb['extra']*1e3:.0f} mV so every corner keeps 50 mV + 3 sigma (gm/ID {cb['gmid_d']:.1f}); "
+               f"sigma(Vt) {s['xmd']*1e3:.2f} mV, sigma(vbc) {s['total']*1e3:.2f} mV in all"),
     ]
     return r
 
@@ -265,6 +312,8 @@ def report():
         u = unit_figures(c)
         print(f"{c}: M1 gm/ID {u['gmid']:.2f}, gm_ref x Rset {u['gmid']*VREF:.2f}, Vsg1 {u['vsg']:.3f}, "
               f"Vdsat1 {u['vdsat']:.3f}, C_vbp {c_vbp(c)*1e12:.1f} pF")
+    for k, v in vbc_sigma().items():
+        print(f"sigma(vbc) {k}: {v*1e3:.2f} mV")
     for c, m in cascode_margins().items():
         print(f"{c}: Vsd1 {m['vsd1']*1e3:.0f} mV, Vdsat1 {m['vdsat1']*1e3:.0f} mV, margin {m['margin']*1e3:.0f} mV")
     for k, v in passives().items():

@@ -1,43 +1,19 @@
-* dac_latch: TSPC flip-flop with asynchronous reset and crossing-point driver for one dac_switch pair.
-*
-* Ports: d clk rst_n gp gn dvdd dvss; parameter wt = weight of the switch pair (1, 2, 4, 8, 16).
-*   d      data from the decoder (changes after clk rising)
-*   clk    macro clock after the clock buffers; the latch takes d on clk FALLING
-*   rst_n  asynchronous reset, active low: gp high, gn low (the group steers to outn). The
-*          clock gate holds the internal clock high and reset devices set every storage node
-*          and the stack nodes beside them, so .op with rst_n low leaves no node floating or
-*          mid-rail, with clk and d at either level (sizing/design/latch_op.sp)
-*   gp gn  switch gates: d = 1 -> gp low, gn high (current to outp); d = 0 -> gp high, gn low
-*
-* Flip-flops: two conditional-precharge TSPC flip-flops, identical but for their reset devices,
-* one on d and one on NOT d, so gp and gn leave the clock edge through equal paths. Stage 2
-* precharges only while stage 1 holds 0, so neither stage 2 nor the output moves when the data
-* is unchanged (no glitch on unchanged data). The clocked device sits next to each output node
-* (no charge sharing).
-* A flip-flop output falls one stage after the clock edge and rises two stages after it; gp
-* follows q_p and gn follows q_n through four inversions, so the gate that turns its switch on
-* always falls first and the other rises after it: gp and gn cross low (both PMOS switches on
-* during the change, never both off). The output stage's rise is also 1.5x slower than its fall.
-* Driver: a fixed inverter, two pre-drivers and an output stage; all but the fixed inverter scale
-* with m={wt}, so the flip-flop and the fixed inverter see nearly the same load at every weight.
-* Load of gp/gn: the gate of one dac_switch device of weight wt plus the wire estimate below.
-* Sizes: sizing/size_latch.py, from the gm/ID tables and the delay table of corner ss_1p08V_0C
-* (build/tables/ss_1p08V_0C/{nmos,pmos,delay}.csv); check with 'python3 sizing/size.py --check'.
-* as/ad/ps/pd are left out: the kit's subckt computes junction areas from w and ng (its
-* pre-layout formula). Wire loads: the kit's cparasitic, estimates noted beside each.
-.subckt dac_latch d clk rst_n gp gn dvdd dvss wt=1
-* clock gate: ck = NAND(clk, rst_n)
+* dac_latch: TSPC flip-flop with asynchronous reset and crossing-point driver for one dac_switch pair
+* Sizes: sizing/size_latch.py (check: python3 sizing/size.py --check). Junction areas from the kit's
+* pre-layout formula (as/ad/ps/pd left out); wire loads: cparasitic estimates beside each.
+.subckt dac_latch d clk rst_n gp gn dvdd dvss drvdd drvss wt=1
+* CLOCK GATE: ck = NAND(clk, rst_n)
 XMC1 ck clk dvdd dvdd sg13_lv_pmos w=2.01u l=0.13u ng=1 m=1 ; clock gate pull-up on clk: 7.7 fF of clock load in 20 ps
 XMC2 ck rst_n dvdd dvdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 ; clock gate: holds ck high in reset, static only
 XMC3 ck rst_n c_s dvss sg13_lv_nmos w=2.07u l=0.13u ng=1 m=1 ; clock gate pull-down stack, rst_n side: 2 in series
 XMC4 c_s clk dvss dvss sg13_lv_nmos w=2.07u l=0.13u ng=1 m=1 ; clock gate pull-down stack, clk side: 2 in series
 XMC5 c_s rst dvss dvss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; reset: clock gate stack node low, static only
-* reset inverter and data inverter
+* RESET AND DATA INVERTERS
 XMR1 rst rst_n dvdd dvdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 ; reset inverter, static only, minimum width: pull-up
 XMR2 rst rst_n dvss dvss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; reset inverter, static only, minimum width: pull-down
 XMI1 db d dvdd dvdd sg13_lv_pmos w=0.91u l=0.13u ng=1 m=1 ; data inverter, has half a cycle: as stage 1: pull-up
 XMI2 db d dvss dvss sg13_lv_nmos w=0.23u l=0.13u ng=1 m=1 ; data inverter, has half a cycle: as stage 1: pull-down
-* flip-flop on d: q_p = NOT d after ck rising (clk falling)
+* FLIP-FLOP ON d: q_p = NOT d after ck rising (clk falling)
 XMP1 p_a d dvdd dvdd sg13_lv_pmos w=0.91u l=0.13u ng=1 m=1 ; flip-flop on d stage 1 pull-up (data), 2 in series, 1.7 fF
 XMP2 p_x ck p_a dvdd sg13_lv_pmos w=0.91u l=0.13u ng=1 m=1 ; flip-flop on d stage 1 pull-up (clock), 2 in series
 XMP3 p_x d dvss dvss sg13_lv_nmos w=0.23u l=0.13u ng=1 m=1 ; flip-flop on d stage 1 pull-down, 1.7 fF in 20 ps
@@ -52,7 +28,7 @@ XMP11 q_p p_y dvdd dvdd sg13_lv_pmos w=1.29u l=0.13u ng=1 m=1 ; flip-flop on d s
 XMP12 q_p ck p_g dvss sg13_lv_nmos w=1.33u l=0.13u ng=1 m=1 ; flip-flop on d stage 3 pull-down (clock), 2 in series
 XMP13 p_g p_y dvss dvss sg13_lv_nmos w=1.33u l=0.13u ng=1 m=1 ; flip-flop on d stage 3 pull-down (data)
 XMP14 p_g rst_n dvdd dvdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 ; flip-flop on d reset: stage 3 stack node high, static only
-* flip-flop on db: q_n = NOT db after ck rising (clk falling)
+* FLIP-FLOP ON db: q_n = NOT db after ck rising (clk falling)
 XMN1 n_a db dvdd dvdd sg13_lv_pmos w=0.91u l=0.13u ng=1 m=1 ; flip-flop on db stage 1 pull-up (data), 2 in series, 1.7 fF
 XMN2 n_x ck n_a dvdd sg13_lv_pmos w=0.91u l=0.13u ng=1 m=1 ; flip-flop on db stage 1 pull-up (clock), 2 in series
 XMN3 n_x db dvss dvss sg13_lv_nmos w=0.23u l=0.13u ng=1 m=1 ; flip-flop on db stage 1 pull-down, 1.7 fF in 20 ps
@@ -67,24 +43,25 @@ XMN11 q_n n_y dvdd dvdd sg13_lv_pmos w=1.29u l=0.13u ng=1 m=1 ; flip-flop on db 
 XMN12 q_n ck n_g dvss sg13_lv_nmos w=1.33u l=0.13u ng=1 m=1 ; flip-flop on db stage 3 pull-down (clock), 2 in series
 XMN13 n_g n_y dvss dvss sg13_lv_nmos w=1.33u l=0.13u ng=1 m=1 ; flip-flop on db stage 3 pull-down (data)
 XMN14 n_f rst_n dvdd dvdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 ; flip-flop on db reset: stage 2 stack node high, static only
-* driver to gp: q_p -> fixed inverter -> pre-driver 1 -> pre-driver 2 -> output stage (m=wt)
+* DRIVER TO gp: fixed inverter, pre-driver 1, pre-driver 2 (dvdd), output stage (drvdd)
 XMA1 a_1 q_p dvss dvss sg13_lv_nmos w=2.19u l=0.13u ng=1 m=1 ; fixed inverter to gp: weight 1..16 moves its delay by 8 ps (6.5 fF): pull-down
 XMA2 a_1 q_p dvdd dvdd sg13_lv_pmos w=4.25u l=0.13u ng=1 m=1 ; fixed inverter to gp: weight 1..16 moves its delay by 8 ps (6.5 fF): pull-up
 XMA3 a_2 a_1 dvss dvss sg13_lv_nmos w=0.29u l=0.13u ng=1 m={wt} ; pre-driver 1 to gp: fanout 4 into 1.7 fF per weight, equal edges: pull-down
 XMA4 a_2 a_1 dvdd dvdd sg13_lv_pmos w=0.56u l=0.13u ng=1 m={wt} ; pre-driver 1 to gp: fanout 4 into 1.7 fF per weight, equal edges: pull-up
 XMA5 a_3 a_2 dvss dvss sg13_lv_nmos w=1.14u l=0.13u ng=1 m={wt} ; pre-driver 2 to gp: fanout 4 into 6.8 fF per weight, equal edges: pull-down
 XMA6 a_3 a_2 dvdd dvdd sg13_lv_pmos w=2.21u l=0.13u ng=1 m={wt} ; pre-driver 2 to gp: fanout 4 into 6.8 fF per weight, equal edges: pull-up
-XMA7 gp a_3 dvss dvss sg13_lv_nmos w=3.81u l=0.13u ng=1 m={wt} ; gp pull-down: 42.2 fF per weight (switch gate 10.02/0.35 um from the table x1.5, + wire) in 30 ps
-XMA8 gp a_3 dvdd dvdd sg13_lv_pmos w=4.92u l=0.13u ng=1 m={wt} ; gp pull-up: rise 1.5x slower than the fall, crossing low
-* driver to gn: q_n -> fixed inverter -> pre-driver 1 -> pre-driver 2 -> output stage (m=wt)
+XMA7 gp a_3 drvss drvss sg13_lv_nmos w=3.81u l=0.13u ng=1 m={wt} ; gp pull-down: 42.2 fF per weight (switch gate 10.02/0.35 um from the table x1.5, + wire) in 30 ps
+XMA8 gp a_3 drvdd drvdd sg13_lv_pmos w=4.92u l=0.13u ng=1 m={wt} ; gp pull-up: rise 1.5x slower than the fall, crossing low; own nwell on drvdd
+* DRIVER TO gn: fixed inverter, pre-driver 1, pre-driver 2 (dvdd), output stage (drvdd)
 XMB1 b_1 q_n dvss dvss sg13_lv_nmos w=2.19u l=0.13u ng=1 m=1 ; fixed inverter to gn: weight 1..16 moves its delay by 8 ps (6.5 fF): pull-down
 XMB2 b_1 q_n dvdd dvdd sg13_lv_pmos w=4.25u l=0.13u ng=1 m=1 ; fixed inverter to gn: weight 1..16 moves its delay by 8 ps (6.5 fF): pull-up
 XMB3 b_2 b_1 dvss dvss sg13_lv_nmos w=0.29u l=0.13u ng=1 m={wt} ; pre-driver 1 to gn: fanout 4 into 1.7 fF per weight, equal edges: pull-down
 XMB4 b_2 b_1 dvdd dvdd sg13_lv_pmos w=0.56u l=0.13u ng=1 m={wt} ; pre-driver 1 to gn: fanout 4 into 1.7 fF per weight, equal edges: pull-up
 XMB5 b_3 b_2 dvss dvss sg13_lv_nmos w=1.14u l=0.13u ng=1 m={wt} ; pre-driver 2 to gn: fanout 4 into 6.8 fF per weight, equal edges: pull-down
 XMB6 b_3 b_2 dvdd dvdd sg13_lv_pmos w=2.21u l=0.13u ng=1 m={wt} ; pre-driver 2 to gn: fanout 4 into 6.8 fF per weight, equal edges: pull-up
-XMB7 gn b_3 dvss dvss sg13_lv_nmos w=3.81u l=0.13u ng=1 m={wt} ; gn pull-down: 42.2 fF per weight (switch gate 10.02/0.35 um from the table x1.5, + wire) in 30 ps
-XMB8 gn b_3 dvdd dvdd sg13_lv_pmos w=4.92u l=0.13u ng=1 m={wt} ; gn pull-up: rise 1.5x slower than the fall, crossing low
-XCwp gp dvss cparasitic c=10f ; estimate: about 50 um of latch-to-switch wire on M2/M3
-XCwn gn dvss cparasitic c=10f ; estimate: about 50 um of latch-to-switch wire on M2/M3
+XMB7 gn b_3 drvss drvss sg13_lv_nmos w=3.81u l=0.13u ng=1 m={wt} ; gn pull-down: 42.2 fF per weight (switch gate 10.02/0.35 um from the table x1.5, + wire) in 30 ps
+XMB8 gn b_3 drvdd drvdd sg13_lv_pmos w=4.92u l=0.13u ng=1 m={wt} ; gn pull-up: rise 1.5x slower than the fall, crossing low; own nwell on drvdd
+* SWITCH-GATE WIRE
+XCwp gp drvss cparasitic c=10f ; estimate: about 50 um of latch-to-switch wire on M2/M3
+XCwn gn drvss cparasitic c=10f ; estimate: about 50 um of latch-to-switch wire on M2/M3
 .ends dac_latch

@@ -1,21 +1,22 @@
-* dac_ref: reference branch of the full-scale current loop.
-* Ports: avdd, vbp (source gates, driven by the op-amp), vbc (cascode gates, from dac_casbias),
-*        fb (the voltage on Rset, to the op-amp's inp), avss.
-* Four replicas of the array's unit (XM1 source + XM2 cascode, the very W, L and ng of dac_unit,
-* read from sizing/size_array.py), four separate instances so that their mismatch averages,
-* sum 4 x 23.53 uA = 94.1 uA into the rppd Rset = 0.5 V / 94.1 uA = 5.31 kohm: the loop holds
-* fb at vref, so each unit carries vref / (4 Rset). Rset's length counts the kit's rppd head
-* resistance (sizing/size_bias.py, checked by sizing/design/bias_rppd.sp).
-* as/ad/ps/pd are left out: the kit's subckt computes the junction areas from w and ng (its
-* pre-layout formula).
+* dac_ref: reference branch of the full-scale current loop
 .subckt dac_ref avdd vbp vbc fb avss
-XM1A xa vbp avdd avdd sg13_lv_pmos w=12.26u l=0.95u ng=2 m=1 ; replica of dac_unit XM1 (size_array.py)
-XM2A fb vbc xa avdd sg13_lv_pmos w=21.34u l=0.35u ng=2 m=1 ; replica of dac_unit XM2 (size_array.py)
-XM1B xb vbp avdd avdd sg13_lv_pmos w=12.26u l=0.95u ng=2 m=1 ; replica of dac_unit XM1 (size_array.py)
-XM2B fb vbc xb avdd sg13_lv_pmos w=21.34u l=0.35u ng=2 m=1 ; replica of dac_unit XM2 (size_array.py)
-XM1C xc vbp avdd avdd sg13_lv_pmos w=12.26u l=0.95u ng=2 m=1 ; replica of dac_unit XM1 (size_array.py)
-XM2C fb vbc xc avdd sg13_lv_pmos w=21.34u l=0.35u ng=2 m=1 ; replica of dac_unit XM2 (size_array.py)
-XM1D xd vbp avdd avdd sg13_lv_pmos w=12.26u l=0.95u ng=2 m=1 ; replica of dac_unit XM1 (size_array.py)
-XM2D fb vbc xd avdd sg13_lv_pmos w=21.34u l=0.35u ng=2 m=1 ; replica of dac_unit XM2 (size_array.py)
-XRSET fb avss avss rppd w=2u l=40.84u b=0 ; Rset 5.312 kohm at 260 ohm/sq, heads counted (~20 squares)
+* EIGHT UNIT REPLICAS (sizing/size_array.py): separate instances, so that their mismatch averages
+XM1A xa vbp avdd avdd sg13_lv_pmos w=15.52u l=0.95u ng=2 m=1 ; replica of dac_unit XM1
+XM2A fb vbc xa avdd sg13_lv_pmos w=26.48u l=0.25u ng=2 m=1 ; replica of dac_unit XM2
+XM1B xb vbp avdd avdd sg13_lv_pmos w=15.52u l=0.95u ng=2 m=1 ; replica of dac_unit XM1
+XM2B fb vbc xb avdd sg13_lv_pmos w=26.48u l=0.25u ng=2 m=1 ; replica of dac_unit XM2
+XM1C xc vbp avdd avdd sg13_lv_pmos w=15.52u l=0.95u ng=2 m=1 ; replica of dac_unit XM1
+XM2C fb vbc xc avdd sg13_lv_pmos w=26.48u l=0.25u ng=2 m=1 ; replica of dac_unit XM2
+XM1D xd vbp avdd avdd sg13_lv_pmos w=15.52u l=0.95u ng=2 m=1 ; replica of dac_unit XM1
+XM2D fb vbc xd avdd sg13_lv_pmos w=26.48u l=0.25u ng=2 m=1 ; replica of dac_unit XM2
+XM1E xe vbp avdd avdd sg13_lv_pmos w=15.52u l=0.95u ng=2 m=1 ; replica of dac_unit XM1
+XM2E fb vbc xe avdd sg13_lv_pmos w=26.48u l=0.25u ng=2 m=1 ; replica of dac_unit XM2
+XM1F xf vbp avdd avdd sg13_lv_pmos w=15.52u l=0.95u ng=2 m=1 ; replica of dac_unit XM1
+XM2F fb vbc xf avdd sg13_lv_pmos w=26.48u l=0.25u ng=2 m=1 ; replica of dac_unit XM2
+XM1G xg vbp avdd avdd sg13_lv_pmos w=15.52u l=0.95u ng=2 m=1 ; replica of dac_unit XM1
+XM2G fb vbc xg avdd sg13_lv_pmos w=26.48u l=0.25u ng=2 m=1 ; replica of dac_unit XM2
+XM1H xh vbp avdd avdd sg13_lv_pmos w=15.52u l=0.95u ng=2 m=1 ; replica of dac_unit XM1
+XM2H fb vbc xh avdd sg13_lv_pmos w=26.48u l=0.25u ng=2 m=1 ; replica of dac_unit XM2
+* RSET: the loop holds fb at vref, so each unit carries vref / (8 Rset); length checked by sizing/design/bias_rppd.sp
+XRSET fb avss avss rppd w=4u l=40.72u b=0 ; 2.656 kohm (0.5 V / 188 uA) at 260 ohm/sq, heads counted (~10 squares, 4 um wide for area)
 .ends dac_ref

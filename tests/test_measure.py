@@ -192,10 +192,11 @@ def test_ramp_bench_known_answer():
     assert got["inl_lsb"] == pytest.approx(0.2, abs=1e-6)
 
 
-def step_record(tail_up=0.0, tail_down=0.0, tau=2e-9):
+def step_record(tail_up=0.0, tail_down=0.0, tau=2e-9, kick=None):
     """0 -> 255 -> 0 as the converter makes it: 256 units, all on outn at code 0 (the operating
     point), all but the spare on outp at code 255; an exponential tail of the given size (LSB)
-    after either step."""
+    after either step. kick(code, j) = (after the falling edge, after the rising edge): pulses
+    (LSB, 100 ps wide) 0.3 ns after each clock edge of the cycle of code j."""
     codes = stim.sequences()["step"]
     up_at = stim.LEAD_IN
     down_at = stim.LEAD_IN + stim.STEP_HOLD
@@ -205,11 +206,19 @@ def step_record(tail_up=0.0, tail_down=0.0, tau=2e-9):
         for j, size in ((up_at, tail_up), (down_at, tail_down)):
             start = launch[j] + 0.6e-9
             out += np.where(t >= start, size * LSB * np.exp(-np.clip(t - start, 0, None) / tau), 0.0)
+        if kick is not None:
+            rise_after = (1 - 0.3) * stim.PERIOD      # synth's clock: high 30% of the period
+            for j, code in enumerate(codes):
+                for offset, size in zip((0.0, rise_after), kick(code, j)):
+                    start = launch[j] + offset + 0.3e-9
+                    out += np.where((t >= start) & (t < start + 0.1e-9), size * LSB, 0.0)
         return out
 
     wave, _ = synth.record(codes, lambda c: (2 * c - 256) * synth.UNIT, extra=tails, total=256 * synth.UNIT)
-    wave["dvddpin"] = np.full(wave["time"].shape, 1.2)
-    wave["avddpin"] = np.full(wave["time"].shape, 1.2)
+    for pin in ("dvddpin", "avddpin", "drvpin"):
+        wave[pin] = np.full(wave["time"].shape, 1.2)
+    for pin in ("avssg", "dvssg", "drvssg"):
+        wave[pin] = np.zeros(wave["time"].shape)
     return wave, codes
 
 
@@ -237,9 +246,80 @@ def test_step_droop():
     up = synth.falling_edges(len(codes) + 1)[1:][stim.LEAD_IN]
     wave["dvddpin"] = wave["dvddpin"] - np.where((t > up + 0.2e-9) & (t < up + 0.5e-9), 0.025, 0.0)
     wave["avddpin"] = wave["avddpin"] - np.where((t > up + 0.2e-9) & (t < up + 0.5e-9), 0.004, 0.0)
+    wave["drvpin"] = wave["drvpin"] - np.where((t > up + 0.2e-9) & (t < up + 0.5e-9), 0.012, 0.0)
     got = post.step(wave, codes)
     assert got["droop_mv"] == pytest.approx(25.0, abs=0.1)
     assert got["avdd_droop_mv"] == pytest.approx(4.0, abs=0.1)
+    assert got["drv_droop_mv"] == pytest.approx(12.0, abs=0.1)
+    assert got["ground_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("pin,sign", [("avssg", 1), ("drvssg", -1)])
+def test_step_ground_bounce_takes_the_magnitude(pin, sign):
+    wave, codes = step_record()
+    t = wave["time"]
+    down = synth.falling_edges(len(codes) + 1)[1:][stim.LEAD_IN + stim.STEP_HOLD]
+    wave[pin] = wave[pin] + np.where((t > down + 1e-9) & (t < down + 1.3e-9), sign * 0.04, 0.0)
+    wave["dvssg"] = wave["dvssg"] + np.where((t > down + 1e-9) & (t < down + 1.3e-9), 0.015, 0.0)
+    assert post.step(wave, codes)["ground_mv"] == pytest.approx(40.0, abs=0.1)
+
+
+def test_step_feedthrough_known_answer():
+    # every cycle: +0.2 LSB after the falling edge, -0.3 LSB after the rising edge
+    wave, codes = step_record(kick=lambda code, j: (0.2, -0.3))
+    got = post.step(wave, codes)
+    assert got["feedthrough_lsb"] == pytest.approx(0.3, abs=0.01)
+    assert got["feedthrough_255_lsb"] == pytest.approx(0.3, abs=0.01)
+    assert got["feedthrough_0_lsb"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_step_feedthrough_is_zero_on_a_clean_step():
+    wave, codes = step_record(tail_up=3.0, tail_down=3.0)
+    assert post.step(wave, codes)["feedthrough_lsb"] == pytest.approx(0.0, abs=1e-3)   # the tails, 20 ns on
+
+
+@pytest.mark.parametrize("high,low", [(0.4, 0.1), (0.1, 0.4)])
+def test_step_feedthrough_takes_the_worse_hold_in_both_orders(high, low):
+    wave, codes = step_record(kick=lambda code, j: (high, 0.0) if code == 255 else (-low, 0.0))
+    got = post.step(wave, codes)
+    assert got["feedthrough_lsb"] == pytest.approx(max(high, low), abs=0.01)
+    assert got["feedthrough_255_lsb"] == pytest.approx(high, abs=0.01)
+    assert got["feedthrough_0_lsb"] == pytest.approx(low, abs=0.01)
+
+
+def test_step_feedthrough_leaves_the_cycles_after_a_change_out():
+    # a 5 LSB kick in the cycle after each step is settling's business, not the held code's
+    after = {stim.LEAD_IN + 1, stim.LEAD_IN + stim.STEP_HOLD + 1}
+    wave, codes = step_record(kick=lambda code, j: (5.0 if j in after else 0.1, 0.0))
+    got = post.step(wave, codes)
+    assert got["feedthrough_lsb"] == pytest.approx(0.1, abs=0.01)
+
+
+def test_step_data_arrival_is_a_data_kick_not_feedthrough():
+    # 0.4 LSB (inside the settling band) after the falling edge of the last cycle of the 255 hold,
+    # when code 0's data arrive
+    last = stim.LEAD_IN + stim.STEP_HOLD - 1
+    wave, codes = step_record(kick=lambda code, j: (0.4 if j == last else 0.1, 0.0))
+    got = post.step(wave, codes)
+    assert got["feedthrough_lsb"] == pytest.approx(0.1, abs=0.01)
+    assert got["data_kick_lsb"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_feedthrough_fails_without_a_held_code():
+    codes = [0] * stim.LEAD_IN + [0, 255] * 10
+    wave, launch = synth.record(codes, lambda c: c * LSB)
+    with pytest.raises(MeasureError):
+        post.feedthrough(wave["time"], wave["ip"] - wave["in"], launch, codes, LSB)
+
+
+def test_step_fails_without_the_drivers_pair(tmp_path):
+    wave, codes = step_record()
+    names = ["time", "clkpin", "ip", "in", "dvddpin", "avddpin", "avssg", "dvssg", "drvssg"]     # drvpin missing
+    with open(tmp_path / "step.dat", "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(wave[k] for k in names)):
+            handle.write(" ".join(f"{v:.8e}" for v in row) + "\n")
+    assert post.main(["step", "--dir", str(tmp_path)]) == 1
 
 
 def glitch_record(up_glitch, down_glitch, delay=0.6e-9, skew=0.2e-9):

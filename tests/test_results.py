@@ -33,3 +33,16 @@ def test_met_reads_both_bounds():
 def test_missing_run_fails(tmp_path):
     with pytest.raises(SystemExit):
         results.values(tmp_path)
+
+
+def test_core_minutes_sums_every_run():
+    times = {"dac: ramp": [("tt s1", 600.0), ("tt s2", 1200.0)], "dac_array: array": [("tt s1", 60.0)]}
+    assert results.core_minutes(times) == pytest.approx(31.0)
+
+
+def test_rows_of_each_configuration_read_their_own_limits(tmp_path):
+    found = {"array_dnl": [{"value": "0.3", "where": "tt", "netlist": "extracted"}]}
+    lines = results.config_rows("dac_array", found, {})
+    assert len(lines) == 1 and "array_dnl" in lines[0] and "met" in lines[0] and "extracted" in lines[0]
+    lines = results.config_rows("dac_array", {"array_dnl": [{"value": "0.7", "where": "tt", "netlist": "extracted"}]}, {})
+    assert "not met" in lines[0]

@@ -57,9 +57,14 @@ let gm1 = @n.xbias.xoa.xm2.nsg13_lv_nmos[gm]
 let gm6 = @n.xbias.xoa.xm6.nsg13_lv_pmos[gm]
 let gmref = 4 * @n.xbias.xref.xm1a.nsg13_lv_pmos[gm]
 let offset_mv = (v(xbias.fb) - v(vref)) * 1e3
+let slack = m1arr + m2arr - 0.1 - 0.03
+let tail_ratio = itail / ib
+let sink_ratio = i6 / ib
 print v(vbp) v(vbc) v(xbias.fb) v(xbias.xoa.o1) v(xbias.xoa.nb) v(xbias.xoa.tail) offset_mv
 print iunit fs_ma ibias pbias_mw
 print m1ref m1arr m2arr vdsat1
 print itail i6 ib icas gm1 gm6 gmref v(cs1) v(cs9)
+* stack slack of unit r07 c07 beyond Vdsat + 50 mV on M1 and M2 and the 30 mV IR allowance; XMB ratios (1/10, 41/10)
+print slack tail_ratio sink_ratio
 .endc
 .end

@@ -36,7 +36,8 @@ xsw cs dvss dvdd outp outn dac_switch wt=1
 vout outp 0 dc 0.15 ac 1
 rln outn avss 25
 
-.option reltol=1e-8 abstol=1e-16 vntol=1e-12
+* reltol 1e-7, not 1e-8: at 1e-8 the operating point of the resized chain does not converge (docs/notes/bias-rout-check-tolerance.md)
+.option reltol=1e-7 abstol=1e-15 vntol=1e-11
 * known answer: a current source with 3 Mohm in parallel, read the same way
 ik 0 ko 23.5u
 rk ko 0 3meg

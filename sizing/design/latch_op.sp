@@ -14,28 +14,28 @@ vlo lo 0 0
 vhi hi 0 {sup}
 vout outp 0 0.1
 voun outn 0 0.1
-XL1 lo lo rst_n gp1 gn1 dvdd 0 dac_latch wt=1
+XL1 lo lo rst_n gp1 gn1 dvdd 0 dvdd 0 dac_latch wt=1
 XS1 cs1 gp1 gn1 outp outn dac_switch wt=1
 Ics1 dvdd cs1 23.53u
-XL2 lo hi rst_n gp2 gn2 dvdd 0 dac_latch wt=1
+XL2 lo hi rst_n gp2 gn2 dvdd 0 dvdd 0 dac_latch wt=1
 XS2 cs2 gp2 gn2 outp outn dac_switch wt=1
 Ics2 dvdd cs2 23.53u
-XL3 hi lo rst_n gp3 gn3 dvdd 0 dac_latch wt=1
+XL3 hi lo rst_n gp3 gn3 dvdd 0 dvdd 0 dac_latch wt=1
 XS3 cs3 gp3 gn3 outp outn dac_switch wt=1
 Ics3 dvdd cs3 23.53u
-XL4 hi hi rst_n gp4 gn4 dvdd 0 dac_latch wt=1
+XL4 hi hi rst_n gp4 gn4 dvdd 0 dvdd 0 dac_latch wt=1
 XS4 cs4 gp4 gn4 outp outn dac_switch wt=1
 Ics4 dvdd cs4 23.53u
-XL5 lo lo rst_n gp5 gn5 dvdd 0 dac_latch wt=16
+XL5 lo lo rst_n gp5 gn5 dvdd 0 dvdd 0 dac_latch wt=16
 XS5 cs5 gp5 gn5 outp outn dac_switch wt=16
 Ics5 dvdd cs5 376.48u
-XL6 lo hi rst_n gp6 gn6 dvdd 0 dac_latch wt=16
+XL6 lo hi rst_n gp6 gn6 dvdd 0 dvdd 0 dac_latch wt=16
 XS6 cs6 gp6 gn6 outp outn dac_switch wt=16
 Ics6 dvdd cs6 376.48u
-XL7 hi lo rst_n gp7 gn7 dvdd 0 dac_latch wt=16
+XL7 hi lo rst_n gp7 gn7 dvdd 0 dvdd 0 dac_latch wt=16
 XS7 cs7 gp7 gn7 outp outn dac_switch wt=16
 Ics7 dvdd cs7 376.48u
-XL8 hi hi rst_n gp8 gn8 dvdd 0 dac_latch wt=16
+XL8 hi hi rst_n gp8 gn8 dvdd 0 dvdd 0 dac_latch wt=16
 XS8 cs8 gp8 gn8 outp outn dac_switch wt=16
 Ics8 dvdd cs8 376.48u
 .control

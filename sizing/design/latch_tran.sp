@@ -31,7 +31,7 @@ vd d_src 0 pwl(0 0 6.3n 0 6.35n {sup} 16.3n {sup} 16.35n 0 26.3n 0 26.35n {sup} 
 Xdb1 d_b d_src dvdb dvss sg13g2_inv_1
 Xdb2 d d_b dvdb dvss sg13g2_inv_1
 .subckt slice d clk rst_n outp outn dvdd dvss vdda wt=1
-XL d clk rst_n gp gn dvdd dvss dac_latch wt={wt}
+XL d clk rst_n gp gn dvdd dvss dvdd dvss dac_latch wt={wt}    ; output stages on the same supply here
 XS cs gp gn op on dac_switch wt={wt}
 vp op outp 0
 vn on outn 0

@@ -4,6 +4,7 @@ top_probe: design-time look at the whole converter around one full-scale step (c
 * switch gates and the buffered clock.
 .include sg13g2_stdcell.spice
 .include benches/harness.inc
+.include build/decoder/dac_decoder.sp
 .include benches/stim/convert.inc
 .control
 set wr_singlescale

@@ -6,81 +6,158 @@ tables (`build/tables/<corner>`) and from the unit's own sizes (`sizing/size_arr
 rppd and cap_cmim sizes come from the same script (`python3 sizing/size_bias.py --check` compares
 them with the netlists; `python3 sizing/size.py --check` compares the transistors).
 Every figure below says which deck and corner produced it. All runs are pre-layout, on the
-schematic, with the kit's junction areas from w and ng and estimated wire loads.
+schematic, with the kit's junction areas from w and ng and estimated wire loads, except where a
+figure says "extracted array".
 
 ## Blocks and ports
 
 | block | ports (order) | what |
 |---|---|---|
-| dac_opamp | inp inn out avdd avss | two-stage Miller; NMOS pair (L 4 um, weak inversion) at vcm 0.5 V, PMOS mirror load, PMOS second stage XM6 with NMOS sink XM7; Cc 15 pF (MIM) in series with Rz 5.6 kohm (rppd); own bias: rppd 86 kohm from avdd into the NMOS diode XMB (10 uA at tt) |
-| dac_ref | avdd vbp vbc fb avss | four separate replicas of the unit (XM1 + XM2, the unit's W, L, ng) into Rset = 5.31 kohm (rppd w 2 um, l 40.84 um: 20.3 squares plus 2 x 17.5 ohm of heads) |
-| dac_casbias | avdd vbp vbc avss | XMP (one unit M1 at vbp) -> NMOS mirror -> diode XMD at vbc (M2's length) |
+| dac_opamp | inp inn out avdd avss | two-stage Miller; NMOS pair (L 4 um, weak inversion) at vcm 0.5 V, PMOS mirror load (L 4 um), PMOS second stage XM6 with NMOS sink XM7; Cc 15 pF (MIM) in series with Rz 5.33 kohm (rppd); own bias: rppd 86 kohm from avdd into the NMOS diode XMB (10 uA at tt); XMB, the tail XM5 and the sink XM7 are 10, 1 and 41 fingers of one 0.57 / 2 um finger |
+| dac_ref | avdd vbp vbc fb avss | eight separate replicas of the unit (XM1 + XM2, the unit's W, L and ng) into Rset = 2.66 kohm (rppd w 4 um, l 40.72 um: 10.2 squares plus 2 x 8.75 ohm of heads) |
+| dac_casbias | avdd vbp vbc avss | XMP (two unit M1s at vbp) -> NMOS mirror XMN1/XMN2 (L 4 um) -> diode XMD at vbc (7.68 / 1.0 um) |
 | dac_bias | avdd avss vref vdrv vbp vbc | the three blocks; op-amp inp = fb, inn = vref, out = vdrv; 20 pF MIM vbp-to-avdd, 20 pF MIM vbc-to-avdd, 50 fF route estimate on each of vbp and vbc |
 
 The top level joins vdrv and vbp; the loop bench opens them with its probe. Loop sign: vbp up ->
 reference current down -> fb down -> o1 up -> XM6 weaker -> vbp down (negative feedback). The
 decks `.include` dac_opamp, dac_ref and dac_casbias beside dac_bias (dac_bias.sp includes
-nothing).
+nothing). No device line sets as/ad/ps/pd: the kit's subckt computes the junction areas from w
+and ng (its pre-layout formula).
+
+## Headroom, rule R1 (design review D4)
+
+`sizing/design/unit_headroom.sp`: one unit and its 1-unit switch, gate at 0 V, output at 150 mV,
+ideal vbp and vbc set by Newton steps to 23.53 uA and Vsd1 = Vdsat1 + 50 mV; margin =
+avdd - 30 mV - (Vdsat1 + 50 mV) - (Vdsat2 + 50 mV) - Vsg_sw, at least 60 mV at every corner.
+
+| corner | Vdsat1 (mV) | Vdsat2 (mV) | switch Vsg (mV) | margin, first cut (mV) | margin now (mV) |
+|---|---|---|---|---|---|
+| tt_1p20V_27C | 192 | 134 | 489 | 230 | **255** |
+| ss_1p08V_100C | 224 | 158 | 499 | 41 | **69** |
+| ss_1p08V_0C | 182 | 124 | 547 | 72 | **97** |
+| ff_1p32V_0C | 180 | 125 | 452 | 411 | **433** |
+
+(sim.py runs of unit_headroom.sp at each corner, schematic; the tables give 68 mV at ss 100 C,
+`python3 sizing/size_array.py`, which now fails the sizing when any corner is below 60 mV.)
+
+**41 mV or 52 mV.** The two figures are different quantities, and 41 mV is the one rule R1 judges.
+41 mV (signoff/pending, unit_headroom.sp at ss 100 C) is what is left of 1.08 V after the IR
+allowance, M1 and M2 each at Vdsat + 50 mV and the switch's Vsg, at the design current of
+23.53 uA. 52 mV (bias_op.sp at both ss corners) is M1's own Vsd - Vdsat in the closed bias
+chain: it shows where the cascode bias places M1 (its aim is 50 mV), not how much of the supply
+is left, which sits in M2 (141 mV over Vdsat2 in the same run). bias_op.sp also runs each unit at
+21.2 uA there (full scale 5.4 mA at the slow rppd corner), where Vdsat is lower: the same stack
+read there (M1 and M2 excess over 50 mV each, less 30 mV) was 63 mV with the first-cut sizes.
+Reading the 52 mV as the R1 margin mixes the set point with the slack.
+
+**Fix.** M1 from gm/ID 9 to 10 (W 12.26 -> 15.52 um, L 0.95 um kept) takes 17 mV off Vdsat1 at
+ss 100 C; the cascode from gm/ID 16 to 19 at L 0.25 um (W 21.34 -> 26.48 um, L 0.35 -> 0.25 um)
+takes 12 mV off Vdsat2. Weighed from the tables at ss 100 C (the run's margin in brackets):
+
+| option | margin at ss 100 C | cost |
+|---|---|---|
+| M1 gm/ID 10 alone | 58 mV | vbp +5.4 pF; misses 60 mV |
+| M1 gm/ID 10.5 alone | 65 mV | vbp +8.4 pF (array gates 22.8 -> 31.2 pF) |
+| M2 gm/ID 22 at L 0.25 alone | 61 mV | M2 42.7 um (cs junction x2) |
+| M1 gm/ID 10 + M2 gm/ID 19 at L 0.25 (taken) | 70 mV (69) | vbp +5.8 pF, M2 +5 um of drain on cs, less M2 gate area (vbc 6.5 -> 6.0 pF) |
+| the cascode bias set point | none | R1 fixes Vsd1 at Vdsat1 + 50 mV; the set point only moves the slack between M1 and M2 |
+
+Costs of the taken fix, measured: the array's vbp capacitance 27.5 -> 33.3 pF and vbc 6.5 -> 6.0
+pF (`array_slots.sp`, tt); C_vbp 43 -> 49 pF in all, for which XM6 carries 41 uA (was 36) to keep
+the output pole at 3.2 x the crossover; unit sigma(I)/I 0.584% at ss 0 C and 0.560% at tt
+(`array_sigma.sp`, seed 1, 256 instances; 0.593 and 0.569% before; limit 0.7%); Rout 403 Mohm at
+ss 100 C (rout bench; 378 before; limit 2 Mohm). Another consequence: the reference replicas,
+XMP and the cascode diode's target follow the unit (size_bias.py reads size_array.py).
+
+**The cascode diode XMD for matching.** XMD was 1.28 / 0.35 um (0.45 um2, sigma(Vt) 3.3 mV),
+and the NMOS mirror under it (13.42 / 2 um, gm/ID 12) added about 2.4 mV more to vbc through
+XMD's low gm/ID (~5): sigma(vbc) ~4.8 mV, 3 sigma of it out of M1's 50 mV. Now the branch
+carries two unit currents (XMP = two unit M1s, the unit's own fingers), XMD is 7.68 / 1.0 um
+(7.7 um2, sigma(Vt) 0.79 mV) and XMN1/XMN2 52.68 / 4 um: sigma(vbc) 1.49 mV by the kit's
+coefficients (XMD 0.79, XMP 0.90, mirror pair 0.89 mV; `size_bias.vbc_sigma()`, an estimate),
+**1.9 to 2.0 mV** in the 30-seed runs (sigma of vbc over `make mismatch`'s samples: 2.02 mV at
+tt, 1.91 mV at ss 0 C; vbc also follows the loop's own spread). XMD's 1 um length no longer
+tracks M2's threshold by length; the per-corner difference to simulation (SIM_GAP, measured with
+bias_op.sp) carries it, and XMD is set so that the worst corner keeps M1 at 50 mV + 3 x 1.53 mV
+above Vdsat. The branch costs 23.5 uA more than before.
+
+## Op-amp bias mirrors (design review D5)
+
+XM5 (w 0.57 um) mirrored XMB (w 5.71 um) with 0.73 uA at tt and 0.415 uA at ss 0 C instead of
+1.0 uA: the narrow device has the higher threshold. Every mirror of XMB is now built of XMB's
+own finger (0.57 / 2 um, `ng`): XMB 10 fingers, XM5 1, XM7 41, so the narrow-width effect is
+the same in each and the ratios are finger counts. The casbias mirror XMN1/XMN2 (1:1, equal
+devices), the casbias XMP (the unit's fingers) and the reference replicas (the unit's devices)
+were already equal-finger mirrors. `sizing/design/bias_op.sp`, dac_bias with the array at mid
+code, ideal supplies:
+
+| corner | XMB (uA) | tail XM5 (uA) | tail / XMB (aim 0.100) | sink XM7 (uA) | XM7 / XMB (aim 4.1) |
+|---|---|---|---|---|---|
+| tt_1p20V_27C | 9.66 | 0.921 | 0.0954 | 43.2 | 4.47 |
+| ss_1p08V_100C | 7.41 | 0.713 | 0.0962 | 32.0 | 4.31 |
+| ss_1p08V_0C | 7.14 | 0.653 | 0.0915 | 30.3 | 4.24 |
+| ff_1p32V_0C | 12.58 | 1.215 | 0.0965 | 58.3 | 4.64 |
+
+The ratios now miss by 3.5 to 8.5% (tail) and +3 to +13% (sink) where they missed by 27 to
+58%: what is left is the drain voltage, not the width. XMB's drain is at its Vgs (~0.45 V), the
+tail's at 0.20 to 0.26 V (under the input pair's Vgs), XM7's at vbp (0.50 to 0.82 V).
+
+Slew of the loop (first stage, tail / Cc): 0.061 V/us tt, 0.048 ss 100 C, 0.044 ss 0 C, 0.081 ff
+0 C (was 0.028 V/us at ss 0 C). Systematic offset fb - vref (bias_op.sp): 0.30 mV tt, 0.11 mV
+ss 100 C, 0.28 mV ss 0 C, 0.38 mV ff 0 C (was 1.3 to 2.1 mV; the longer mirror load, L 4 um,
+is sized for XM6's Vsg by size_bias.py as before).
 
 ## Loop plan (sizing/size_bias.py, tables at tt_1p20V_27C)
 
 - Loop gain = op-amp gain x gm_ref x Rset, with gm_ref x Rset = (gm/ID of M1) x Vref. M1's gm/ID
-  at the unit's density (W 12.26 um, L 0.95 um) from the tables: 8.59 tt, 7.41 ss 100 C,
-  9.00 ss 0 C, 9.17 ff 0 C, so gm_ref x Rset = 4.29, 3.71, 4.50, 4.58 (the plan's 4.5 at the
-  cold corners; the tables agree).
-- C_vbp = 256 unit gates (Cgg per um from the tables x 12.26 um x 256 = 22.8 pF at tt) + 4
-  replica gates + the casbias mirror gate + 20 pF decoupling + 50 fF route = 43.3 pF at tt
-  (42.6 to 44.1 pF across corners). The array's own gate-line wire (0.52 pF, in dac_array.sp)
-  adds to it in the benches.
-- Crossover aim 0.5 MHz at tt: gm1 = 2 pi x 0.5 MHz x Cc / 4.29 = 11 uS with Cc = 15 pF, at
-  gm/ID 22 (0.5 uA a side, weak inversion: the largest input area for the current).
-- Output pole gm6 / C_vbp at 3.2 x crossover: gm6 = 0.44 mS at gm/ID 12 (36 uA).
-- Miller zero at 2 x the output pole: Rz = (1 + C_vbp / (2 Cc)) / gm6 = 5.6 kohm. Rz and the
+  at the unit's density (W 15.52 um, L 0.95 um) from the tables: 9.54 tt, 8.24 ss 100 C,
+  10.00 ss 0 C, 10.19 ff 0 C, so gm_ref x Rset = 4.77, 4.12, 5.00, 5.09.
+- C_vbp = 256 unit gates + 8 replica gates + the casbias mirror's two unit gates + 20 pF
+  decoupling + 50 fF route = 49.4 pF at tt (48.2 to 50.4 pF across corners). The array's own
+  gate-line wire (0.52 pF, in dac_array.sp) adds to it in the benches.
+- Crossover aim 0.5 MHz at tt: gm1 = 2 pi x 0.5 MHz x Cc / 4.77 = 9.9 uS with Cc = 15 pF, at
+  gm/ID 22 (0.45 uA a side); the tail is one XMB finger, 1.0 uA by design.
+- Output pole gm6 / C_vbp at 3.2 x crossover: gm6 = 0.50 mS at gm/ID 12 (41 uA).
+- Miller zero at 2 x the output pole: Rz = (1 + C_vbp / (2 Cc)) / gm6 = 5.33 kohm. Rz and the
   bias resistor are both rppd, so Rz x gm6 (and the zero-to-pole ratio) holds across corners.
-- The mirror load XM3/XM4 (L 2 um) has the gm/ID that gives it XM6's Vsg at tt, so the
-  first stage sees no systematic imbalance there.
+- The mirror load XM3/XM4 (L 4 um: four times the area of L 2 um for the offset) has the gm/ID
+  that gives it XM6's Vsg at tt, so the first stage sees no systematic imbalance there.
 
 ## Measured (sizing/design/bias_op.sp: dac_bias + dac_array + 20 dac_switch at mid code, 25 ohm loads, ideal supplies)
 
 | figure | tt_1p20V_27C | ss_1p08V_100C | ss_1p08V_0C | ff_1p32V_0C |
 |---|---|---|---|---|
-| vbp (V) | 0.638 | 0.505 | 0.474 | 0.791 |
-| avdd - vbp (V), range avdd-0.75 .. avdd-0.35 | 0.562 | 0.575 | 0.606 | 0.529 |
-| vbc (V) | 0.428 | 0.293 | 0.288 | 0.573 |
-| fb - vref, systematic offset (mV) | 1.61 | 2.09 | 1.92 | 1.31 |
-| unit current (uA) | 23.60 | 21.19 | 21.56 | 26.30 |
-| full scale 255 units (mA) | 6.019 | 5.405 | 5.500 | 6.707 |
-| M1 Vsd - Vdsat, array unit r07 c07 (mV) | 67 | 52 | 52 | 79 |
-| M2 Vsd - Vdsat, same unit (mV) | 295 | 141 | 167 | 445 |
-| M1 Vsd - Vdsat, reference replica XM1A (mV) | 67 | 52 | 53 | 78 |
-| bias power from avdd, array excluded (mW) | 0.242 | 0.185 | 0.187 | 0.315 |
-| op-amp bias XMB / tail / second stage (uA) | 9.9 / 0.73 / 46 | 7.7 / 0.54 / 34 | 7.4 / 0.42 / 35 | 12.7 / 1.08 / 61 |
-| gm6 / (2 pi C_vbp) (MHz), C_vbp from the list above | 1.85 | 1.36 | 1.64 | 2.27 |
+| vbp (V) | 0.664 | 0.533 | 0.497 | 0.816 |
+| avdd - vbp (V), range avdd-0.75 .. avdd-0.35 | 0.536 | 0.547 | 0.583 | 0.504 |
+| vbc (V) | 0.453 | 0.313 | 0.315 | 0.598 |
+| fb - vref, systematic offset (mV) | 0.30 | 0.11 | 0.28 | 0.38 |
+| full scale 255 units (mA) | 6.004 | 5.383 | 5.482 | 6.695 |
+| M1 Vsd - Vdsat, array unit r07 c07 (mV) | 79 | 72 | 57 | 91 |
+| M2 Vsd - Vdsat, same unit (mV) | 307 | 148 | 185 | 458 |
+| stack slack of that unit beyond 2 x 50 mV and 30 mV (mV) | 257 | 90 | 113 | 418 |
+| M1 Vsd - Vdsat, reference replica XM1A (mV) | 79 | 71 | 58 | 90 |
+| bias power from avdd, array excluded (mW) | 0.413 | 0.321 | 0.325 | 0.527 |
+| gm6 / (2 pi C_vbp) (MHz), C_vbp from the list above | 1.63 | 1.20 | 1.40 | 2.04 |
 
-All rows are from the final sizes (XMD 1.28 um; `docs/notes/bias-cascode-margin.md`). Bias
-power limit 0.5 mW (avdd, array excluded): 0.24 mW at typical.
-
-Full scale at typical: 6.019 mA (+0.3%) with ideal supplies; 6.006 mA x 255/256 = 5.98 mA
-(-0.3%) in the startup bench, where avss sits ~3 mV above the bench ground through the package
-(6 mA x 0.5 ohm) while vref is referenced to the bench ground: Rset then sees 0.497 V.
+Bias power plan 0.5 mW at typical (the power row's corner): 0.41 mW; 0.53 mW at ff 0 C. The
+eight replicas (188 uA) and the two-unit casbias branch (47 uA) are most of it.
 
 ## Loop (benches/loop.sp: Tian probe between vdrv and vbp, full array at mid code, package model)
 
-| corner | ugf_mhz | pm_deg | gm_db | dc loop gain (dB) | output pole / crossover |
-|---|---|---|---|---|---|
-| tt_1p20V_27C | 0.358 | 82.9 | 48.3 | 72.4 | 5.2 |
-| ss_1p08V_100C | 0.185 | 83.6 | 52.7 | 68.5 | 7.3 |
-| ss_1p08V_0C | 0.244 | 84.1 | 50.5 | 71.9 | 6.7 |
-| ff_1p32V_0C | 0.599 | 81.9 | 44.9 | 74.3 | 3.8 |
+`signoff sim signoff/dac.toml loop --corner NAME`, schematic:
+
+| corner | ugf_mhz | pm_deg | gm_db | output pole / crossover |
+|---|---|---|---|---|
+| tt_1p20V_27C | 0.454 | 78.5 | 50.2 | 3.6 |
+| ss_1p08V_100C | 0.247 | 79.7 | 53.6 | 4.9 |
+| ss_1p08V_0C | 0.372 | 78.4 | 51.9 | 3.8 |
+| ff_1p32V_0C | 0.695 | 77.5 | 47.4 | 2.9 |
 
 Limits and budgets: phase margin >= 55 deg (plan 65 at typical, >= 58 at the corners),
-crossover <= 1 MHz, output pole >= 2.5 x crossover: met at every corner with room. The crossover
-at tt is 0.36 MHz, not the 0.5 MHz the sizing aims at: the tail XM5 (W 0.57 um) carries 0.73 uA,
-not 1.0 uA, because the tables are swept at W = 10 um and the narrow tail has a higher threshold
-than XMB (W 5.71 um). The loop is slower and more stable than planned; the bias resistor moves
-the crossover 3.2x from ss 100 C to ff 0 C (bias 1.7x, the weak-inversion gm/ID with
-temperature), and both ends are checked above. The gain margin is read where the phase first
-reaches -180 deg after the crossover.
+crossover <= 1 MHz, output pole >= 2.5 x crossover: met at every corner. The crossover at tt is
+0.45 MHz against the 0.5 MHz aim (it was 0.36 MHz with the narrow tail); the tail is 4.6% under
+its finger ratio there. The bias resistor moves the crossover 2.8x from ss 100 C to ff 0 C. The
+gain margin is read where the phase first reaches -180 deg after the crossover.
 
 `sizing/design/bias_tian_check.sp` runs a copy of the bench's control arithmetic on loops of
 known gain (run at tt): DC 100 with poles at 1 kHz, 200 kHz and 2 MHz gives ugf 0.090932 MHz,
@@ -90,38 +167,65 @@ feedback) it prints no figure. The copy must be kept equal to the bench's.
 
 ## Start-up (benches/startup.sp: supplies from 0 in 1 us, every node at 0, package model)
 
-| corner | settle_us (vref with the supplies) | late_settle_us (vref from 5 us, counted from its start) | array current with vref absent (mA) | final array current, 256 units (mA) |
-|---|---|---|---|---|
-| tt_1p20V_27C | 1.87 | 3.56 | 2.05 | 6.006 |
-| ss_1p08V_100C | 4.59 | 5.94 | 1.89 | 5.396 |
-| ss_1p08V_0C | 4.23 | 4.93 | 2.39 | 5.491 |
-| ff_1p32V_0C | 1.93 | 2.44 | 1.93 | 6.687 |
+`signoff sim signoff/dac.toml startup --corner NAME`, schematic:
 
-Limit: settle within 10 us. `sizing/design/bias_startup_check.sp` runs a copy of the bench's
-settling arithmetic on an RC waveform of known answer (3.909 us against 3.9085 us, and 3.908
-against 3.9075 us for the late case) and on a current still moving at the end (no figure).
-There is no zero-current state: the op-amp's bias comes from its own
+| corner | settle_us (vref with the supplies) | late_settle_us (vref from 5 us, counted from its start) |
+|---|---|---|
+| tt_1p20V_27C | 2.01 | 2.81 |
+| ss_1p08V_100C | 3.42 | 4.45 |
+| ss_1p08V_0C | 2.95 | 3.24 |
+| ff_1p32V_0C | 1.54 | 2.11 |
+
+Limit: settle within 10 us (first cut: 1.87 to 4.59 us). `sizing/design/bias_startup_check.sp`
+runs a copy of the bench's settling arithmetic on an RC waveform of known answer (3.909 us
+against 3.9085 us, and 3.908 against 3.9075 us for the late case) and on a current still moving
+at the end (no figure). There is no zero-current state: the op-amp's bias comes from its own
 rppd (R6), so with fb at 0 it pulls vbp down; the casbias branch follows vbp. With vref absent
-the loop does not turn the array off: with both inputs near 0 V the input pair works only once fb
-has risen to about one Vgs plus the tail's headroom, so the loop settles with ~2 mA in the array
-(0.3 of full scale). The datasheet states this.
+the loop does not turn the array off: with both inputs near 0 V the input pair works only once
+fb has risen to about one Vgs plus the tail's headroom, so the loop settles with part of full
+scale in the array (2.05 mA at tt with the first cut; not measured again with these sizes). The
+datasheet states this.
 
 ## Output resistance (benches/rout.sp: the bias chain with its loop closed, one unit, its switch on, outp at 150 mV)
 
-rout_mohm = 378 at ss_1p08V_100C (limit 2 Mohm); 451 tt, 309 ss 0 C, 462 ff 0 C. The bench reads
--1 / Re(i(vout)) from a 1 Hz small-signal run. `sizing/design/bias_rout_check.sp` checks it at
-ss 100 C against two dc points at 140 and 160 mV with tight tolerances (371.9 against 372.1 Mohm
-with the first-cut XMD) and on a known answer (3 Mohm in parallel with a current source: 3.000).
+`signoff sim signoff/dac.toml rout --corner NAME`, schematic: rout_mohm = 403 at ss_1p08V_100C
+(limit 2 Mohm); 408 tt, 293 ss 0 C, 387 ff 0 C. The bench reads -1 / Re(i(vout)) from a 1 Hz
+small-signal run. `sizing/design/bias_rout_check.sp` checks it at ss 100 C against two dc points
+at 140 and 160 mV (403.2 against 403.5 Mohm, reltol 1e-7: docs/notes/bias-rout-check-tolerance.md)
+and on a known answer (3 Mohm in parallel with a current source: 3.000).
 
 ## Cascode bias: tables and simulation
 
-XMD is sized at ss_1p08V_0C from the tables so that Vsg(XMD) - Vsg(M2) = Vdsat1 + 50 mV, with
-M2's length so that their thresholds track. The tables hold XMD at Vsd 0.6 V (it sits at 0.8 V)
-and M2 at 0.3 V (0.14 to 0.45 V in use), and XMP's current grows with its larger Vsd, so the table
-figure is off by -32 to +11 mV against simulation depending on corner (SIM_GAP in
-size_bias.py, measured with bias_op.sp). XMD is sized so that table figure + gap >= 50 mV at
-every corner; simulation then gives 52 to 79 mV. The gaps must be measured again when the
-unit's sizes change.
+XMD is sized at ss_1p08V_0C from the tables so that Vsg(XMD) - Vsg(M2) = Vdsat1 + 50 mV, then
+moved so that the worst corner, table figure + SIM_GAP, is 50 mV + 3 sigma(vbc). The tables hold
+XMD at Vsd 0.6 V (it sits at 0.8 V) and M2 at 0.3 V (0.15 to 0.46 V in use), XMP's current grows
+with its larger Vsd, and XMD (1 um) and M2 (0.25 um) differ in threshold by a corner-dependent
+amount, so the table figure is off by -22 to +27 mV against simulation (SIM_GAP in
+size_bias.py, measured with bias_op.sp on these sizes). Simulation then gives M1 57 to 91 mV
+over Vdsat (bias_op.sp, table above); with sigma(vbc) 1.9 mV measured, 3 sigma leaves M1 51 mV
+at ss 0 C. The gaps must be measured again when the unit's sizes change.
+
+## The rppd warnings in the whole-converter benches
+
+The whole-converter benches print (read here in this round's convert run at tt)
+`OSDI(debug) n.xdut.xbias.xref.xrset.nr1: WARNING: V(i1,c) voltage is greater than specified by
+vmax` and the same for `V(i2,c)`, then the same pair for `xbias.xoa.xrz` and `xbias.xoa.xrb`:
+all three rppd of the bias chain (Rset, the Miller zero resistor, the op-amp's bias resistor),
+both ends, six lines each time the operating point needs dynamic gmin stepping (six in the
+convert run at tt of this round, `signoff sim signoff/dac.toml convert --corner tt_1p20V_27C`,
+lines 11 to 16 of its run.log, between "Starting dynamic gmin stepping" and "Dynamic gmin
+stepping completed"; a deck that reaches an operating point twice can print them twice). i1 and i2 are
+the r3_cmc model's inner nodes behind each head resistance, c its body terminal (avss here). The
+model's vmax is between 1e9 and 1e10 V (an rppd driven to 1e9 V in a lone op prints nothing, to
+1e10 V it prints the warning; ngspice with the kit's r3_cmc.osdi): the warning fires only on the
+Newton iterates that run away on the way to the operating point (in the convert run during
+gmin stepping; in the array bench, before it had a starting guess, in the first plain Newton
+attempt at some seeds: docs/notes/array-bench-op.md), and never at a solution: the operating
+point that follows is normal. The same happens in the rout bench at ss 0 C (four lines in this
+round's run). No fix is needed
+in the circuit; the warning is not an error and changes no figure. A starting guess for vbp,
+vbc and fb removes them from the array bench; the whole-converter benches' decks are not this
+block's.
 
 ## Decoupling and area
 
@@ -130,20 +234,21 @@ vbp: 20 pF MIM to avdd (115 x 115 um); vbc: 20 pF MIM to avdd (115 x 115 um); Mi
 bottom plate on the op-amp output). The vbp decoupling is part of the loop's load, so it is
 sized with the output pole: more of it lowers the output pole (gm6 would have to grow with it).
 
+## Mismatch and full scale (design review D6)
+
+`make mismatch`: 30 seeds of the array bench at tt and ss 0 C; figures and runs in
+`docs/design/mismatch.md`. With four replicas and the L 2 um mirror load, full scale at tt was
+5.994 mA, 3 sigma 5.894 to 6.093 mA (inside 5.88 to 6.12 by 14 uA); eight replicas and the L 4 um
+load gave 5.992 mA, 3 sigma 5.921 to 6.063 mA (extracted array). Estimate of the parts (kit
+coefficients, not a run): op-amp input offset ~1.5 mV sigma (0.3%), replicas against the array
+0.6% / sqrt(8) = 0.21%.
+
 ## Open points
 
-- Random offset of the op-amp (an estimate from the kit's mismatch coefficients, not a run):
-  input pair WL 14.5 um2 (1.0 mV per device), loads WL 2.0 um2 (1.6 mV per device, times
-  gm3/gm1 ~0.5): ~1.8 mV sigma at the input, 0.36% of full scale; the systematic 1.3 to 2.1 mV
-  adds +0.3 to +0.4%. The fullscale_tt row has 2% of room.
-- The tail and the second stage do not carry the table currents (narrow XM5; XM7 at a higher
-  Vds than XMB): a mirror of equal fingers (m) would bring the crossover to the plan's 0.5 MHz.
-- The benches print OSDI debug warnings "V(i1,c) voltage is greater than specified by vmax"
-  from the rppd model during Newton iterations (the model's vmax default is 9.9e9 V, so only
-  iteration voltages trip it); the operating points are normal and no error is reported.
-- Mismatch: bias_op.sp at tt with the kit's mismatch models, seeds 1 to 4: fb - vref = +2.86,
-  -0.41, -0.27, +1.54 mV; full scale 6.011, 5.982, 6.004, 6.030 mA; M1 margin 64 to 71 mV. Four
-  seeds are no yield figure. The loop and start-up benches were not run with mismatch, nor were
-  any of the benches run through the sign-off command (only through sizing/sim.py).
-- If the unit's sizes change, dac_ref's replicas must follow (size.py --check says so) and the
-  SIM_GAP figures must be measured again with bias_op.sp.
+- The tail and sink ratios still miss by 3.5 to 13% from their drain voltages (table above); a
+  cascode or a drain-matched reference would close it, and nothing now needs it.
+- The R1 margin at the switch-gate crossing (cs lifted by the crossing voltage while switching)
+  was not run here; the glitch bench's cs_lift_mv at ss 0 C is the figure to hold against the
+  97 mV (ss 0 C) and 69 mV (ss 100 C) margins.
+- If the unit's sizes change, dac_ref's replicas and XMP must follow (size.py --check says so)
+  and the SIM_GAP figures must be measured again with bias_op.sp.

@@ -1,6 +1,6 @@
 # dac_latch, the delay table and the clock buffers
 
-`spice/dac_latch.sp`: `.subckt dac_latch d clk rst_n gp gn dvdd dvss wt=1`, one per switch pair
+`spice/dac_latch.sp`: `.subckt dac_latch d clk rst_n gp gn dvdd dvss drvdd drvss wt=1`, one per switch pair
 (15 segments of weight 16, binary weights 1, 2, 4, 8). Sizes: `sizing/size_latch.py` (through
 `sizing/size.py`), from the gm/ID tables and the delay table of ss_1p08V_0C.
 
@@ -22,6 +22,10 @@
   switch on always falls first: gp and gn cross **low** (both switches on, never both off).
 - Driver: fixed inverter, two pre-drivers (fanout 4) and the output stage; the last three are
   m={wt}, so the flip-flop and the fixed inverter see nearly the same load at every weight.
+- Supplies: the output stages (XMA7/8, XMB7/8, and the gate wire estimates) sit on drvdd/drvss,
+  a pair of their own at dvdd's level (design review D3, D8); the clock gate, the flip-flops, the
+  fixed inverters and the pre-drivers on dvdd/dvss. The pre-driver swings dvss..dvdd into an output
+  stage on drvss..drvdd: with the two at one level every output device is fully on or off.
   The output stage's rise is 1.5x slower than its fall.
 - Load on gp/gn: the gate of one dac_switch device of weight wt, plus a 10 fF wire estimate
   (kit cparasitic, about 50 um of M2/M3) in the latch netlist.
@@ -41,6 +45,8 @@ dac_switch now in the project (11.6 um / 0.3 um per unit, ng 2) has the same gat
 table estimate (3.5 um2); the design decks simulate the real dac_switch.
 
 ## Measured (design decks; all at dvdd of the corner)
+
+The decks below tie drvdd/drvss to dvdd/dvss (one pair); their figures predate the split.
 
 `sizing/design/latch_tran.sp`: five latches (wt 1, 2, 4, 8, 16) on one clock net from a kit
 sg13g2_buf_4, each driving its dac_switch; cs fed by wt x 23.53 uA with 15 fF per unit; outputs

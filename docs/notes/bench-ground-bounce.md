@@ -14,3 +14,9 @@ loads' and vref's reference. vbp and vbc, decoupled to avdd, were kicked by ~0.1
 data (benches/harness.inc); avdd and dvdd keep the package model and the 2 nF + 0.2 ohm
 decoupling at the pins. After the change the same deck shows no ringing; dvdd still droops
 ~30 mV on a full-scale step (above the plan's 20 mV budget: the step bench's droop_mv reports it).
+
+**Later:** the harness now takes every ground through the package again (design review D2), with
+the decoupling across each pair at its pins (benches/supplies.inc). The 0.4 V ringing did not
+return: at ff_1p32V_0C the ground pins stay within about 10 mV of the board ground at a full-scale
+step. What was left, a ring between the analog and driver grounds, has its own note
+(docs/notes/top-chip-ring.md).

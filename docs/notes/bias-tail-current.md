@@ -7,7 +7,8 @@ for 36 uA). The loop crossover is 0.36 MHz at tt instead of the 0.5 MHz the sizi
 than the bias diode XMB (W 5.71 um) it mirrors, and the sink XM7 sits at Vds ~0.64 V against
 XMB's 0.35 V.
 
-**Status.** Not changed in this cut: the loop meets its limits with room at every corner (phase
-margin 82 to 84 deg, crossover 0.19 to 0.60 MHz, start-up 1.9 to 4.6 us). Building XM5, XMB and
-XM7 from equal fingers (m) would restore the planned ratio and the 0.5 MHz crossover; the loop
-and start-up benches must then be run again.
+**Fix.** XMB, XM5 and XM7 are now 10, 1 and 41 fingers (ng) of one 0.57 / 2 um finger
+(sizing/size_bias.py, nmos_fingers). bias_op.sp: tail 0.921 uA at tt, 0.653 uA at ss 0 C
+(finger ratio 0.954 and 0.915 of its aim; the rest is the tail's low drain voltage); loop
+crossover 0.45 MHz at tt, 0.25 to 0.70 MHz across the corners, phase margin 77.5 to 79.7 deg
+(docs/design/bias.md).

@@ -24,7 +24,15 @@ largest excursion of the differential output below its held level 0.74, 0.71 and
 52.6 uA, ff's LSB; the probe's own reading, not the bench's band): a slower clock edge helps by
 30% at most, since the latches and the decoder draw their own share at each edge.
 
-**Still open (signoff/pending, dac:spec:settle):** the off level of the switch gates must come from
-a rail that the clock's current does not cross: the drivers' output stages on their own
-filtered dvdd branch (rppd and MIM), apart from the clock buffer, the latches' flip-flops and
-the decoder.
+**Done (design review D3, D8):** the latches' output stages moved to a supply pair of their own,
+drvdd/drvss (spice/dac_latch.sp, spice/dac_top.sp), at dvdd's level at every corner, with its own
+pins, package and pin decoupling in the harness; the clock buffer, the flip-flops, the pre-drivers
+and the decoder stay on dvdd/dvss. With every ground through the package as well, two more paths
+showed up and were closed: a ring between the analog and driver grounds
+(docs/notes/top-chip-ring.md) and the pin charge of the clock and data inputs moving the whole
+macro against the board ground (docs/notes/top-pin-charge.md). Held-code feedthrough, now a figure
+of the step bench (feedthrough_lsb): 0.08 LSB at ff_1p32V_0C (`--out build/supplies/step_ff2`,
+schematic), against the 0.25 LSB aim; the other corners are in docs/design/top.md.
+
+**Next:** the 8 data pins changing together still kick a held output by up to 0.68 LSB at
+ff 0 C (docs/notes/top-pin-charge.md).
