@@ -1,0 +1,147 @@
+Design review table
+===================
+
+Each finding of the plan's review (R1 to R13), of its second reading (C1 to C3) and of the review
+of the first circuit (D1 to D10), with its failing case, its severity, the fix or the reason for
+none, and the test or run that covers it. Figures name their run and whether they come from the
+schematic, an extracted layout or the model; open items stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 33 33
+
+   * - key
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and result
+   * - R1
+     - headroom stack: cs = switch Vsg; margin >= 60 mV at ss, 1.08 V, 0 C
+     - high
+     - met
+     - Headroom margin at every corner: sizing/design/unit_headroom.sp (sizing/sim.py, schematic): 255 / 69 / 97 / 433 mV at tt / ss_1p08V_100C / ss_1p08V_0C / ff_1p32V_0C after M1 moved to gm/ID 10 and M2 to gm/ID 19 (docs/design/bias.md); rule R1 60 mV met at every corner (was 41 mV at ss 100 C)
+   * - R2
+     - oversized switch spends settling, glitch and power
+     - high
+     - met
+     - switch sized from R1: 11.6/0.3 um per unit (docs/design/array.md); sizing/design/switch_cap.sp: drains 1.72 pF per output at tt, 1.88 pF at ff (budget 2 pF); step at tt settles in 1.86 ns, glitch 0.52 LSB\*ns, power 9.79 mW (signoff sim, schematic)
+   * - R3
+     - crossing point lifts cs; ss 0 C has no room
+     - medium
+     - met: lift <= 28 mV against 100 mV
+     - latch crossing 15-28 mV at tt, 10-19 mV at ss 0 C (sizing/design/latch_tran.sp); glitch bench cs_lift_mv 24.7 (tt), 26.5 (ss 100 C), 27.7 (ss 0 C), 21.1 (ff 0 C) (signoff sim glitch, schematic); cs wire per unit of slot current equal within 20% by dummy wire (sizing/array_map.py, tests/test_array_map.py)
+   * - R4
+     - switch gate charge rings the supply into the outputs
+     - high
+     - open: held-code feedthrough met (0.050 to 0.080 LSB) with the drivers' own supply pair; droop across each pair 15.7 mV dvdd, 5.4 mV avdd, 21.4 mV drvdd at tt (step bench, schematic, build/supplies/step\_\*; docs/design/top.md); drvdd and avdd over plan (signoff/pending supply-droop)
+     - step bench droop_mv (dvdd pin): 33.0 mV tt, 21.0 ss 100 C, 21.2 ss 0 C; avdd_droop_mv 10.3, 6.1, 6.5 (signoff sim step, schematic)
+   * - R5
+     - loop factor and gate-line capacitance under-counted
+     - high
+     - met at every corner
+     - loop bench (Tian probe, full array, signoff sim loop, schematic): ugf 0.358 / 0.185 / 0.244 / 0.599 MHz and phase margin 82.8 / 83.4 / 83.9 / 81.8 deg at tt / ss 100 C / ss 0 C / ff 0 C; vbp carries 43 pF (27.5 pF of array, 20 pF MIM); tests/test_bench_arithmetic.py checks the probe arithmetic on a loop of known margin
+   * - R6
+     - op-amp had no bias of its own (zero-current state)
+     - high
+     - met
+     - startup bench (signoff sim startup, schematic): settle_us 1.73 / 4.59 / 4.23 / 1.93 at tt / ss 100 C / ss 0 C / ff 0 C; with vref late (after avdd): 3.56 / 5.94 / 4.93 / 2.44 us from vref's ramp; the op-amp's bias is an rppd into an NMOS diode (spice/dac_opamp.sp)
+   * - R7
+     - dynamic latches undefined at the operating point
+     - high
+     - met
+     - TSPC flip-flop with reset (spice/dac_latch.sp); sizing/design/latch_op.sp: every node within 1 mV of its rail at the operating point with rst_n low, four corners; convert drift_lsb 0.018 / 0.027 / 0.016 / 0.023 at tt / ss 100 C / ss 0 C / ff 0 C (signoff sim convert, schematic)
+   * - R8
+     - leakage garbles slow-clock test readings
+     - medium
+     - open
+     - waits: the slow-clock test-mode bench (min_clock_mhz) is not built; signoff/pending `min-clock` carries its rule (C1)
+   * - R9
+     - test readings and full scale at different output voltages
+     - medium
+     - open
+     - waits: the production test procedure (signoff/pending `prodtest`)
+   * - R10
+     - launching edge not named
+     - medium
+     - met
+     - tests/test_measure.py (edges from clk falling at the pin; reads 4.9 ns after the launch; a read at the wrong edge fails the test); every transient bench prints its first launching edge; tests pass; first launching edge 22.53 ns at every corner (convert)
+   * - R11
+     - device-quantity probes void sign-off runs
+     - high
+     - met
+     - benches print figures from top-level nets and bench elements only; device margins are in sizing/design/ decks run by sizing/sim.py; the CI run's signoff run voided no run of any bench for a probe; the one run without a value (step at ff 0 C) failed its measurement, not a probe
+   * - R12
+     - the extracted array would never be simulated
+     - high
+     - fixed: every row that simulates the array runs it extracted; signoff's netlist column says 'schematic' because the other blocks are schematics
+     - signoff/dac.toml lists dac_array as a cell with its layout and its extracted netlist (build/extracted/dac_array_sim.spice: Magic's C-only extraction, fingers merged, shorted dummies left out; layout/merge_fingers.py, tests/test_merge_fingers.py); the run folders' cells.spice carry 'dac_array, extracted by the project'
+   * - R13
+     - CI time: 24 transients and 12 model runs
+     - high
+     - see D1
+     - README.md simulation cost: the sum of the CI run's run times and the 2-core projection; docs/notes/sim-cost-step.md
+   * - C1
+     - minimum clock found at the slow corner, where dynamic latches leak least
+     - medium
+     - open
+     - not built yet: the minimum-clock bench runs at ff, 1.32 V, 100 C, both data values, clock stopped high and low (rule in signoff/pending `min-clock`)
+   * - C2
+     - step bench too short to see a bias kick
+     - medium
+     - fixed; settle at ff_1p32V_0C stands open (clock-edge spikes of 0.55 LSB, signoff/pending)
+     - step bench: both final levels are DC levels from the operating point (code 0: the operating point; code 255: its total array current x (1 - 2/256)), and both directions are judged against them (measure/post.py step); tests/test_measure.py: a 2 LSB tail with a 1 us time constant fails the bench; end of a 100 ns hold of code 255 lies 0.014 to 0.019 LSB from that DC level at tt and the ss corners (hold_end_lsb); sizing/design/step_dc.sp at tt: after a 2.5 us hold (seven loop time constants) code 255 lies 1.1e-4 LSB from it
+   * - C3
+     - glitch timed from the clock edge lets the converter's delay cancel glitch area
+     - medium
+     - fixed
+     - glitch bench: the ideal step is placed at the converter's own output delay, timed on 128 -> 129 (bit 0 alone), and the worse direction of 127 -> 128 and 128 -> 127 is taken (measure/post.py glitch); tests/test_measure.py checks a misplaced step's false area and both orders. Delay 0.55 / 0.81 / 0.80 / 0.41 ns, area 0.52 / 0.71 / 0.73 / 0.43 LSB\*ns at tt / ss 100 C / ss 0 C / ff 0 C (signoff sim glitch, schematic)
+   * - D1
+     - Sign-off costs four times what CI can carry (394 core-minutes)
+     - high
+     - maximum step 500 ps (gear for convert, ramp and power; trapezoidal for the step; the glitch keeps its 20 ps reference step, since 500 ps and 100 ps moved it by 0.027 and 0.021), one operating point a run, the decoder as d_cosim of the same RTL in the ramp, the agreement a figure of the ramp (lock)
+     - docs/notes/sim-cost-step.md (20 ps reference comparison at tt); README.md simulation cost (sum of the CI run's run times, 2-core projection); signoff/pending ci-time
+   * - D2
+     - Benches' grounds ideal: on-switch gates never bounce
+     - high
+     - every supply pair through the package on supply and ground, 2 nF + 0.2 ohm across each pair at the pins (benches/supplies.inc), loads and sources on the board ground
+     - step and glitch at every corner (docs/design/top.md, build/supplies/\*, schematic); ground pins move up to 0.47 V for under a cycle (signoff/pending ground-step)
+   * - D3
+     - Filtered driver rail cannot hold; 0.55 LSB clock feedthrough at ff
+     - high
+     - the drivers' output stages on their own supply pair (drvdd, drvss), apart from the clock buffer, flip-flops and decoder
+     - step bench feedthrough_lsb: 0.065 / 0.050 / 0.054 / 0.080 LSB at tt / ss 100 C / ss 0 C / ff 0 C (aim 0.25, met); settle met at tt 2.38, ss 100 C 2.19, ss 0 C 2.23 ns; at ff 0 C the data pins' kick (0.68 LSB) keeps it open (signoff/pending dac:spec:settle)
+   * - D4
+     - Headroom 41 mV at ss 1.08 V 100 C against 60 mV
+     - high
+     - M1 at gm/ID 10 (15.52/0.95 um), M2 at gm/ID 19 (26.48/0.25 um), the vbc diode XMD 7.7 um2 (sigma(Vt) 0.8 mV); sizing/size_array.py fails below 60 mV at any corner
+     - sizing/design/unit_headroom.sp at four corners: 69 mV worst (ss 100 C); the 41 mV was R1's leftover margin, the review's 52 mV M1's own Vsd - Vdsat (docs/design/bias.md); met
+   * - D5
+     - Op-amp tail 27 to 58% under its design current (narrow-width mirror)
+     - high
+     - XMB, XM5, XM7 built from one 0.57/2 um finger (10, 1, 41 fingers); mirror load L 4 um
+     - sizing/design/bias_op.sp at four corners: tail 0.92 to 0.95 of its ratio, offset 0.11 to 0.38 mV; loop bench pm 77.5 to 79.7 deg, startup at most 3.42 us (signoff sim, schematic); met
+   * - D6
+     - Full scale never judged with mismatch
+     - high
+     - 8 reference replicas (was 4), mirror load L 4 um; the array bench prints the full scale of every seeded run
+     - make mismatch (30 seeds, extracted array): tt 5.992 mA, 3 sigma 5.921 to 6.063 mA (window 5.88 to 6.12); ss 0 C 5.471 mA; docs/design/mismatch.md; met
+   * - D7
+     - Pin decoupling without inductance
+     - medium
+     - the 2 nF + 0.2 ohm stands for the SoC grid's on-die decoupling beside the macro (integration requirement for the datasheet); the macro's own MIM on each pair
+     - droop across each pair in the step bench (docs/design/top.md); datasheet statement waits (signoff/pending datasheet)
+   * - D8
+     - Only an own supply pair takes the clock off the switch gates; the pair has gaps of its own
+     - high
+     - drvdd/drvss pins, level dvdd's at every corner; power-up in both orders; crossings with the pair 0.24 V away both ways
+     - sizing/design/latch_powerup.sp at tt (both orders come out of reset with every group on outn; docs/design/top.md); crossings with the pair at the opposite supply end (make crossings, docs/design/crossings.md); droop across the pair in the step bench
+   * - D9
+     - The cost levers do not reach half
+     - high
+     - budget on recorded rates; gear with the 500 ps step where it keeps the figures, the decoder as d_cosim in the ramp, one operating point a run, the array's fingers merged
+     - README.md simulation cost (CI run) and docs/notes/sim-cost-step.md; ci-time stays pending while CI takes over 30 minutes
+   * - D10
+     - Nothing checks the array's technique: a swapped half-row or a missing dummy passes LVS, DRC and array_dnl
+     - high
+     - layout/check_placement.py reads the drawn GDS back (devices, positions, slot nets, eight neighbours, each slot's gradient error against the slot map's); make check-layout in CI
+     - tests/test_placement.py (swapped half-rows, a missing dummy, a moved unit, missing and garbled GDS); fault layout_dummy_column (signoff/dac_array.toml) caught by make check-layout; DRC zero and LVS match (signoff run signoff/dac_array.toml)

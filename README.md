@@ -19,22 +19,26 @@ quadratic one.
   dac_decoder  (rtl/dac_decoder.sv -> yosys -> kit cells; registered on clk rising)
         | seg[14:0] (thermometer)  bin[3:0]
         v
-  19 x dac_latch  (TSPC flip-flop with reset + crossing-point driver, launches on clk falling)
+  19 x dac_latch  (TSPC flip-flop with reset on dvdd + crossing-point driver whose output stage
+        |         sits on its own supply pair, drvdd/drvss; launches on clk falling)
         | gp/gn pairs
         v
   20 x dac_switch (PMOS pair, nwell at cs; slot cs20 = spare, steered to outn for good)
         | cs1 .. cs20   (switching order: sizing/order.py, wired in spice/dac_top.sp)
         ^
-  dac_array: 16 x 16 dac_unit (M1 source, M2 cascode) in a dummy ring; slot k = left half of
-        ^    row k + right half of row 15-k; binary bits and spare point-symmetric in slot 7
+  dac_array: 16 x 16 dac_unit (M1 source, M2 cascode) in a dummy ring, drawn (layout/) and
+        ^    simulated extracted; slot k = left half of row k + right half of row 15-k; binary
+        ^    bits and spare point-symmetric in slot 7
         | vbp, vbc
-  dac_bias:  dac_opamp (own rppd-referenced bias) + dac_ref (4 unit replicas into rppd Rset)
+  dac_bias:  dac_opamp (own rppd-referenced bias) + dac_ref (8 unit replicas into rppd Rset)
              + dac_casbias (high-swing cascode bias, mirrored from vbp) + MIM decoupling
                                                      outp, outn -> 25 ohm per side (system)
 ```
 
-Ports of the macro (spice/dac_top.sp): avdd avss dvdd dvss vref clk rst_n d0..d7 test_en
-test_idx0..test_idx4 outp outn. d is sampled at clk rising and reaches the output after the
+Ports of the macro (spice/dac_top.sp): avdd avss dvdd dvss drvdd drvss vref clk rst_n d0..d7
+test_en test_idx0..test_idx4 outp outn. drvdd/drvss, the switch drivers' own pair, sits at dvdd's
+level; each pair needs 2 nF + 0.2 ohm of the SoC grid's on-die decoupling across it beside the
+macro (the benches' supply model: package 0.5 ohm + 1 nH on supply and ground, benches/supplies.inc). d is sampled at clk rising and reaches the output after the
 next clk falling edge (the launching edge); test_en with a 5-bit index steers one segment
 (0..14) or one binary bit (15..18) to outp and the rest to outn.
 
@@ -100,16 +104,21 @@ miss stands in signoff/pending (`ci-time`).
 
 ## Two commands
 
-On a fresh machine with this image's tools (ngspice, yosys, the IHP SG13G2 kit under
-$PDK_ROOT, and `signoff`), from the repository's root:
+On a fresh machine with this image's tools (ngspice, yosys, Icarus, KLayout, Magic, the IHP
+SG13G2 kit under $PDK_ROOT, and `signoff`), from the repository's root:
 
     bash .ci/run convert     # set-up, then the main job: the whole converter's convert bench at
                              # typical (make convert), printing error_lsb, fullscale_ma, drift_lsb
     bash .ci/run             # set-up, then the test command: make check
 
-`.ci/run` installs what the project uses (Debian's make, and numpy, matplotlib and pytest from
-PyPI) and works with an empty HOME. `make check` runs the unit tests (pytest), then
-`signoff run` on each configuration in signoff/, then prints signoff/pending.
+`.ci/run` installs what the project uses (Debian's make, and numpy, matplotlib, pytest and gdstk
+from PyPI), checks the image's tools (ngspice, yosys, Icarus, KLayout with its Python in
+$PYTHON_EXE, Magic, signoff) and works with an empty HOME. `make check` draws the array
+(`make layout`), runs the unit tests (pytest), the placement check of the drawn array
+(`make check-layout`), then `signoff run` on each configuration in signoff/, then prints
+signoff/pending. Outside CI: `make mismatch` (array bench, 30 seeds at tt and ss 0 C,
+docs/design/mismatch.md) and `make crossings` (each block's shortest bench at the crossing
+corners, docs/design/crossings.md).
 
 ## Sign-off
 
@@ -130,5 +139,7 @@ built yet, which CI prints.
 | sizing/ | gm/ID and delay sweeps (make tables), size.py and the size_*.py per block, the switching order, design-time decks (sizing/design/, run by sizing/sim.py) |
 | benches/ | sign-off benches: plain ngspice decks; benches/stimulus.py writes their code sequences (benches/stim/) |
 | measure/ | the measurements of the transient benches (DNL, INL, endpoint error, settling, glitch area), tested in tests/test_measure.py |
-| signoff/ | dac.toml, the lock's copy dac.limits.toml, and pending |
-| docs/ | design notes (docs/design/), failures met and fixed (docs/notes/), the review table (docs/review.md) |
+| layout/ | the array in gdstk (dac_array.py, kit PCells through KLayout), the placement check, the merge of the extracted fingers for simulation |
+| signoff/ | dac.toml (the converter, kind models), dac_array.toml (the drawn array, kind analog), the lock's copies *.limits.toml, and pending |
+| docs/ | design notes (docs/design/), failures met and fixed (docs/notes/), the array's picture (dac_array.png) |
+| doc/design_review.rst | the review table: every finding with its case, severity, fix and the run or test that covers it |

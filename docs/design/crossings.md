@@ -7,8 +7,10 @@ corners count as closed, for each block's shortest bench once at the cases below
 it states the cases as its own corners and the specification's limits as its own rows, and lists
 the same cells as signoff/dac.toml) with `signoff sim ... --corner CASE`, one run folder a case and
 bench under build/crossings/, and `sizing/crossings.py` copies every figure into the tables below.
-All runs are on the schematic (the cells of signoff/dac.toml; the array is spice/dac_array.sp),
-as the "from" column says, which is signoff's values.csv.
+The cells are those of signoff/dac.toml: the array is the drawn one, extracted
+(build/extracted/dac_array_sim.spice, which each run's cells.spice names "extracted by the
+project"; it does not enter rout, whose deck has one unit), and every other block is its
+schematic. The "from" column is signoff's values.csv, which says "schematic" for these runs.
 
 ## Cases
 
@@ -44,139 +46,172 @@ within the solver's tolerance and shows only that the bias point was found) and 
 <!-- CROSSINGS: written by sizing/crossings.py (make crossings-doc) -->
 | case | bench | row | figure | value | limit | signoff's status | from | run |
 |---|---|---|---|---|---|---|---|---|
-| ss_1p08V_0C | loop | phase_margin | loop.pm_deg | 78.37 | >= 55 deg | met on the schematic | schematic | build/crossings/ss_1p08V_0C/loop, 2026-12-23T10:20:58Z to 2026-12-23T10:21:03Z |
-| ss_1p08V_0C | startup | startup | startup.settle_us | 2.949 | <= 10 us | met on the schematic | schematic | build/crossings/ss_1p08V_0C/startup, 2026-12-23T10:20:58Z to 2026-12-23T10:21:15Z |
-| ss_1p08V_0C | rout | rout | rout.rout_mohm | 292.7 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ss_1p08V_0C/rout, 2026-12-23T10:21:03Z to 2026-12-23T10:21:04Z |
-| ss_1p08V_0C | array | array_dnl | array.dnl_lsb | 3.504e-11 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_1p08V_0C/array, 2026-12-23T10:21:04Z to 2026-12-23T10:21:13Z |
-| ss_1p08V_0C | array | fullscale | array.fullscale_ma | 5.48 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ss_1p08V_0C/array, 2026-12-23T10:21:04Z to 2026-12-23T10:21:13Z |
-| ss_1p08V_0C | array | array_dnl_mismatch | array.dnl_lsb | 0.06774 (sample 1), 0.03905 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_1p08V_0C/array, 2026-12-23T10:21:04Z to 2026-12-23T10:21:13Z |
-| ff_1p08V_100C | loop | phase_margin | loop.pm_deg | 77.52 | >= 55 deg | met on the schematic | schematic | build/crossings/ff_1p08V_100C/loop, 2026-12-23T10:21:13Z to 2026-12-23T10:21:18Z |
-| ff_1p08V_100C | startup | startup | startup.settle_us | 2.084 | <= 10 us | met on the schematic | schematic | build/crossings/ff_1p08V_100C/startup, 2026-12-23T10:21:15Z to 2026-12-23T10:21:32Z |
-| ff_1p08V_100C | rout | rout | rout.rout_mohm | 278.9 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ff_1p08V_100C/rout, 2026-12-23T10:21:18Z to 2026-12-23T10:21:19Z |
-| ff_1p08V_100C | array | array_dnl | array.dnl_lsb | 3.652e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ff_1p08V_100C/array, 2026-12-23T10:21:19Z to 2026-12-23T10:21:24Z |
-| ff_1p08V_100C | array | fullscale | array.fullscale_ma | 6.572 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ff_1p08V_100C/array, 2026-12-23T10:21:19Z to 2026-12-23T10:21:24Z |
-| ff_1p08V_100C | array | array_dnl_mismatch | array.dnl_lsb | 0.05637 (sample 1), 0.03152 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ff_1p08V_100C/array, 2026-12-23T10:21:19Z to 2026-12-23T10:21:24Z |
-| ss_1p32V_100C | loop | phase_margin | loop.pm_deg | 81.25 | >= 55 deg | met on the schematic | schematic | build/crossings/ss_1p32V_100C/loop, 2026-12-23T10:21:24Z to 2026-12-23T10:21:29Z |
-| ss_1p32V_100C | startup | startup | startup.settle_us | 1.934 | <= 10 us | met on the schematic | schematic | build/crossings/ss_1p32V_100C/startup, 2026-12-23T10:21:29Z to 2026-12-23T10:21:46Z |
-| ss_1p32V_100C | rout | rout | rout.rout_mohm | 700.7 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ss_1p32V_100C/rout, 2026-12-23T10:21:32Z to 2026-12-23T10:21:33Z |
-| ss_1p32V_100C | array | array_dnl | array.dnl_lsb | 5.948e-11 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_1p32V_100C/array, 2026-12-23T10:21:33Z to 2026-12-23T10:21:41Z |
-| ss_1p32V_100C | array | fullscale | array.fullscale_ma | 5.382 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ss_1p32V_100C/array, 2026-12-23T10:21:33Z to 2026-12-23T10:21:41Z |
-| ss_1p32V_100C | array | array_dnl_mismatch | array.dnl_lsb | 0.05913 (sample 1), 0.03281 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_1p32V_100C/array, 2026-12-23T10:21:33Z to 2026-12-23T10:21:41Z |
-| ss_bcs_1p08V_100C | loop | phase_margin | loop.pm_deg | 77.57 | >= 55 deg | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/loop, 2026-12-23T10:21:41Z to 2026-12-23T10:21:46Z |
-| ss_bcs_1p08V_100C | startup | startup | startup.settle_us | 2.824 | <= 10 us | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/startup, 2026-12-23T10:21:46Z to 2026-12-23T10:22:03Z |
-| ss_bcs_1p08V_100C | rout | rout | rout.rout_mohm | 281.9 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/rout, 2026-12-23T10:21:46Z to 2026-12-23T10:21:48Z |
-| ss_bcs_1p08V_100C | array | array_dnl | array.dnl_lsb | 2.47e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/array, 2026-12-23T10:21:48Z to 2026-12-23T10:21:56Z |
-| ss_bcs_1p08V_100C | array | fullscale | array.fullscale_ma | 6.568 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/array, 2026-12-23T10:21:48Z to 2026-12-23T10:21:56Z |
-| ss_bcs_1p08V_100C | array | array_dnl_mismatch | array.dnl_lsb | 0.05478 (sample 1), 0.03085 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/array, 2026-12-23T10:21:48Z to 2026-12-23T10:21:56Z |
-| ss_bcs_1p08V_0C | loop | phase_margin | loop.pm_deg | 75.38 | >= 55 deg | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/loop, 2026-12-23T10:21:56Z to 2026-12-23T10:22:02Z |
-| ss_bcs_1p08V_0C | startup | startup | startup.settle_us | 2.448 | <= 10 us | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/startup, 2026-12-23T10:22:02Z to 2026-12-23T10:22:19Z |
-| ss_bcs_1p08V_0C | rout | rout | rout.rout_mohm | 215.9 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/rout, 2026-12-23T10:22:03Z to 2026-12-23T10:22:04Z |
-| ss_bcs_1p08V_0C | array | array_dnl | array.dnl_lsb | 1.916e-11 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/array, 2026-12-23T10:22:04Z to 2026-12-23T10:22:13Z |
-| ss_bcs_1p08V_0C | array | fullscale | array.fullscale_ma | 6.687 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/array, 2026-12-23T10:22:04Z to 2026-12-23T10:22:13Z |
-| ss_bcs_1p08V_0C | array | array_dnl_mismatch | array.dnl_lsb | 0.06301 (sample 1), 0.03566 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/array, 2026-12-23T10:22:04Z to 2026-12-23T10:22:13Z |
-| ff_wcs_1p32V_0C | loop | phase_margin | loop.pm_deg | 81.46 | >= 55 deg | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/loop, 2026-12-23T10:22:13Z to 2026-12-23T10:22:20Z |
-| ff_wcs_1p32V_0C | startup | startup | startup.settle_us | 1.883 | <= 10 us | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/startup, 2026-12-23T10:22:19Z to 2026-12-23T10:22:37Z |
-| ff_wcs_1p32V_0C | rout | rout | rout.rout_mohm | 481.7 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/rout, 2026-12-23T10:22:20Z to 2026-12-23T10:22:21Z |
-| ff_wcs_1p32V_0C | array | array_dnl | array.dnl_lsb | 3.326e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/array, 2026-12-23T10:22:21Z to 2026-12-23T10:22:31Z |
-| ff_wcs_1p32V_0C | array | fullscale | array.fullscale_ma | 5.484 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/array, 2026-12-23T10:22:21Z to 2026-12-23T10:22:31Z |
-| ff_wcs_1p32V_0C | array | array_dnl_mismatch | array.dnl_lsb | 0.06982 (sample 1), 0.04024 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/array, 2026-12-23T10:22:21Z to 2026-12-23T10:22:31Z |
-| ff_wcs_1p32V_100C | loop | phase_margin | loop.pm_deg | 81.64 | >= 55 deg | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/loop, 2026-12-23T10:22:31Z to 2026-12-23T10:22:36Z |
-| ff_wcs_1p32V_100C | startup | startup | startup.settle_us | 2.131 | <= 10 us | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/startup, 2026-12-23T10:22:36Z to 2026-12-23T10:22:55Z |
-| ff_wcs_1p32V_100C | rout | rout | rout.rout_mohm | 532.6 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/rout, 2026-12-23T10:22:37Z to 2026-12-23T10:22:38Z |
-| ff_wcs_1p32V_100C | array | array_dnl | array.dnl_lsb | 3.982e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/array, 2026-12-23T10:22:38Z to 2026-12-23T10:22:43Z |
-| ff_wcs_1p32V_100C | array | fullscale | array.fullscale_ma | 5.385 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/array, 2026-12-23T10:22:38Z to 2026-12-23T10:22:43Z |
-| ff_wcs_1p32V_100C | array | array_dnl_mismatch | array.dnl_lsb | 0.06072 (sample 1), 0.0335 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/array, 2026-12-23T10:22:38Z to 2026-12-23T10:22:43Z |
-| tt_1p08V_drv1p32V_27C | loop | phase_margin | loop.pm_deg | 77.54 | >= 55 deg | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/loop, 2026-12-23T10:22:43Z to 2026-12-23T10:22:49Z |
-| tt_1p08V_drv1p32V_27C | startup | startup | startup.settle_us | 2.446 | <= 10 us | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/startup, 2026-12-23T10:22:49Z to 2026-12-23T10:23:06Z |
-| tt_1p08V_drv1p32V_27C | rout | rout | rout.rout_mohm | 304 | >= 2 MOhm | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/rout, 2026-12-23T10:22:55Z to 2026-12-23T10:22:56Z |
-| tt_1p08V_drv1p32V_27C | array | array_dnl | array.dnl_lsb | 2.293e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/array, 2026-12-23T10:22:56Z to 2026-12-23T10:23:05Z |
-| tt_1p08V_drv1p32V_27C | array | fullscale | array.fullscale_ma | 6.001 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/array, 2026-12-23T10:22:56Z to 2026-12-23T10:23:05Z |
-| tt_1p08V_drv1p32V_27C | array | array_dnl_mismatch | array.dnl_lsb | 0.06343 (sample 1), 0.03576 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/array, 2026-12-23T10:22:56Z to 2026-12-23T10:23:05Z |
-| tt_1p32V_drv1p08V_27C | loop | phase_margin | loop.pm_deg | 79.46 | >= 55 deg | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/loop, 2026-12-23T10:23:05Z to 2026-12-23T10:23:11Z |
-| tt_1p32V_drv1p08V_27C | startup | startup | startup.settle_us | 1.741 | <= 10 us | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/startup, 2026-12-23T10:23:06Z to 2026-12-23T10:23:23Z |
-| tt_1p32V_drv1p08V_27C | rout | rout | rout.rout_mohm | 505.4 | >= 2 MOhm | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/rout, 2026-12-23T10:23:11Z to 2026-12-23T10:23:11Z |
-| tt_1p32V_drv1p08V_27C | array | array_dnl | array.dnl_lsb | 2.276e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/array, 2026-12-23T10:23:11Z to 2026-12-23T10:23:21Z |
-| tt_1p32V_drv1p08V_27C | array | fullscale | array.fullscale_ma | 6.002 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/array, 2026-12-23T10:23:11Z to 2026-12-23T10:23:21Z |
-| tt_1p32V_drv1p08V_27C | array | array_dnl_mismatch | array.dnl_lsb | 0.06399 (sample 1), 0.03605 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/array, 2026-12-23T10:23:11Z to 2026-12-23T10:23:21Z |
-| ss_1p08V_0C | glitch | glitch | glitch.area_lsb_ns | 0.6679 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ss_1p08V_0C/glitch, 2026-12-23T10:23:34Z to 2026-12-23T10:28:24Z |
-| ff_1p08V_100C | glitch | glitch | glitch.area_lsb_ns | 0.4794 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ff_1p08V_100C/glitch, 2026-12-23T10:23:34Z to 2026-12-23T10:27:45Z |
-| ss_1p32V_100C | glitch | glitch | glitch.area_lsb_ns | 0.5375 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ss_1p32V_100C/glitch, 2026-12-23T10:27:45Z to 2026-12-23T10:32:35Z |
-| ss_bcs_1p08V_100C | glitch | glitch | glitch.area_lsb_ns | 0.6472 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/glitch, 2026-12-23T10:28:24Z to 2026-12-23T10:33:08Z |
-| ss_bcs_1p08V_0C | glitch | glitch | glitch.area_lsb_ns | 0.6471 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/glitch, 2026-12-23T10:32:35Z to 2026-12-23T10:37:29Z |
-| ff_wcs_1p32V_0C | glitch | glitch | glitch.area_lsb_ns | 0.4605 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/glitch, 2026-12-23T10:33:08Z to 2026-12-23T10:37:41Z |
-| ff_wcs_1p32V_100C | glitch | glitch | glitch.area_lsb_ns | 0.4503 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/glitch, 2026-12-23T10:37:29Z to 2026-12-23T10:42:47Z |
-| tt_1p08V_drv1p32V_27C | glitch | glitch | glitch.area_lsb_ns | 0.6255 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/glitch, 2026-12-23T10:37:41Z to 2026-12-23T10:41:50Z |
-| tt_1p32V_drv1p08V_27C | glitch | glitch | glitch.area_lsb_ns | 0.4267 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/glitch, 2026-12-23T10:41:50Z to 2026-12-23T10:45:50Z |
-| tt_1p08V_drv1p32V_27C | step | settle | step.settle_ns | 2.504 | <= 3 ns | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/step, 2026-12-23T10:42:47Z to 2026-12-23T10:46:37Z |
-| tt_1p32V_drv1p08V_27C | step | settle | step.settle_ns | no value | <= 3 ns | not measured | - | build/crossings/tt_1p32V_drv1p08V_27C/step, 2026-12-23T10:45:50Z to 2026-12-23T10:51:02Z, exit 1 |
+| ss_1p08V_0C | loop | phase_margin | loop.pm_deg | 78.54 | >= 55 deg | met on the schematic | schematic | build/crossings/ss_1p08V_0C/loop, 2026-12-23T12:38:56Z to 2026-12-23T12:39:11Z |
+| ss_1p08V_0C | startup | startup | startup.settle_us | 2.929 | <= 10 us | met on the schematic | schematic | build/crossings/ss_1p08V_0C/startup, 2026-12-23T12:38:56Z to 2026-12-23T12:39:26Z |
+| ss_1p08V_0C | rout | rout | rout.rout_mohm | 292.7 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ss_1p08V_0C/rout, 2026-12-23T12:39:11Z to 2026-12-23T12:39:12Z |
+| ss_1p08V_0C | array | array_dnl | array.dnl_lsb | 3.562e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_1p08V_0C/array, 2026-12-23T12:39:12Z to 2026-12-23T12:39:31Z |
+| ss_1p08V_0C | array | fullscale | array.fullscale_ma | 5.48 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ss_1p08V_0C/array, 2026-12-23T12:39:12Z to 2026-12-23T12:39:31Z |
+| ss_1p08V_0C | array | array_dnl_mismatch | array.dnl_lsb | 0.06846 (sample 1), 0.05536 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_1p08V_0C/array, 2026-12-23T12:39:12Z to 2026-12-23T12:39:31Z |
+| ff_1p08V_100C | loop | phase_margin | loop.pm_deg | 77.69 | >= 55 deg | met on the schematic | schematic | build/crossings/ff_1p08V_100C/loop, 2026-12-23T12:39:26Z to 2026-12-23T12:39:44Z |
+| ff_1p08V_100C | startup | startup | startup.settle_us | 2.066 | <= 10 us | met on the schematic | schematic | build/crossings/ff_1p08V_100C/startup, 2026-12-23T12:39:31Z to 2026-12-23T12:40:04Z |
+| ff_1p08V_100C | rout | rout | rout.rout_mohm | 278.9 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ff_1p08V_100C/rout, 2026-12-23T12:39:44Z to 2026-12-23T12:39:44Z |
+| ff_1p08V_100C | array | array_dnl | array.dnl_lsb | 3.247e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ff_1p08V_100C/array, 2026-12-23T12:39:44Z to 2026-12-23T12:39:59Z |
+| ff_1p08V_100C | array | fullscale | array.fullscale_ma | 6.572 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ff_1p08V_100C/array, 2026-12-23T12:39:44Z to 2026-12-23T12:39:59Z |
+| ff_1p08V_100C | array | array_dnl_mismatch | array.dnl_lsb | 0.05362 (sample 1), 0.04972 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ff_1p08V_100C/array, 2026-12-23T12:39:44Z to 2026-12-23T12:39:59Z |
+| ss_1p32V_100C | loop | phase_margin | loop.pm_deg | 81.37 | >= 55 deg | met on the schematic | schematic | build/crossings/ss_1p32V_100C/loop, 2026-12-23T12:39:59Z to 2026-12-23T12:40:16Z |
+| ss_1p32V_100C | startup | startup | startup.settle_us | 1.911 | <= 10 us | met on the schematic | schematic | build/crossings/ss_1p32V_100C/startup, 2026-12-23T12:40:04Z to 2026-12-23T12:40:35Z |
+| ss_1p32V_100C | rout | rout | rout.rout_mohm | 700.7 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ss_1p32V_100C/rout, 2026-12-23T12:40:16Z to 2026-12-23T12:40:17Z |
+| ss_1p32V_100C | array | array_dnl | array.dnl_lsb | 3.389e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_1p32V_100C/array, 2026-12-23T12:40:17Z to 2026-12-23T12:40:33Z |
+| ss_1p32V_100C | array | fullscale | array.fullscale_ma | 5.382 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ss_1p32V_100C/array, 2026-12-23T12:40:17Z to 2026-12-23T12:40:33Z |
+| ss_1p32V_100C | array | array_dnl_mismatch | array.dnl_lsb | 0.05694 (sample 1), 0.0513 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_1p32V_100C/array, 2026-12-23T12:40:17Z to 2026-12-23T12:40:33Z |
+| ss_bcs_1p08V_100C | loop | phase_margin | loop.pm_deg | 77.72 | >= 55 deg | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/loop, 2026-12-23T12:40:33Z to 2026-12-23T12:40:52Z |
+| ss_bcs_1p08V_100C | startup | startup | startup.settle_us | 2.814 | <= 10 us | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/startup, 2026-12-23T12:40:35Z to 2026-12-23T12:41:06Z |
+| ss_bcs_1p08V_100C | rout | rout | rout.rout_mohm | 281.9 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/rout, 2026-12-23T12:40:52Z to 2026-12-23T12:40:53Z |
+| ss_bcs_1p08V_100C | array | array_dnl | array.dnl_lsb | 2.875e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/array, 2026-12-23T12:40:53Z to 2026-12-23T12:41:12Z |
+| ss_bcs_1p08V_100C | array | fullscale | array.fullscale_ma | 6.568 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/array, 2026-12-23T12:40:53Z to 2026-12-23T12:41:12Z |
+| ss_bcs_1p08V_100C | array | array_dnl_mismatch | array.dnl_lsb | 0.05176 (sample 1), 0.04897 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/array, 2026-12-23T12:40:53Z to 2026-12-23T12:41:12Z |
+| ss_bcs_1p08V_0C | loop | phase_margin | loop.pm_deg | 75.59 | >= 55 deg | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/loop, 2026-12-23T12:41:06Z to 2026-12-23T12:41:27Z |
+| ss_bcs_1p08V_0C | startup | startup | startup.settle_us | 2.43 | <= 10 us | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/startup, 2026-12-23T12:41:12Z to 2026-12-23T12:41:48Z |
+| ss_bcs_1p08V_0C | rout | rout | rout.rout_mohm | 215.9 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/rout, 2026-12-23T12:41:27Z to 2026-12-23T12:41:28Z |
+| ss_bcs_1p08V_0C | array | array_dnl | array.dnl_lsb | 3e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/array, 2026-12-23T12:41:28Z to 2026-12-23T12:41:47Z |
+| ss_bcs_1p08V_0C | array | fullscale | array.fullscale_ma | 6.687 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/array, 2026-12-23T12:41:28Z to 2026-12-23T12:41:47Z |
+| ss_bcs_1p08V_0C | array | array_dnl_mismatch | array.dnl_lsb | 0.06251 (sample 1), 0.05282 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/array, 2026-12-23T12:41:28Z to 2026-12-23T12:41:47Z |
+| ff_wcs_1p32V_0C | loop | phase_margin | loop.pm_deg | 81.69 | >= 55 deg | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/loop, 2026-12-23T12:41:47Z to 2026-12-23T12:42:05Z |
+| ff_wcs_1p32V_0C | startup | startup | startup.settle_us | 1.883 | <= 10 us | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/startup, 2026-12-23T12:41:48Z to 2026-12-23T12:42:18Z |
+| ff_wcs_1p32V_0C | rout | rout | rout.rout_mohm | 481.7 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/rout, 2026-12-23T12:42:05Z to 2026-12-23T12:42:06Z |
+| ff_wcs_1p32V_0C | array | array_dnl | array.dnl_lsb | 2.509e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/array, 2026-12-23T12:42:06Z to 2026-12-23T12:42:26Z |
+| ff_wcs_1p32V_0C | array | fullscale | array.fullscale_ma | 5.484 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/array, 2026-12-23T12:42:06Z to 2026-12-23T12:42:26Z |
+| ff_wcs_1p32V_0C | array | array_dnl_mismatch | array.dnl_lsb | 0.07059 (sample 1), 0.05617 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/array, 2026-12-23T12:42:06Z to 2026-12-23T12:42:26Z |
+| ff_wcs_1p32V_100C | loop | phase_margin | loop.pm_deg | 81.79 | >= 55 deg | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/loop, 2026-12-23T12:42:18Z to 2026-12-23T12:42:33Z |
+| ff_wcs_1p32V_100C | startup | startup | startup.settle_us | 2.139 | <= 10 us | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/startup, 2026-12-23T12:42:26Z to 2026-12-23T12:42:57Z |
+| ff_wcs_1p32V_100C | rout | rout | rout.rout_mohm | 532.6 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/rout, 2026-12-23T12:42:33Z to 2026-12-23T12:42:34Z |
+| ff_wcs_1p32V_100C | array | array_dnl | array.dnl_lsb | 1.07e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/array, 2026-12-23T12:42:34Z to 2026-12-23T12:42:49Z |
+| ff_wcs_1p32V_100C | array | fullscale | array.fullscale_ma | 5.385 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/array, 2026-12-23T12:42:34Z to 2026-12-23T12:42:49Z |
+| ff_wcs_1p32V_100C | array | array_dnl_mismatch | array.dnl_lsb | 0.05886 (sample 1), 0.052 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/array, 2026-12-23T12:42:34Z to 2026-12-23T12:42:49Z |
+| tt_1p08V_drv1p32V_27C | loop | phase_margin | loop.pm_deg | 77.73 | >= 55 deg | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/loop, 2026-12-23T12:42:49Z to 2026-12-23T12:43:05Z |
+| tt_1p08V_drv1p32V_27C | startup | startup | startup.settle_us | 2.423 | <= 10 us | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/startup, 2026-12-23T12:42:57Z to 2026-12-23T12:43:29Z |
+| tt_1p08V_drv1p32V_27C | rout | rout | rout.rout_mohm | 304 | >= 2 MOhm | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/rout, 2026-12-23T12:43:05Z to 2026-12-23T12:43:06Z |
+| tt_1p08V_drv1p32V_27C | array | array_dnl | array.dnl_lsb | 1.28e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/array, 2026-12-23T12:43:06Z to 2026-12-23T12:43:25Z |
+| tt_1p08V_drv1p32V_27C | array | fullscale | array.fullscale_ma | 6.001 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/array, 2026-12-23T12:43:06Z to 2026-12-23T12:43:25Z |
+| tt_1p08V_drv1p32V_27C | array | array_dnl_mismatch | array.dnl_lsb | 0.06283 (sample 1), 0.05307 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/array, 2026-12-23T12:43:06Z to 2026-12-23T12:43:25Z |
+| tt_1p32V_drv1p08V_27C | loop | phase_margin | loop.pm_deg | 79.66 | >= 55 deg | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/loop, 2026-12-23T12:43:26Z to 2026-12-23T12:43:45Z |
+| tt_1p32V_drv1p08V_27C | startup | startup | startup.settle_us | 1.735 | <= 10 us | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/startup, 2026-12-23T12:43:29Z to 2026-12-23T12:44:04Z |
+| tt_1p32V_drv1p08V_27C | rout | rout | rout.rout_mohm | 505.4 | >= 2 MOhm | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/rout, 2026-12-23T12:43:45Z to 2026-12-23T12:43:46Z |
+| tt_1p32V_drv1p08V_27C | array | array_dnl | array.dnl_lsb | 3.2e-11 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/array, 2026-12-23T12:43:46Z to 2026-12-23T12:44:10Z |
+| tt_1p32V_drv1p08V_27C | array | fullscale | array.fullscale_ma | 6.002 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/array, 2026-12-23T12:43:46Z to 2026-12-23T12:44:10Z |
+| tt_1p32V_drv1p08V_27C | array | array_dnl_mismatch | array.dnl_lsb | 0.06324 (sample 1), 0.05339 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/array, 2026-12-23T12:43:46Z to 2026-12-23T12:44:10Z |
+| ss_1p08V_0C | glitch | glitch | glitch.area_lsb_ns | 0.6553 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ss_1p08V_0C/glitch, 2026-12-23T11:37:17Z to 2026-12-23T11:42:26Z |
+| ff_1p08V_100C | glitch | glitch | glitch.area_lsb_ns | 0.4753 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ff_1p08V_100C/glitch, 2026-12-23T11:37:17Z to 2026-12-23T11:41:19Z |
+| ss_1p32V_100C | glitch | glitch | glitch.area_lsb_ns | 0.5337 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ss_1p32V_100C/glitch, 2026-12-23T11:41:19Z to 2026-12-23T11:46:08Z |
+| ss_bcs_1p08V_100C | glitch | glitch | glitch.area_lsb_ns | 0.6417 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/glitch, 2026-12-23T11:42:26Z to 2026-12-23T11:48:14Z |
+| ss_bcs_1p08V_0C | glitch | glitch | glitch.area_lsb_ns | 0.6391 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/glitch, 2026-12-23T11:46:08Z to 2026-12-23T11:51:14Z |
+| ff_wcs_1p32V_0C | glitch | glitch | glitch.area_lsb_ns | 0.4421 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/glitch, 2026-12-23T11:48:14Z to 2026-12-23T11:52:52Z |
+| ff_wcs_1p32V_100C | glitch | glitch | glitch.area_lsb_ns | 0.4417 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/glitch, 2026-12-23T11:51:14Z to 2026-12-23T11:56:46Z |
+| tt_1p08V_drv1p32V_27C | glitch | glitch | glitch.area_lsb_ns | 0.6076 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/glitch, 2026-12-23T11:52:52Z to 2026-12-23T11:58:30Z |
+| tt_1p32V_drv1p08V_27C | glitch | glitch | glitch.area_lsb_ns | 0.4212 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/glitch, 2026-12-23T11:56:46Z to 2026-12-23T12:01:32Z |
+| tt_1p08V_drv1p32V_27C | step | settle | step.settle_ns | 2.142 | <= 3 ns | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/step, 2026-12-23T11:58:30Z to 2026-12-23T12:04:39Z |
+| tt_1p32V_drv1p08V_27C | step | settle | step.settle_ns | no value | <= 3 ns | not measured | - | build/crossings/tt_1p32V_drv1p08V_27C/step, 2026-12-23T12:01:32Z to 2026-12-23T12:08:16Z, exit 1 |
 
 Every `name = number` line that each simulation printed (run.log, post.log):
 
 | case | bench | simulation | printed |
 |---|---|---|---|
-| ss_1p08V_0C | loop | ss_1p08V_0C | ugf_mhz = 0.372193; pm_deg = 78.3663; gm_db = 51.8565 |
-| ss_1p08V_0C | startup | ss_1p08V_0C | settle_us = 2.94948; late_settle_us = 3.23511 |
+| ss_1p08V_0C | loop | ss_1p08V_0C | ugf_mhz = 0.372158; pm_deg = 78.5404; gm_db = 51.742 |
+| ss_1p08V_0C | startup | ss_1p08V_0C | settle_us = 2.92868; late_settle_us = 3.2384 |
 | ss_1p08V_0C | rout | ss_1p08V_0C | rout_mohm = 292.694 |
-| ss_1p08V_0C | array | ss_1p08V_0C | vbp_v = 4.9458682633e-01; vbc_v = 3.1185839351e-01; dnl_lsb = 3.50431e-11; dnl_worst_code = 56; inl_lsb = 3.4504e-11; inl_worst_code = 252; fullscale_ma = 5.48009; lsb_ua = 21.4905 |
-| ss_1p08V_0C | array | ss_1p08V_0C_sample_1 | vbp_v = 4.9466042435e-01; vbc_v = 3.1391935022e-01; dnl_lsb = 0.0677437; dnl_worst_code = 192; inl_lsb = 0.0971384; inl_worst_code = 210; fullscale_ma = 5.4737; lsb_ua = 21.4655 |
-| ss_1p08V_0C | array | ss_1p08V_0C_sample_2 | vbp_v = 4.9531512412e-01; vbc_v = 3.1201427741e-01; dnl_lsb = 0.039046; dnl_worst_code = 176; inl_lsb = 0.0647978; inl_worst_code = 204; fullscale_ma = 5.44361; lsb_ua = 21.3475 |
-| ff_1p08V_100C | loop | ff_1p08V_100C | ugf_mhz = 0.374428; pm_deg = 77.5212; gm_db = 50.0097 |
-| ff_1p08V_100C | startup | ff_1p08V_100C | settle_us = 2.08367; late_settle_us = 3.36158 |
+| ss_1p08V_0C | array | ss_1p08V_0C | vbp_v = 4.9458684674e-01; vbc_v = 3.1185756992e-01; dnl_lsb = 3.562e-10; dnl_worst_code = 16; inl_lsb = 3.33955e-10; inl_worst_code = 240; fullscale_ma = 5.48009; lsb_ua = 21.4905 |
+| ss_1p08V_0C | array | ss_1p08V_0C_sample_1 | vbp_v = 4.9466144869e-01; vbc_v = 3.1391945440e-01; dnl_lsb = 0.0684573; dnl_worst_code = 96; inl_lsb = 0.0601622; inl_worst_code = 144; fullscale_ma = 5.47181; lsb_ua = 21.4581 |
+| ss_1p08V_0C | array | ss_1p08V_0C_sample_2 | vbp_v = 4.9531639805e-01; vbc_v = 3.1201461425e-01; dnl_lsb = 0.0553558; dnl_worst_code = 192; inl_lsb = 0.0817236; inl_worst_code = 200; fullscale_ma = 5.44125; lsb_ua = 21.3382 |
+| ff_1p08V_100C | loop | ff_1p08V_100C | ugf_mhz = 0.374381; pm_deg = 77.6947; gm_db = 49.8733 |
+| ff_1p08V_100C | startup | ff_1p08V_100C | settle_us = 2.06562; late_settle_us = 3.36467 |
 | ff_1p08V_100C | rout | ff_1p08V_100C | rout_mohm = 278.87 |
-| ff_1p08V_100C | array | ff_1p08V_100C | vbp_v = 6.0835271801e-01; vbc_v = 3.6859730522e-01; dnl_lsb = 3.6517e-10; dnl_worst_code = 64; inl_lsb = 3.42341e-10; inl_worst_code = 15; fullscale_ma = 6.57237; lsb_ua = 25.774 |
-| ff_1p08V_100C | array | ff_1p08V_100C_sample_1 | vbp_v = 6.0844503783e-01; vbc_v = 3.7054566726e-01; dnl_lsb = 0.0563732; dnl_worst_code = 192; inl_lsb = 0.081743; inl_worst_code = 211; fullscale_ma = 6.56611; lsb_ua = 25.7495 |
-| ff_1p08V_100C | array | ff_1p08V_100C_sample_2 | vbp_v = 6.0915958939e-01; vbc_v = 3.6894506583e-01; dnl_lsb = 0.0315166; dnl_worst_code = 240; inl_lsb = 0.0520453; inl_worst_code = 204; fullscale_ma = 6.53273; lsb_ua = 25.6186 |
-| ss_1p32V_100C | loop | ss_1p32V_100C | ugf_mhz = 0.302709; pm_deg = 81.2532; gm_db = 52.0105 |
-| ss_1p32V_100C | startup | ss_1p32V_100C | settle_us = 1.93371; late_settle_us = 3.68968 |
+| ff_1p08V_100C | array | ff_1p08V_100C | vbp_v = 6.0835292502e-01; vbc_v = 3.6858417052e-01; dnl_lsb = 3.24713e-10; dnl_worst_code = 168; inl_lsb = 1.92014e-10; inl_worst_code = 8; fullscale_ma = 6.57238; lsb_ua = 25.774 |
+| ff_1p08V_100C | array | ff_1p08V_100C_sample_1 | vbp_v = 6.0844622684e-01; vbc_v = 3.7053348518e-01; dnl_lsb = 0.0536245; dnl_worst_code = 96; inl_lsb = 0.0525793; inl_worst_code = 148; fullscale_ma = 6.56426; lsb_ua = 25.7422 |
+| ff_1p08V_100C | array | ff_1p08V_100C_sample_2 | vbp_v = 6.0916079803e-01; vbc_v = 3.6893290758e-01; dnl_lsb = 0.0497175; dnl_worst_code = 192; inl_lsb = 0.0678995; inl_worst_code = 200; fullscale_ma = 6.53089; lsb_ua = 25.6113 |
+| ss_1p32V_100C | loop | ss_1p32V_100C | ugf_mhz = 0.302648; pm_deg = 81.3725; gm_db = 51.918 |
+| ss_1p32V_100C | startup | ss_1p32V_100C | settle_us = 1.91098; late_settle_us = 3.69223 |
 | ss_1p32V_100C | rout | ss_1p32V_100C | rout_mohm = 700.733 |
-| ss_1p32V_100C | array | ss_1p32V_100C | vbp_v = 7.7083458857e-01; vbc_v = 5.3678629967e-01; dnl_lsb = 5.94829e-11; dnl_worst_code = 192; inl_lsb = 6.96723e-11; inl_worst_code = 6; fullscale_ma = 5.38238; lsb_ua = 21.1074 |
-| ss_1p32V_100C | array | ss_1p32V_100C_sample_1 | vbp_v = 7.7093123068e-01; vbc_v = 5.3872835367e-01; dnl_lsb = 0.0591262; dnl_worst_code = 192; inl_lsb = 0.0852874; inl_worst_code = 210; fullscale_ma = 5.37687; lsb_ua = 21.0858 |
-| ss_1p32V_100C | array | ss_1p32V_100C_sample_2 | vbp_v = 7.7161234049e-01; vbc_v = 5.3711290859e-01; dnl_lsb = 0.0328071; dnl_worst_code = 240; inl_lsb = 0.0547652; inl_worst_code = 204; fullscale_ma = 5.34956; lsb_ua = 20.9787 |
-| ss_bcs_1p08V_100C | loop | ss_bcs_1p08V_100C | ugf_mhz = 0.312938; pm_deg = 77.5736; gm_db = 48.4483 |
-| ss_bcs_1p08V_100C | startup | ss_bcs_1p08V_100C | settle_us = 2.82385; late_settle_us = 3.59107 |
+| ss_1p32V_100C | array | ss_1p32V_100C | vbp_v = 7.7083460610e-01; vbc_v = 5.3678516311e-01; dnl_lsb = 3.38908e-10; dnl_worst_code = 192; inl_lsb = 3.17707e-10; inl_worst_code = 15; fullscale_ma = 5.38238; lsb_ua = 21.1074 |
+| ss_1p32V_100C | array | ss_1p32V_100C_sample_1 | vbp_v = 7.7092861857e-01; vbc_v = 5.3871895989e-01; dnl_lsb = 0.0569442; dnl_worst_code = 96; inl_lsb = 0.0545446; inl_worst_code = 148; fullscale_ma = 5.37532; lsb_ua = 21.0797 |
+| ss_1p32V_100C | array | ss_1p32V_100C_sample_2 | vbp_v = 7.7160995479e-01; vbc_v = 5.3710238266e-01; dnl_lsb = 0.051297; dnl_worst_code = 192; inl_lsb = 0.0709089; inl_worst_code = 200; fullscale_ma = 5.34791; lsb_ua = 20.9722 |
+| ss_bcs_1p08V_100C | loop | ss_bcs_1p08V_100C | ugf_mhz = 0.312904; pm_deg = 77.7152; gm_db = 48.3561 |
+| ss_bcs_1p08V_100C | startup | ss_bcs_1p08V_100C | settle_us = 2.81417; late_settle_us = 3.59485 |
 | ss_bcs_1p08V_100C | rout | ss_bcs_1p08V_100C | rout_mohm = 281.911 |
-| ss_bcs_1p08V_100C | array | ss_bcs_1p08V_100C | vbp_v = 5.0625485984e-01; vbc_v = 2.7047568411e-01; dnl_lsb = 2.46966e-10; dnl_worst_code = 40; inl_lsb = 2.31733e-10; inl_worst_code = 11; fullscale_ma = 6.56785; lsb_ua = 25.7563 |
-| ss_bcs_1p08V_100C | array | ss_bcs_1p08V_100C_sample_1 | vbp_v = 5.0635161127e-01; vbc_v = 2.7236268148e-01; dnl_lsb = 0.0547787; dnl_worst_code = 192; inl_lsb = 0.0798544; inl_worst_code = 211; fullscale_ma = 6.56153; lsb_ua = 25.7315 |
-| ss_bcs_1p08V_100C | array | ss_bcs_1p08V_100C_sample_2 | vbp_v = 5.0707669988e-01; vbc_v = 2.7083654518e-01; dnl_lsb = 0.030847; dnl_worst_code = 240; inl_lsb = 0.0504725; inl_worst_code = 204; fullscale_ma = 6.52888; lsb_ua = 25.6035 |
-| ss_bcs_1p08V_0C | loop | ss_bcs_1p08V_0C | ugf_mhz = 0.472562; pm_deg = 75.3806; gm_db = 50.2593 |
-| ss_bcs_1p08V_0C | startup | ss_bcs_1p08V_0C | settle_us = 2.44805; late_settle_us = 2.62371 |
+| ss_bcs_1p08V_100C | array | ss_bcs_1p08V_100C | vbp_v = 5.0619052786e-01; vbc_v = 2.7037139463e-01; dnl_lsb = 2.87459e-10; dnl_worst_code = 16; inl_lsb = 2.85183e-10; inl_worst_code = 241; fullscale_ma = 6.56786; lsb_ua = 25.7563 |
+| ss_bcs_1p08V_100C | array | ss_bcs_1p08V_100C_sample_1 | vbp_v = 5.0635260983e-01; vbc_v = 2.7236194642e-01; dnl_lsb = 0.051759; dnl_worst_code = 96; inl_lsb = 0.0515683; inl_worst_code = 148; fullscale_ma = 6.55969; lsb_ua = 25.7243 |
+| ss_bcs_1p08V_100C | array | ss_bcs_1p08V_100C_sample_2 | vbp_v = 5.0707768564e-01; vbc_v = 2.7083580259e-01; dnl_lsb = 0.0489686; dnl_worst_code = 192; inl_lsb = 0.0662146; inl_worst_code = 200; fullscale_ma = 6.52713; lsb_ua = 25.5966 |
+| ss_bcs_1p08V_0C | loop | ss_bcs_1p08V_0C | ugf_mhz = 0.47252; pm_deg = 75.5861; gm_db = 50.1229 |
+| ss_bcs_1p08V_0C | startup | ss_bcs_1p08V_0C | settle_us = 2.42975; late_settle_us = 2.62662 |
 | ss_bcs_1p08V_0C | rout | ss_bcs_1p08V_0C | rout_mohm = 215.914 |
-| ss_bcs_1p08V_0C | array | ss_bcs_1p08V_0C | vbp_v = 4.7431199204e-01; vbc_v = 2.7759565583e-01; dnl_lsb = 1.916e-11; dnl_worst_code = 128; inl_lsb = 1.90141e-11; inl_worst_code = 254; fullscale_ma = 6.68699; lsb_ua = 26.2235 |
-| ss_bcs_1p08V_0C | array | ss_bcs_1p08V_0C_sample_1 | vbp_v = 4.7439190123e-01; vbc_v = 2.7966869830e-01; dnl_lsb = 0.063012; dnl_worst_code = 192; inl_lsb = 0.0908017; inl_worst_code = 210; fullscale_ma = 6.67968; lsb_ua = 26.1948 |
-| ss_bcs_1p08V_0C | array | ss_bcs_1p08V_0C_sample_2 | vbp_v = 4.7507623772e-01; vbc_v = 2.7777065299e-01; dnl_lsb = 0.0356619; dnl_worst_code = 176; inl_lsb = 0.0597415; inl_worst_code = 204; fullscale_ma = 6.64414; lsb_ua = 26.0555 |
-| ff_wcs_1p32V_0C | loop | ff_wcs_1p32V_0C | ugf_mhz = 0.553568; pm_deg = 81.4644; gm_db = 47.5721 |
-| ff_wcs_1p32V_0C | startup | ff_wcs_1p32V_0C | settle_us = 1.88327; late_settle_us = 2.59415 |
+| ss_bcs_1p08V_0C | array | ss_bcs_1p08V_0C | vbp_v = 4.7431505285e-01; vbc_v = 2.7759432144e-01; dnl_lsb = 2.99986e-10; dnl_worst_code = 24; inl_lsb = 1.88125e-10; inl_worst_code = 8; fullscale_ma = 6.68699; lsb_ua = 26.2235 |
+| ss_bcs_1p08V_0C | array | ss_bcs_1p08V_0C_sample_1 | vbp_v = 4.7439306771e-01; vbc_v = 2.7966891953e-01; dnl_lsb = 0.0625089; dnl_worst_code = 96; inl_lsb = 0.056715; inl_worst_code = 144; fullscale_ma = 6.67752; lsb_ua = 26.1864 |
+| ss_bcs_1p08V_0C | array | ss_bcs_1p08V_0C_sample_2 | vbp_v = 4.7507759825e-01; vbc_v = 2.7777105659e-01; dnl_lsb = 0.052821; dnl_worst_code = 192; inl_lsb = 0.0761119; inl_worst_code = 200; fullscale_ma = 6.64164; lsb_ua = 26.0456 |
+| ff_wcs_1p32V_0C | loop | ff_wcs_1p32V_0C | ugf_mhz = 0.55345; pm_deg = 81.6918; gm_db = 47.4406 |
+| ff_wcs_1p32V_0C | startup | ff_wcs_1p32V_0C | settle_us = 1.88285; late_settle_us = 2.59639 |
 | ff_wcs_1p32V_0C | rout | ff_wcs_1p32V_0C | rout_mohm = 481.662 |
-| ff_wcs_1p32V_0C | array | ff_wcs_1p32V_0C | vbp_v = 8.3262385015e-01; vbc_v = 6.3031916376e-01; dnl_lsb = 3.32628e-10; dnl_worst_code = 96; inl_lsb = 3.11834e-10; inl_worst_code = 15; fullscale_ma = 5.48374; lsb_ua = 21.5049 |
-| ff_wcs_1p32V_0C | array | ff_wcs_1p32V_0C_sample_1 | vbp_v = 8.3270621008e-01; vbc_v = 6.3251634955e-01; dnl_lsb = 0.069816; dnl_worst_code = 192; inl_lsb = 0.0993106; inl_worst_code = 210; fullscale_ma = 5.47714; lsb_ua = 21.479 |
-| ff_wcs_1p32V_0C | array | ff_wcs_1p32V_0C_sample_2 | vbp_v = 8.3334092065e-01; vbc_v = 6.3043334824e-01; dnl_lsb = 0.0402366; dnl_worst_code = 176; inl_lsb = 0.066433; inl_worst_code = 204; fullscale_ma = 5.44694; lsb_ua = 21.3606 |
-| ff_wcs_1p32V_100C | loop | ff_wcs_1p32V_100C | ugf_mhz = 0.354992; pm_deg = 81.6382; gm_db = 50.2948 |
-| ff_wcs_1p32V_100C | startup | ff_wcs_1p32V_100C | settle_us = 2.13149; late_settle_us = 3.54744 |
+| ff_wcs_1p32V_0C | array | ff_wcs_1p32V_0C | vbp_v = 8.3262393987e-01; vbc_v = 6.3031450046e-01; dnl_lsb = 2.50937e-10; dnl_worst_code = 112; inl_lsb = 2.53664e-10; inl_worst_code = 241; fullscale_ma = 5.48374; lsb_ua = 21.5049 |
+| ff_wcs_1p32V_0C | array | ff_wcs_1p32V_0C_sample_1 | vbp_v = 8.3270730558e-01; vbc_v = 6.3251264841e-01; dnl_lsb = 0.070588; dnl_worst_code = 96; inl_lsb = 0.0615679; inl_worst_code = 144; fullscale_ma = 5.47525; lsb_ua = 21.4716 |
+| ff_wcs_1p32V_0C | array | ff_wcs_1p32V_0C_sample_2 | vbp_v = 8.3334231017e-01; vbc_v = 6.3042992773e-01; dnl_lsb = 0.0561665; dnl_worst_code = 192; inl_lsb = 0.0833052; inl_worst_code = 200; fullscale_ma = 5.4445; lsb_ua = 21.351 |
+| ff_wcs_1p32V_100C | loop | ff_wcs_1p32V_100C | ugf_mhz = 0.354917; pm_deg = 81.7879; gm_db = 50.1826 |
+| ff_wcs_1p32V_100C | startup | ff_wcs_1p32V_100C | settle_us = 2.13862; late_settle_us = 3.54912 |
 | ff_wcs_1p32V_100C | rout | ff_wcs_1p32V_100C | rout_mohm = 532.592 |
-| ff_wcs_1p32V_100C | array | ff_wcs_1p32V_100C | vbp_v = 8.7227912419e-01; vbc_v = 6.3651932945e-01; dnl_lsb = 3.98193e-10; dnl_worst_code = 192; inl_lsb = 3.73285e-10; inl_worst_code = 15; fullscale_ma = 5.38462; lsb_ua = 21.1161 |
-| ff_wcs_1p32V_100C | array | ff_wcs_1p32V_100C_sample_1 | vbp_v = 8.7237383169e-01; vbc_v = 6.3849895800e-01; dnl_lsb = 0.0607176; dnl_worst_code = 192; inl_lsb = 0.0873043; inl_worst_code = 210; fullscale_ma = 5.37913; lsb_ua = 21.0946 |
-| ff_wcs_1p32V_100C | array | ff_wcs_1p32V_100C_sample_2 | vbp_v = 8.7304944490e-01; vbc_v = 6.3683616325e-01; dnl_lsb = 0.0334976; dnl_worst_code = 240; inl_lsb = 0.0563819; inl_worst_code = 204; fullscale_ma = 5.35118; lsb_ua = 20.985 |
-| tt_1p08V_drv1p32V_27C | loop | tt_1p08V_drv1p32V_27C | ugf_mhz = 0.406364; pm_deg = 77.5401; gm_db = 51.1543 |
-| tt_1p08V_drv1p32V_27C | startup | tt_1p08V_drv1p32V_27C | settle_us = 2.44589; late_settle_us = 3.08714 |
+| ff_wcs_1p32V_100C | array | ff_wcs_1p32V_100C | vbp_v = 8.7227920838e-01; vbc_v = 6.3651262195e-01; dnl_lsb = 1.0698e-10; dnl_worst_code = 96; inl_lsb = 1.03632e-10; inl_worst_code = 7; fullscale_ma = 5.38462; lsb_ua = 21.1162 |
+| ff_wcs_1p32V_100C | array | ff_wcs_1p32V_100C_sample_1 | vbp_v = 8.7237477117e-01; vbc_v = 6.3849311417e-01; dnl_lsb = 0.058857; dnl_worst_code = 96; inl_lsb = 0.0555146; inl_worst_code = 148; fullscale_ma = 5.37752; lsb_ua = 21.0883 |
+| ff_wcs_1p32V_100C | array | ff_wcs_1p32V_100C_sample_2 | vbp_v = 8.7305048719e-01; vbc_v = 6.3683039227e-01; dnl_lsb = 0.0519968; dnl_worst_code = 192; inl_lsb = 0.0726443; inl_worst_code = 200; fullscale_ma = 5.3494; lsb_ua = 20.978 |
+| tt_1p08V_drv1p32V_27C | loop | tt_1p08V_drv1p32V_27C | ugf_mhz = 0.406317; pm_deg = 77.7289; gm_db = 51.0259 |
+| tt_1p08V_drv1p32V_27C | startup | tt_1p08V_drv1p32V_27C | settle_us = 2.42293; late_settle_us = 3.09049 |
 | tt_1p08V_drv1p32V_27C | rout | tt_1p08V_drv1p32V_27C | rout_mohm = 304.034 |
-| tt_1p08V_drv1p32V_27C | array | tt_1p08V_drv1p32V_27C | vbp_v = 5.4012112288e-01; vbc_v = 3.3714911798e-01; dnl_lsb = 2.29285e-10; dnl_worst_code = 48; inl_lsb = 2.31783e-10; inl_worst_code = 14; fullscale_ma = 6.00144; lsb_ua = 23.535 |
-| tt_1p08V_drv1p32V_27C | array | tt_1p08V_drv1p32V_27C_sample_1 | vbp_v = 5.4020268182e-01; vbc_v = 3.3920478552e-01; dnl_lsb = 0.0634324; dnl_worst_code = 192; inl_lsb = 0.091208; inl_worst_code = 210; fullscale_ma = 5.99493; lsb_ua = 23.5095 |
-| tt_1p08V_drv1p32V_27C | array | tt_1p08V_drv1p32V_27C_sample_2 | vbp_v = 5.4087868618e-01; vbc_v = 3.3735401468e-01; dnl_lsb = 0.0357622; dnl_worst_code = 176; inl_lsb = 0.0599399; inl_worst_code = 204; fullscale_ma = 5.96285; lsb_ua = 23.3837 |
-| tt_1p32V_drv1p08V_27C | loop | tt_1p32V_drv1p08V_27C | ugf_mhz = 0.500874; pm_deg = 79.4639; gm_db = 49.2154 |
-| tt_1p32V_drv1p08V_27C | startup | tt_1p32V_drv1p08V_27C | settle_us = 1.74103; late_settle_us = 2.60242 |
+| tt_1p08V_drv1p32V_27C | array | tt_1p08V_drv1p32V_27C | vbp_v = 5.4012118729e-01; vbc_v = 3.3714605103e-01; dnl_lsb = 1.27981e-10; dnl_worst_code = 88; inl_lsb = 1.23972e-10; inl_worst_code = 7; fullscale_ma = 6.00144; lsb_ua = 23.5351 |
+| tt_1p08V_drv1p32V_27C | array | tt_1p08V_drv1p32V_27C_sample_1 | vbp_v = 5.4020376638e-01; vbc_v = 3.3920266318e-01; dnl_lsb = 0.0628276; dnl_worst_code = 96; inl_lsb = 0.057107; inl_worst_code = 144; fullscale_ma = 5.99301; lsb_ua = 23.502 |
+| tt_1p08V_drv1p32V_27C | array | tt_1p08V_drv1p32V_27C_sample_2 | vbp_v = 5.4087994919e-01; vbc_v = 3.3735206713e-01; dnl_lsb = 0.0530725; dnl_worst_code = 192; inl_lsb = 0.0763727; inl_worst_code = 200; fullscale_ma = 5.96061; lsb_ua = 23.375 |
+| tt_1p32V_drv1p08V_27C | loop | tt_1p32V_drv1p08V_27C | ugf_mhz = 0.500751; pm_deg = 79.6578; gm_db = 49.0958 |
+| tt_1p32V_drv1p08V_27C | startup | tt_1p32V_drv1p08V_27C | settle_us = 1.73477; late_settle_us = 2.60469 |
 | tt_1p32V_drv1p08V_27C | rout | tt_1p32V_drv1p08V_27C | rout_mohm = 505.384 |
-| tt_1p32V_drv1p08V_27C | array | tt_1p32V_drv1p08V_27C | vbp_v = 7.8053652173e-01; vbc_v = 5.6302714023e-01; dnl_lsb = 2.27624e-10; dnl_worst_code = 168; inl_lsb = 2.24475e-10; inl_worst_code = 243; fullscale_ma = 6.00152; lsb_ua = 23.5354 |
-| tt_1p32V_drv1p08V_27C | array | tt_1p32V_drv1p08V_27C_sample_1 | vbp_v = 7.8062437867e-01; vbc_v = 5.6514530955e-01; dnl_lsb = 0.063992; dnl_worst_code = 192; inl_lsb = 0.091658; inl_worst_code = 210; fullscale_ma = 5.99488; lsb_ua = 23.5093 |
-| tt_1p32V_drv1p08V_27C | array | tt_1p32V_drv1p08V_27C_sample_2 | vbp_v = 7.8128623673e-01; vbc_v = 5.6321719960e-01; dnl_lsb = 0.0360471; dnl_worst_code = 176; inl_lsb = 0.0601686; inl_worst_code = 204; fullscale_ma = 5.96321; lsb_ua = 23.3851 |
-| ss_1p08V_0C | glitch | ss_1p08V_0C | area_lsb_ns = 0.667914; area_up_lsb_ns = -0.659691; area_down_lsb_ns = 0.667914; delay_ns = 0.936045; lsb_ua = 21.4914; cs_lift_mv = 24.8999 |
-| ff_1p08V_100C | glitch | ff_1p08V_100C | area_lsb_ns = 0.479396; area_up_lsb_ns = -0.470743; area_down_lsb_ns = 0.479396; delay_ns = 0.634805; lsb_ua = 25.7756; cs_lift_mv = 20.4524 |
-| ss_1p32V_100C | glitch | ss_1p32V_100C | area_lsb_ns = 0.537461; area_up_lsb_ns = -0.537461; area_down_lsb_ns = 0.53719; delay_ns = 0.677117; lsb_ua = 21.1079; cs_lift_mv = 27.0231 |
-| ss_bcs_1p08V_100C | glitch | ss_bcs_1p08V_100C | area_lsb_ns = 0.64719; area_up_lsb_ns = -0.636992; area_down_lsb_ns = 0.64719; delay_ns = 0.923469; lsb_ua = 25.7576; cs_lift_mv = 28.6855 |
-| ss_bcs_1p08V_0C | glitch | ss_bcs_1p08V_0C | area_lsb_ns = 0.647065; area_up_lsb_ns = -0.638933; area_down_lsb_ns = 0.647065; delay_ns = 0.919314; lsb_ua = 26.2248; cs_lift_mv = 27.2307 |
-| ff_wcs_1p32V_0C | glitch | ff_wcs_1p32V_0C | area_lsb_ns = 0.460517; area_up_lsb_ns = -0.452092; area_down_lsb_ns = 0.460517; delay_ns = 0.482134; lsb_ua = 21.5055; cs_lift_mv = 32.2463 |
-| ff_wcs_1p32V_100C | glitch | ff_wcs_1p32V_100C | area_lsb_ns = 0.450328; area_up_lsb_ns = -0.450328; area_down_lsb_ns = 0.449856; delay_ns = 0.511867; lsb_ua = 21.1168; cs_lift_mv = 29.3876 |
-| tt_1p08V_drv1p32V_27C | glitch | tt_1p08V_drv1p32V_27C | area_lsb_ns = 0.625505; area_up_lsb_ns = -0.614983; area_down_lsb_ns = 0.625505; delay_ns = 0.757801; lsb_ua = 23.5362; cs_lift_mv = 22.1218 |
-| tt_1p32V_drv1p08V_27C | glitch | tt_1p32V_drv1p08V_27C | area_lsb_ns = 0.426676; area_up_lsb_ns = -0.424545; area_down_lsb_ns = 0.426676; delay_ns = 0.563138; lsb_ua = 23.5361; cs_lift_mv = 31.9906 |
-| tt_1p08V_drv1p32V_27C | step | tt_1p08V_drv1p32V_27C | settle_ns = 2.50372; settle_up_ns = 2.49434; settle_down_ns = 2.50372; hold_end_lsb = -0.00196782; up_edge_ns = 22.5251; down_edge_ns = 122.525; feedthrough_lsb = 0.389712; feedthrough_255_lsb = 0.389712; feedthrough_0_lsb = 0.0496502; droop_mv = 12.496; avdd_droop_mv = 4.98733; drv_droop_mv = 24.4152; ground_mv = 389.925 |
-| tt_1p32V_drv1p08V_27C | step | tt_1p32V_drv1p08V_27C | post.log: post step: can't measure: settled only 4.879 ns before the end of the window: too short to tell; in the window's second half the output still strays 1.15 x the band |
+| tt_1p32V_drv1p08V_27C | array | tt_1p32V_drv1p08V_27C | vbp_v = 7.8053656120e-01; vbc_v = 5.6302497148e-01; dnl_lsb = 3.20033e-11; dnl_worst_code = 88; inl_lsb = 3.14926e-11; inl_worst_code = 3; fullscale_ma = 6.00153; lsb_ua = 23.5354 |
+| tt_1p32V_drv1p08V_27C | array | tt_1p32V_drv1p08V_27C_sample_1 | vbp_v = 7.8062543298e-01; vbc_v = 5.6514407260e-01; dnl_lsb = 0.0632369; dnl_worst_code = 96; inl_lsb = 0.0575764; inl_worst_code = 144; fullscale_ma = 5.99298; lsb_ua = 23.5019 |
+| tt_1p32V_drv1p08V_27C | array | tt_1p32V_drv1p08V_27C_sample_2 | vbp_v = 7.8128748723e-01; vbc_v = 5.6321614546e-01; dnl_lsb = 0.0533876; dnl_worst_code = 192; inl_lsb = 0.0765713; inl_worst_code = 200; fullscale_ma = 5.96094; lsb_ua = 23.3763 |
+| ss_1p08V_0C | glitch | ss_1p08V_0C | area_lsb_ns = 0.65531; area_up_lsb_ns = -0.645709; area_down_lsb_ns = 0.65531; delay_ns = 0.9446; lsb_ua = 21.4916; cs_lift_mv = 19.5811 |
+| ff_1p08V_100C | glitch | ff_1p08V_100C | area_lsb_ns = 0.475251; area_up_lsb_ns = -0.468493; area_down_lsb_ns = 0.475251; delay_ns = 0.639412; lsb_ua = 25.7758; cs_lift_mv = 17.1019 |
+| ss_1p32V_100C | glitch | ss_1p32V_100C | area_lsb_ns = 0.533705; area_up_lsb_ns = -0.524604; area_down_lsb_ns = 0.533705; delay_ns = 0.681423; lsb_ua = 21.1081; cs_lift_mv = 22.6349 |
+| ss_bcs_1p08V_100C | glitch | ss_bcs_1p08V_100C | area_lsb_ns = 0.641721; area_up_lsb_ns = -0.630486; area_down_lsb_ns = 0.641721; delay_ns = 0.931653; lsb_ua = 25.7578; cs_lift_mv = 20.8537 |
+| ss_bcs_1p08V_0C | glitch | ss_bcs_1p08V_0C | area_lsb_ns = 0.639147; area_up_lsb_ns = -0.631162; area_down_lsb_ns = 0.639147; delay_ns = 0.928631; lsb_ua = 26.225; cs_lift_mv = 19.523 |
+| ff_wcs_1p32V_0C | glitch | ff_wcs_1p32V_0C | area_lsb_ns = 0.442076; area_up_lsb_ns = -0.436088; area_down_lsb_ns = 0.442076; delay_ns = 0.488098; lsb_ua = 21.5057; cs_lift_mv = 23.7458 |
+| ff_wcs_1p32V_100C | glitch | ff_wcs_1p32V_100C | area_lsb_ns = 0.441706; area_up_lsb_ns = -0.441706; area_down_lsb_ns = 0.439767; delay_ns = 0.516393; lsb_ua = 21.117; cs_lift_mv = 20.6719 |
+| tt_1p08V_drv1p32V_27C | glitch | tt_1p08V_drv1p32V_27C | area_lsb_ns = 0.607553; area_up_lsb_ns = -0.597639; area_down_lsb_ns = 0.607553; delay_ns = 0.763022; lsb_ua = 23.5364; cs_lift_mv = 18.5129 |
+| tt_1p32V_drv1p08V_27C | glitch | tt_1p32V_drv1p08V_27C | area_lsb_ns = 0.421178; area_up_lsb_ns = -0.412272; area_down_lsb_ns = 0.421178; delay_ns = 0.569356; lsb_ua = 23.5363; cs_lift_mv = 25.3833 |
+| tt_1p08V_drv1p32V_27C | step | tt_1p08V_drv1p32V_27C | settle_ns = 2.1424; settle_up_ns = 2.13777; settle_down_ns = 2.1424; hold_end_lsb = -0.00188312; up_edge_ns = 22.5251; down_edge_ns = 122.525; feedthrough_lsb = 0.0557075; feedthrough_255_lsb = 0.0557075; feedthrough_0_lsb = 0.0539914; data_kick_lsb = 0.410504; droop_mv = 12.5466; avdd_droop_mv = 5.47591; drv_droop_mv = 24.5278; ground_mv = 367.875 |
+| tt_1p32V_drv1p08V_27C | step | tt_1p32V_drv1p08V_27C | post.log: post step: can't measure: settled only 4.874 ns before the end of the window: too short to tell; in the window's second half the output still strays 1.23 x the band |
 <!-- /CROSSINGS -->
+
+## Readings
+
+State of the tree: the working tree at each run's time (column run, UTC, 2026-12-23): the bias
+and array benches 12:39 to 12:44, glitch and step 11:37 to 12:08, all after the last change to
+spice/ (spice/dac_unit.sp, 11:30) and with the array extracted at 11:37 from that unit.
+
+Met at every case: phase margin (least 75.6 deg, ss_bcs_1p08V_0C), start-up (longest 2.93 us,
+ss_1p08V_0C), Rout (least 216 MOhm, ss_bcs_1p08V_0C), full scale (5.38 to 6.69 mA), array DNL
+with seeds 1 and 2 (largest 0.071 LSB, ff_wcs_1p32V_0C), glitch (largest 0.655 LSB*ns,
+ss_1p08V_0C; cs lift at most 25.4 mV), and the step at tt_1p08V_drv1p32V_27C (2.14 ns, drvdd
+droop 24.5 mV).
+
+Not measured: the step at tt_1p32V_drv1p08V_27C. The up step settles, then leaves the 0.5 LSB
+band 4.87 ns before the window's end: 0.617 LSB (1.23 x the band) 0.1 ns after the launching
+edge at which the data pins change from 255 to 0, while the output code is still 255. The cycle
+before it, with the data unchanged, moves 0.077 LSB. The same kick is 0.411 LSB at
+tt_1p08V_drv1p32V_27C (data_kick_lsb), so it grows with dvdd, and the data inputs' buffers and
+the decoder on dvdd are the likely source; the drivers' pair is not the cause. Two runs on the
+tree of 11:19 (array schematic in the first, extracted in the second, spice/dac_unit.sp not yet
+saved at 11:30) gave the same miss with no crossing: `signoff sim sizing/crossings.toml step
+--corner tt_1p32V_drv1p08V_27C --at drvdd=1.32` (build/crossings/ref/tt_1p32V_step) 1.22 x the
+band, and `signoff sim signoff/dac.toml step --corner ff_1p32V_0C` (build/crossings/ref/
+ff_1p32V_0C_step) 1.43 x; at tt_1p32V_drv1p08V_27C on that tree it was 1.15 x. The ground pins
+swing up to 0.49 V against the board ground within 10 ns of the step's edges at 1.32 V (0.37 V at
+1.08 V, ground_mv; no limit).
+
+Design-time probe, not a bench: sizing/design/unit_headroom.sp sets the unit current to
+23.53 uA at every corner; with ss transistors and bcs resistors the loop sets 25.76 uA at 100 C
+(6.568 mA / 255, the array bench at ss_bcs_1p08V_100C). A copy of the deck with that current,
+run in build/crossings/headroom/ with the corner's models, gave a rule R1 margin of 52.7 mV
+(60 mV required; 69.0 mV at 23.53 uA at the same corner) and 80.4 mV at ss_bcs_1p08V_0C
+(26.22 uA).

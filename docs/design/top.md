@@ -76,11 +76,11 @@ no measured code launches within 20 ns of the release.
 
 `signoff sim signoff/dac.toml step --corner C -j 1 --samples 0 --out build/supplies/step_C`, one
 corner at a time, with the supply model above, the drivers' pair and the input cells; schematic
-(kit pre-layout junction areas, estimated wire loads). ff 0 C is run build/supplies/step_ff2, made
-before the step deck wrote the ground pins (ground_mv) and before the last cycle of a hold was
-split off as data_kick_lsb: its feedthrough and data kick were read from its step.dat with the
-functions of measure/post.py, and its droops are the pairs' largest swing in the cycle of the step.
-tt's feedthrough and data kick were likewise re-read (`python3 -m measure.post step --dir
+(kit pre-layout junction areas, estimated wire loads). At ff 0 C (run build/supplies/step_ff3) the
+post stops at the settle figure, so the other figures of that row were read from its step.dat
+with the same functions of measure/post.py (feedthrough, data_kick, the droop and ground loops of
+step), and the down step's settling alone with settle_time. tt's feedthrough and data kick were
+re-read (`python3 -m measure.post step --dir
 build/supplies/step_tt/spec/step/tt_1p20V_27C`) after that split.
 
 | corner | settle_ns | feedthrough_lsb | data_kick_lsb | droop_mv (dvdd) | avdd_droop_mv | drv_droop_mv | ground_mv |
@@ -88,22 +88,25 @@ build/supplies/step_tt/spec/step/tt_1p20V_27C`) after that split.
 | tt_1p20V_27C | 2.38 | 0.065 | 0.497 | 15.7 | 5.42 | 21.4 | 467 |
 | ss_1p08V_100C | 2.19 | 0.050 | 0.334 | 10.1 | 5.81 | 10.6 | 278 |
 | ss_1p08V_0C | 2.23 | 0.054 | 0.377 | 10.2 | 6.21 | 10.1 | 302 |
-| ff_1p32V_0C | no figure: the data kick, 1.36 x the 0.5 LSB band, falls inside the up step's window | 0.080 | 0.679 | 24.0 (swing) | 7.1 (swing) | 42.9 (swing) | not written |
+| ff_1p32V_0C | no figure: the data kick, 1.43 x the 0.5 LSB band, falls inside the up step's window (down step alone: 2.14) | 0.089 | 0.715 | 23.4 | 6.70 | 39.0 | 464 |
 
-- Held-code feedthrough (aim 0.25 LSB, design review D3): met at every corner, 0.050 to 0.080 LSB
+- Held-code feedthrough (aim 0.25 LSB, design review D3): met at every corner, 0.050 to 0.089 LSB
   (0.55 LSB at ff 0 C with the switch gates on dvdd and the grounds on node 0).
 - data_kick_lsb: the held output's excursion in the cycle in which the next code's data reach
   the pins (all 8 bits change at 255 -> 0); the settle window of the up step runs to the down
   step's launch and so includes it. At ff 0 C it exceeds the band and the settle row stays open
   (signoff/pending); docs/notes/top-pin-charge.md.
 - ground_mv: a full-scale step moves the ground pins up to 0.47 V from the board ground (tt,
-  drvss) for less than one cycle: the next cycle's grounds stay within 1 mV, and the outputs
+  drvss) for less than one cycle: at tt the next cycle's grounds stay within 1 mV, and the outputs
   settle inside 2.4 ns. The 0.4 V ringing of docs/notes/bench-ground-bounce.md did not come back
   as ringing, but the excursion is as large; it stays open (signoff/pending: ground-step).
-- Droop across each pair is over the plan's 20 mV on drvdd at tt (21.4 mV) and at ff (42.9 mV
-  swing), and over 5 mV on avdd at every corner (signoff/pending: supply-droop). At these edge
+- Droop across each pair is over the plan's 20 mV on drvdd at tt (21.4 mV) and at ff (39.0 mV), and over 5 mV on avdd at every corner (signoff/pending: supply-droop). At these edge
   rates the pin decoupling's 0.2 ohm sets it, not the on-macro MIM: the switch gates draw
   ~14 pC in ~100 ps.
+
+Glitch with the same supply model (`signoff sim signoff/dac.toml glitch --corner C -j 1 --samples 0
+--out build/supplies/glitch_C`, schematic): area_lsb_ns 0.491 (tt), 0.658 (ss_1p08V_100C), 0.655
+(ss_1p08V_0C), 0.410 (ff_1p32V_0C), limit 2.5; cs_lift_mv 20.7, 19.7, 19.6, 24.8.
 
 ## Power-up order (design time)
 

@@ -16,7 +16,9 @@ decoupling at the pins. After the change the same deck shows no ringing; dvdd st
 ~30 mV on a full-scale step (above the plan's 20 mV budget: the step bench's droop_mv reports it).
 
 **Later:** the harness now takes every ground through the package again (design review D2), with
-the decoupling across each pair at its pins (benches/supplies.inc). The 0.4 V ringing did not
-return: at ff_1p32V_0C the ground pins stay within about 10 mV of the board ground at a full-scale
-step. What was left, a ring between the analog and driver grounds, has its own note
-(docs/notes/top-chip-ring.md).
+the decoupling across each pair at its pins (benches/supplies.inc). A ring between the analog and driver
+grounds came first (docs/notes/top-chip-ring.md); with its fix the ground pins still leave the
+board ground by 0.28 to 0.47 V at a full-scale step (step bench ground_mv, every corner,
+build/supplies/step_*), for less than one cycle, without ringing: at tt the next cycle's grounds stay
+within 1 mV and the outputs settle within 2.4 ns. The excursion stays open (signoff/pending:
+ground-step).

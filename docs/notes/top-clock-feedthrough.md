@@ -31,8 +31,8 @@ and the decoder stay on dvdd/dvss. With every ground through the package as well
 showed up and were closed: a ring between the analog and driver grounds
 (docs/notes/top-chip-ring.md) and the pin charge of the clock and data inputs moving the whole
 macro against the board ground (docs/notes/top-pin-charge.md). Held-code feedthrough, now a figure
-of the step bench (feedthrough_lsb): 0.08 LSB at ff_1p32V_0C (`--out build/supplies/step_ff2`,
+of the step bench (feedthrough_lsb): 0.089 LSB at ff_1p32V_0C (`--out build/supplies/step_ff3`,
 schematic), against the 0.25 LSB aim; the other corners are in docs/design/top.md.
 
-**Next:** the 8 data pins changing together still kick a held output by up to 0.68 LSB at
+**Next:** the 8 data pins changing together still kick a held output by up to 0.71 LSB at
 ff 0 C (docs/notes/top-pin-charge.md).

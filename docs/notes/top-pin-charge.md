@@ -17,6 +17,8 @@ they change: each fed up to 8 decoder cells.
 
 **Fix:** a sg13g2_buf_2 (1.6 um of gate) between the clk pin and the buf_16, and a sg13g2_buf_1
 (1.4 um) on each data pin before the decoder (spice/dac_top.sp). Held-code feedthrough at ff 0 C
-fell to 0.08 LSB (`--out build/supplies/step_ff2`). The 8 data pins changing together (255 to 0)
-still kick the held output by 0.68 LSB there, 0.1 ns after the next code's data arrive (open:
-signoff/pending, dac:spec:settle).
+fell to 0.09 LSB (`--out build/supplies/step_ff3`). The 8 data pins changing together (255 to 0)
+still kick the held output by 0.71 LSB there, 0.1 ns after the next code's data arrive (open:
+signoff/pending, dac:spec:settle); next: less gate on each data pin (sg13g2_dlygate4sd1_1 has
+0.84 um against buf_1's 1.39 um, if its delay fits the half cycle), or the data pins' return
+tied to the other grounds.

@@ -1,0 +1,52 @@
+# Sign-off cost: maximum step, integration method and the decoder as d_cosim
+
+**Seen:** the CI run of the first converter took 58 minutes on 8 cores, about 394 core-minutes of
+`signoff run`: no deck gave a maximum step, so ngspice stepped at the 50 ps print step, each deck
+solved its operating point twice (`op`, then `tran`), and the ramp simulated the decoder's 880
+kit-cell devices although nothing in its figures depends on their edge current.
+
+**Compared** (signoff sim at tt_1p20V_27C, schematic array, on a frozen copy of the tree with the
+first converter's circuit and harness, 2026-12-23; build/cost/ of that copy; the reference is the
+same deck with `tran 20p` and trapezoidal integration):
+
+| bench | setting | figure | reference (20 ps) | difference | time points |
+|---|---|---|---|---|---|
+| convert | gear, 500 ps max step | error_lsb 0.01412, drift_lsb 0.01773 | 0.01327, 0.01806 | 0.0009, 0.0003 LSB | 2,257 (ref 7,531) |
+| step | gear, 500 ps max step | settle_ns 1.747 | 1.860 | 0.113 ns: rejected | 2,535 |
+| step | trapezoidal, 500 ps max step | settle_ns 1.877, hold_end_lsb 0.0216 | 1.860, 0.0195 | 0.018 ns, 0.002 LSB | 2,078 (ref 11,674) |
+| glitch | gear, 20 ps print, 500 ps max | area_lsb_ns 0.437 | 0.523 | 0.087: rejected | 1,247 |
+| glitch | trapezoidal, 500 ps max | 0.550 | 0.523 | 0.027: rejected | 992 |
+| glitch | trapezoidal, 100 ps max | 0.545 | 0.523 | 0.021: rejected | 1,552 |
+| glitch | trapezoidal, 20 ps (the reference) | 0.523 | 0.523 | 0 | 5,131 |
+
+Gear's damping rounds the clock-edge spikes that set the settle time and the glitch area, so the
+step keeps trapezoidal integration with a 500 ps maximum step and the glitch keeps its 20 ps
+step; convert, ramp and power use gear with a 500 ps maximum step. Every deck now solves one
+operating point (the one `tran` makes).
+
+**The decoder in the ramp:** on the first 202.5 ns of the ramp at tt, nominal devices (same
+copy, run side by side): the old deck (50 ps, trapezoidal, kit-cell decoder) 266 s of transient
+analysis, 5,239 time points, 17,389 iterations; gear with a 500 ps maximum step, kit-cell decoder,
+226 s, 3,687 points; the same with the decoder as d_cosim of rtl/dac_decoder.sv
+(benches/decoder_cosim.inc) 129 s, 3,876 points, 15,038 iterations: 2.07 times faster than the
+old deck, 1.76 of it from the decoder. XSPICE devices make ngspice cut trtol to 1; the ramp sets
+`xtrtol=7` to keep the default.
+
+**Failure met:** the first d_cosim ramp read the outputs as zero at every code: the first node
+of a d_cosim vector is the most significant bit of the Verilog port, not bit 0, so the wrapper's
+reset and clock bits came from the test index. Fix: the vectors are listed most significant bit
+first; tests/test_decoder_cosim.py plays codes and test indices through the bridge and compares
+every output with the RTL's function.
+
+**Not settled:** the ramp against its 20 ps reference on one seed. Seeds 1 and 2 of the kit-cell
+reference (dnl 0.034, 0.081 LSB) and of the d_cosim ramp (0.045, 0.066 LSB) agree within 0.015 LSB in
+DNL, but their full scales differ by up to 1.4 LSB and INL by 0.10 LSB at seed 2: with other devices
+in the netlist the same seed draws other mismatch for the array, so the two runs are not the
+same sample, and this comparison does not isolate the step's error. A nominal (unseeded) pair is
+the comparison still to run; the convert bench, which has the same codes' settling at the same
+step and method, moved by 0.0009 LSB.
+
+**Extracted array:** Magic extracts every finger as a device (1,296 in the array, 272 of them
+dummies, every terminal on avdd), 2.5 times the schematic's 512; layout/merge_fingers.py merges
+each device's fingers back into one (summed width and junctions, ng = fingers) and leaves the
+shorted dummies out, as LVS does, keeping all 2,805 extracted capacitors.
