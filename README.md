@@ -47,60 +47,63 @@ next clk falling edge (the launching edge); test_en with a 5-bit index steers on
 <!-- RESULTS: written by docs/results.py -->
 | row | limit | figure | from | where | status |
 |---|---|---|---|---|---|
-| convert_tt | <= 0.5 LSB | 0.01336 LSB | schematic | tt_1p20V_27C | met |
-| convert | <= 0.5 LSB | 0.02625 LSB | schematic | ss_1p08V_100C | met |
-| fullscale_tt | >= 5.88 and <= 6.12 mA | 6.02 mA | schematic | tt_1p20V_27C | met |
-| fullscale | >= 5.1 and <= 6.9 mA | 6.708 mA | schematic | ff_1p32V_0C | met |
-| dnl | <= 0.5 LSB | 0.08561 LSB | schematic | ss_1p08V_0C sample 2 | met |
+| convert_tt | <= 0.5 LSB | 0.09546 LSB | schematic | tt_1p20V_27C | met |
+| convert | <= 0.5 LSB | 0.113 LSB | schematic | ff_1p32V_0C | met |
+| fullscale_tt | >= 5.88 and <= 6.12 mA | 6.006 mA | schematic | tt_1p20V_27C | met |
+| fullscale | >= 5.1 and <= 6.9 mA | 6.698 mA | schematic | ff_1p32V_0C | met |
+| dnl | <= 0.5 LSB | no value in the run | - | - | open: one of the 8 ramp runs gave no value: tt_1p20V_27C sample 1 stopped at 622.5 ns with 'timestep too small' at vclk#branch (gear, 500 ps maximum step, decoder as d_cosim; bash .ci/run on a clean clone of 827ac86); the other seven runs met the row (extracted array); next: the ramp's options against that stop (reltol 1e-4 with gear, which the kit's MOS needed before) |
 | inl_model | <= 0.75 LSB | no value in the run | - | - | open: not built yet: the Python model and its command bench (block sims at the corner and seed, then the model) come with the model |
-| agreement | <= 0.15 LSB | no value in the run | - | - | open: not built yet: the agree command bench (test-mode readings, then the ramp, model INL against transistor INL) comes with the model |
+| agreement | <= 0.15 LSB | no value in the run | - | - | open: not built yet: the ramp bench does not print inl_diff_lsb yet; its test-mode readings (19 groups, zero, full scale) before the ramp and the model's INL from them come with the model; its third typical seed runs the ramp already |
 | sfdr | >= 50 dBc | no value in the run | - | - | open: a stretch row (printed, gating nothing) of the model bench, which is not built yet (signoff/pending: model) |
-| settle | <= 3 ns | no value in the run | - | - | open: not met at ff_1p32V_0C: every clock edge moves the output by ~0.55 LSB for ~100 ps with the data unchanged (1.10 x the 0.5 LSB band), so the step never stays settled and the bench gives no figure there; met at tt 1.86 ns, ss_1p08V_100C 2.37 ns, ss_1p08V_0C 2.08 ns (CI run recorded in README.md, schematic). The off switches' gates sit on dvdd, which dips 1.56 mV at each clock edge; next: their drivers' off level from a filtered rail apart from the clock (docs/notes/top-clock-feedthrough.md) |
-| glitch | <= 2.5 LSB*ns | 0.7324 LSB*ns | schematic | ss_1p08V_0C | met |
-| rout | >= 2 MOhm | 378.2 MOhm | schematic | ss_1p08V_100C | met |
-| phase_margin | >= 55 deg | 81.76 deg | schematic | ff_1p32V_0C | met |
-| startup | <= 10 us | 4.592 us | schematic | ss_1p08V_100C | met |
-| power | <= 20 mW | 9.791 mW | schematic | tt_1p20V_27C | met |
+| settle | <= 3 ns | no value in the run | - | - | open: not met at ff_1p32V_0C: the 8 data pins changing together (255 -> 0) kick the held 255 by 0.71 LSB (1.43 x the 0.5 LSB band) 0.1 ns after the next code's data arrive, inside the up step's window, so the bench gives no figure there (signoff sim step --corner ff_1p32V_0C, build/supplies/step_ff3, schematic); held-code feedthrough there 0.09 LSB, the down step alone settles in 2.14 ns; met at tt 2.38 ns, ss_1p08V_100C 2.19 ns, ss_1p08V_0C 2.23 ns (build/supplies/step_*, schematic; data kick 0.50, 0.33, 0.38 LSB). Next: less gate on the data pins (docs/notes/top-pin-charge.md); in the CI run of 827ac86 (extracted array) tt_1p20V_27C also gave no figure: the output strays 1.05 x the band in the window's second half (the data pins' kick) |
+| glitch | <= 2.5 LSB*ns | 0.6582 LSB*ns | schematic | ss_1p08V_100C | met |
+| rout | >= 2 MOhm | 403.5 MOhm | schematic | ss_1p08V_100C | met |
+| phase_margin | >= 55 deg | 77.72 deg | schematic | ff_1p32V_0C | met |
+| startup | <= 10 us | 3.409 us | schematic | ss_1p08V_100C | met |
+| power | <= 20 mW | 9.916 mW | schematic | tt_1p20V_27C | met |
 | logic_bench | <= 0 failures | no value in the run | - | - | open: not built yet: the decoder's self-checking Icarus bench (command bench, no corners) |
 | logic_reset | <= 0 outputs | no value in the run | - | - | open: not built yet: the decoder's reset test in Icarus; rst_n must be driven as an edge from x or 1 to 0 at time 0, or an RTL async reset leaves the outputs unknown |
 | flow_setup | >= 0 ns | no value in the run | - | - | open: not built yet: the decoder through the kit's stock OpenROAD flow by one short script (slow and fast Liberty, 5% derate, 200 MHz) |
 | flow_hold | >= 0 ns | no value in the run | - | - | open: not built yet: the decoder through the kit's stock OpenROAD flow by one short script (slow and fast Liberty, 5% derate) |
 | flow_route | <= 0 violations | no value in the run | - | - | open: not built yet: the decoder through the kit's stock OpenROAD flow by one short script (detailed-routing violations) |
 
-Run: bash .ci/run on a clean clone of commit 5876520 with an empty HOME, 2026-12-23: make check, whose signoff run signoff/dac.toml ended SIGNOFF OPEN (spec 3254 s; 57 min 50 s in all, 8 cores). Every figure is the worst over the row's corners and mismatch samples; 'from' says whether it comes from the schematic, an extracted layout or the model.
+Run: bash .ci/run on a clean clone of 827ac86 with an empty HOME, 2026-12-23: signoff run signoff/dac.toml ended SIGNOFF FAIL on two rows now listed in signoff/pending (dnl: one ramp run stopped; settle at tt); the whole-converter and bias rows ran on the extracted array (build/extracted/dac_array_sim.spice) with every other block schematic, which signoff's netlist column names 'schematic'; signoff/dac_array.toml did not run after that failure (its DRC, LVS, faults and array_dnl at 4 corners x 8 seeds passed in signoff run --only and signoff sim, docs/design/layout.md, docs/design/mismatch.md). Every figure is the worst over the row's corners and mismatch samples; 'from' says whether it comes from the schematic, an extracted layout or the model.
 
 Wall time of each bench's runs (seconds, one per corner and sample, side by side):
 
 | bench | runs | longest s | each run, s |
 |---|---|---|---|
-| convert | 4 | 302 | ff_1p32V_0C 302, ss_1p08V_0C 299, ss_1p08V_100C 295, tt_1p20V_27C 293 |
-| glitch | 4 | 294 | ff_1p32V_0C 264, ss_1p08V_0C 290, ss_1p08V_100C 294, tt_1p20V_27C 281 |
-| loop | 4 | 7 | ff_1p32V_0C 5, ss_1p08V_0C 7, ss_1p08V_100C 5, tt_1p20V_27C 4 |
-| power | 1 | 465 | tt_1p20V_27C 465 |
-| ramp | 8 | 2592 | ff_1p32V_0C s1 2592, ff_1p32V_0C s2 2482, ss_1p08V_0C s1 2469, ss_1p08V_0C s2 2348, ss_1p08V_100C s1 2412, ss_1p08V_100C s2 2371, tt_1p20V_27C s1 2426, tt_1p20V_27C s2 2400 |
-| rout | 1 | 0 | ss_1p08V_100C 0 |
-| startup | 4 | 20 | ff_1p32V_0C 19, ss_1p08V_0C 19, ss_1p08V_100C 20, tt_1p20V_27C 20 |
-| step | 4 | 334 | ff_1p32V_0C 324, ss_1p08V_0C 334, ss_1p08V_100C 329, tt_1p20V_27C 317 |
+| dac: convert | 4 | 490 | ff_1p32V_0C 430, ss_1p08V_0C 490, ss_1p08V_100C 482, tt_1p20V_27C 415 |
+| dac: glitch | 4 | 346 | ff_1p32V_0C 297, ss_1p08V_0C 332, ss_1p08V_100C 346, tt_1p20V_27C 286 |
+| dac: loop | 4 | 10 | ff_1p32V_0C 10, ss_1p08V_0C 7, ss_1p08V_100C 6, tt_1p20V_27C 7 |
+| dac: power | 1 | 529 | tt_1p20V_27C 529 |
+| dac: ramp | 9 | 4409 | ff_1p32V_0C s1 2422, ff_1p32V_0C s2 2348, ss_1p08V_0C s1 2294, ss_1p08V_0C s2 2318, ss_1p08V_100C s1 3480, ss_1p08V_100C s2 1927, tt_1p20V_27C s1 1100, tt_1p20V_27C s2 2006, tt_1p20V_27C s3 4409 |
+| dac: rout | 1 | 0 | ss_1p08V_100C 0 |
+| dac: startup | 4 | 24 | ff_1p32V_0C 24, ss_1p08V_0C 24, ss_1p08V_100C 23, tt_1p20V_27C 22 |
+| dac: step | 4 | 476 | ff_1p32V_0C 414, ss_1p08V_0C 451, ss_1p08V_100C 476, tt_1p20V_27C 425 |
+
+Sum of the runs: 463 core-minutes.
 
 <!-- /RESULTS -->
 
 ## Simulation cost
 
-The whole converter (256 unit instances, 20 switch pairs, 19 latches, the 83-cell decoder as
-kit-cell transistors, the bias chain; about 2,800 MOS devices) costs 1.2 s per simulated ns of
-transient at typical on one core (sizing/design/top_probe.sp: 43.6 s for 36 ns), and 1.7 s/ns
-with the operating point and set-up (convert bench alone on the machine: 245 s for 142.5 ns).
-In the CI run above, with all eight cores busy, the ramp (1.3 us) took 2,350 to 2,590 s a run,
-1.8 to 2.0 s per simulated ns; the wall times at typical were convert 293 s, ramp 2,400 and
-2,426 s, step 317 s, glitch 281 s, power 465 s, loop 4 s, startup 20 s, rout under 1 s.
+Recorded in the CI run above (8 cores; at its start other simulations shared the machine): the
+runs of `signoff run signoff/dac.toml` add up to 463 core-minutes, over the 250 core-minutes
+(200 by the machine's own budget) that a 2-core CI machine can carry in its 120 minutes: on 2
+cores, without crowding relief, 232 minutes. The aim is not met; it stands in signoff/pending
+(`ci-time`). The ramp's nine runs took 1,100 to 4,409 s each (1.0 to 3.4 s per simulated ns),
+so the crowded machine, not only the deck, sets these figures.
 
-Reductions applied: the 68 dummy units are left out of the simulated netlist (their terminals all
-sit on avdd), and the decks save only the vectors their figures need. Measured and not applied:
-gear integration with reltol 1e-4 (2.3 times slower on the same 36 ns), the KLU solver (4%
-faster), and the decoder replaced by static sources, which bounds what running it as d_cosim
-could save: 15%, since the clock's edges and not the decoder set the time step. The eight ramp
-runs therefore fill one wave of ~40 minutes, longer than CI's 30-minute aim for two waves; the
-miss stands in signoff/pending (`ci-time`).
+Reductions applied (docs/notes/sim-cost-step.md, each against a 20 ps reference at typical): a
+500 ps maximum step with gear for convert, ramp and power (convert within 0.001 LSB; 2,257 time
+points against 7,531), trapezoidal with 500 ps for the step (settle within 0.018 ns), the
+glitch kept at its 20 ps step (a coarser step moved it by 0.021 to 0.087 LSB*ns); one operating
+point a run; the decoder as d_cosim of the same RTL in the ramp only (benches/decoder_cosim.inc;
+the other benches keep its kit-cell transistors and so its edge current); the extracted array's
+fingers merged and its shorted dummies left out (layout/merge_fingers.py: 512 devices, not
+1,296). Measured side by side on the first 202.5 ns of the ramp at typical: 266 s of transient
+with the old deck, 226 s with gear and the maximum step, 129 s with the decoder as d_cosim too.
 
 ## Two commands
 
