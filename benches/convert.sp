@@ -2,6 +2,7 @@ convert: whole converter, code sequence at 200 MS/s, each code read 4.9 ns after
 * CONVERTER AND STIMULUS
 .include benches/harness.inc
 .include build/decoder/dac_decoder.sp
+.include spice/dac_slice.sp
 .include benches/stim/convert.inc
 
 * TRANSIENT
@@ -10,6 +11,7 @@ set wr_singlescale
 set wr_vecnames
 save clk outp outn vmp#branch vmn#branch
 option method=gear
+option klu
 tran 50p $&tstop 0 500p
 let clkpin = v(clk)
 let ip = i(vmp)

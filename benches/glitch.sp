@@ -1,16 +1,16 @@
 glitch: whole converter, 127 -> 128 -> 127 -> 128 -> 129, each code held two cycles
-* Figures (measure/post.py glitch): area_lsb_ns, the worse of the net differential glitch areas
-* of 127 -> 128 and 128 -> 127 against an ideal step placed at the converter's own output delay
-* (timed on 128 -> 129, which switches bit 0 alone); cs_lift_mv, the largest rise of a slot's
-* common-source node over a carry transition.
+* CONVERTER AND STIMULUS
 .include benches/harness.inc
 .include build/decoder/dac_decoder.sp
+.include spice/dac_slice.sp
 .include benches/stim/glitch.inc
 
+* TRANSIENT
 .control
 set wr_singlescale
 set wr_vecnames
 save clk outp outn vmp#branch vmn#branch xdut.cs1 xdut.cs2 xdut.cs3 xdut.cs4 xdut.cs5 xdut.cs6 xdut.cs7 xdut.cs8 xdut.cs9 xdut.cs10 xdut.cs11 xdut.cs12 xdut.cs13 xdut.cs14 xdut.cs15 xdut.cs16 xdut.cs17 xdut.cs18 xdut.cs19 xdut.cs20 
+option klu
 tran 20p $&tstop
 let clkpin = v(clk)
 let ip = i(vmp)

@@ -2,12 +2,14 @@ power: whole converter at 200 MS/s, seeded pseudo-random codes, 200 ns window
 * CONVERTER AND STIMULUS
 .include benches/harness.inc
 .include build/decoder/dac_decoder.sp
+.include spice/dac_slice.sp
 .include benches/stim/power.inc
 
 * TRANSIENT
 .control
 save clk avdd_src dvdd_src drvdd_src vref_src vavdd#branch vdvdd#branch vdrvdd#branch vref#branch
 option method=gear
+option klu
 tran 50p $&tstop 0 500p
 * the macro's supplies only: soc and the clock source are the system's
 let pavdd = -v(avdd_src)*i(vavdd)

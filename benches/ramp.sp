@@ -1,7 +1,8 @@
-ramp: whole converter, codes 0 to 255 at 200 MS/s, decoder as d_cosim of its RTL
+ramp: whole converter, codes 0 to 255 at 200 MS/s, decoder and latch logic as XSPICE
 * CONVERTER AND STIMULUS
 .include benches/harness.inc
 .include benches/decoder_cosim.inc
+.include benches/slice_logic.inc
 .include benches/stim/ramp.inc
 
 * TRANSIENT
@@ -11,6 +12,7 @@ set wr_vecnames
 save clk outp outn vmp#branch vmn#branch
 option method=gear
 set xtrtol=7
+option klu
 tran 50p $&tstop 0 500p
 let clkpin = v(clk)
 let ip = i(vmp)

@@ -1,6 +1,7 @@
 step: whole converter, full-scale step 0 -> 255 -> 0 into 25 ohm and 2 pF per side
 .include benches/harness.inc
 .include build/decoder/dac_decoder.sp
+.include spice/dac_slice.sp
 .include benches/stim/step.inc
 * LOAD CAPACITANCE
 Cldp outp 0 2p
@@ -10,6 +11,7 @@ Cldn outn 0 2p
 set wr_singlescale
 set wr_vecnames
 save clk outp outn dvdd dvss avdd avss drvdd drvss vmp#branch vmn#branch
+option klu
 tran 50p $&tstop 0 500p
 let clkpin = v(clk)
 let ip = i(vmp)

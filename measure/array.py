@@ -58,9 +58,11 @@ def _instances(text, cell):
 
 
 def switching_order(top_text):
-    """(segment ports in seg order, bit ports by bit index, spare port) from dac_top's switches."""
+    """(segment ports in seg order, bit ports by bit index, spare port) from dac_top's slices and switches."""
     seg, bit, spare = {}, {}, []
-    for name, nodes in _instances(top_text, "dac_switch"):
+    # a dac_slice (latch and switch) has its cs port 4th, a bare dac_switch 1st
+    found = [(name, nodes[3:]) for name, nodes in _instances(top_text, "dac_slice")]
+    for name, nodes in found + _instances(top_text, "dac_switch"):
         match = SWITCH.match(name)
         if not match:
             raise MeasureError(f"dac_top: switch {name} is neither a segment, a bit nor the spare")

@@ -188,6 +188,9 @@ def size():
                         f"{out} pull-down: {c_out:.1f} fF per weight (switch gate {w_sw:.2f}/{l_sw:g} um from the table x{MILLER:g}, + wire) in {T_OUT_FALL_PS:.0f} ps"),
                  Device(b, f"XM{chain}8", wp_out, L_DIG, 1, "{wt}",
                         f"{out} pull-up: rise {RISE_OVER_FALL:g}x slower than the fall, crossing low")]
+    # data pin receiver: the least gate on the pin, whose charge returns through the package
+    rows += [Device("dac_din", "XMN", W_MIN, L_DIG, 1, 1, "minimum width: the pin's gate charge returns through the package"),
+             Device("dac_din", "XMP", 2 * W_MIN, L_DIG, 1, 1, "twice the nmos, trip point near half dvdd")]
     return rows
 
 

@@ -1,8 +1,6 @@
 * dac_latch: TSPC flip-flop with asynchronous reset and crossing-point driver for one dac_switch pair
-* Sizes: sizing/size_latch.py (check: python3 sizing/size.py --check). Junction areas from the kit's
-* pre-layout formula (as/ad/ps/pd left out); wire loads: cparasitic estimates beside each.
 .subckt dac_latch d clk rst_n gp gn dvdd dvss drvdd drvss wt=1
-* CLOCK GATE: ck = NAND(clk, rst_n)
+* CLOCK GATE: ck = NAND(clk, rst_n); sizes from sizing/size_latch.py, junctions from the kit's pre-layout formula
 XMC1 ck clk dvdd dvdd sg13_lv_pmos w=2.01u l=0.13u ng=1 m=1 ; clock gate pull-up on clk: 7.7 fF of clock load in 20 ps
 XMC2 ck rst_n dvdd dvdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 ; clock gate: holds ck high in reset, static only
 XMC3 ck rst_n c_s dvss sg13_lv_nmos w=2.07u l=0.13u ng=1 m=1 ; clock gate pull-down stack, rst_n side: 2 in series

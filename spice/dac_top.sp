@@ -1,6 +1,4 @@
-* dac_top: pyrite-steer, 8-bit 200 MS/s current-steering DAC macro (IHP SG13G2, sg13_lv devices)
-* Decoder netlist: build/decoder/dac_decoder.sp (make decoder), included by the benches. Switching
-* order: sizing/order.py; slot k = left half of row k + right half of row 15-k (spice/dac_array.sp).
+* dac_top: 8-bit 200 MS/s current-steering DAC macro
 
 .include spice/dac_unit.sp
 .include spice/dac_array.sp
@@ -10,6 +8,7 @@
 .include spice/dac_ref.sp
 .include spice/dac_casbias.sp
 .include spice/dac_bias.sp
+.include spice/dac_din.sp
 
 .subckt dac_top avdd avss dvdd dvss drvdd drvss vref clk rst_n d0 d1 d2 d3 d4 d5 d6 d7
 + test_en test_idx0 test_idx1 test_idx2 test_idx3 test_idx4 outp outn
@@ -21,61 +20,43 @@ Xbrst rstb rst_n dvdd dvss sg13g2_buf_2    ; reset fan-out to 19 latches and the
 XCwclk clkb dvss cparasitic c=60f          ; estimate: ~300 um of clock wire at 0.2 fF/um
 XCwrst rstb dvss cparasitic c=60f          ; estimate: ~300 um of reset wire at 0.2 fF/um
 
-* DATA INPUTS: 1.4 um of gate on each pin, not the decoder's fan-out of up to 8 cells, for the same reason
-Xbd0 d0i d0 dvdd dvss sg13g2_buf_1
-Xbd1 d1i d1 dvdd dvss sg13g2_buf_1
-Xbd2 d2i d2 dvdd dvss sg13g2_buf_1
-Xbd3 d3i d3 dvdd dvss sg13g2_buf_1
-Xbd4 d4i d4 dvdd dvss sg13g2_buf_1
-Xbd5 d5i d5 dvdd dvss sg13g2_buf_1
-Xbd6 d6i d6 dvdd dvss sg13g2_buf_1
-Xbd7 d7i d7 dvdd dvss sg13g2_buf_1
+* DATA INPUTS: 0.45 um of gate on each pin (dac_din), not the decoder's fan-out of up to 8 cells, for the same reason
+Xbd0 d0i d0 dvdd dvss dac_din
+Xbd1 d1i d1 dvdd dvss dac_din
+Xbd2 d2i d2 dvdd dvss dac_din
+Xbd3 d3i d3 dvdd dvss dac_din
+Xbd4 d4i d4 dvdd dvss dac_din
+Xbd5 d5i d5 dvdd dvss dac_din
+Xbd6 d6i d6 dvdd dvss dac_din
+Xbd7 d7i d7 dvdd dvss dac_din
 
-* DECODER (kit cells)
+* DECODER: the decks include build/decoder/dac_decoder.sp (kit cells) or benches/decoder_cosim.inc
 Xdec clkb rstb d0i d1i d2i d3i d4i d5i d6i d7i test_en test_idx0 test_idx1 test_idx2 test_idx3 test_idx4
 + seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14
 + bin0 bin1 bin2 bin3 dvdd dvss dac_decoder
 
 * SEGMENTS: latch and switch pair of weight 16 each, seg i on the i-th slot of the switching order
-Xl_seg0 seg0 clkb rstb gp_seg0 gn_seg0 dvdd dvss drvdd drvss dac_latch wt=16
-Xs_seg0 cs3 gp_seg0 gn_seg0 outp outn dac_switch wt=16      ; slot 2
-Xl_seg1 seg1 clkb rstb gp_seg1 gn_seg1 dvdd dvss drvdd drvss dac_latch wt=16
-Xs_seg1 cs4 gp_seg1 gn_seg1 outp outn dac_switch wt=16      ; slot 3
-Xl_seg2 seg2 clkb rstb gp_seg2 gn_seg2 dvdd dvss drvdd drvss dac_latch wt=16
-Xs_seg2 cs5 gp_seg2 gn_seg2 outp outn dac_switch wt=16      ; slot 4
-Xl_seg3 seg3 clkb rstb gp_seg3 gn_seg3 dvdd dvss drvdd drvss dac_latch wt=16
-Xs_seg3 cs2 gp_seg3 gn_seg3 outp outn dac_switch wt=16      ; slot 1
-Xl_seg4 seg4 clkb rstb gp_seg4 gn_seg4 dvdd dvss drvdd drvss dac_latch wt=16
-Xs_seg4 cs6 gp_seg4 gn_seg4 outp outn dac_switch wt=16      ; slot 5
-Xl_seg5 seg5 clkb rstb gp_seg5 gn_seg5 dvdd dvss drvdd drvss dac_latch wt=16
-Xs_seg5 cs12 gp_seg5 gn_seg5 outp outn dac_switch wt=16      ; slot 12
-Xl_seg6 seg6 clkb rstb gp_seg6 gn_seg6 dvdd dvss drvdd drvss dac_latch wt=16
-Xs_seg6 cs13 gp_seg6 gn_seg6 outp outn dac_switch wt=16      ; slot 13
-Xl_seg7 seg7 clkb rstb gp_seg7 gn_seg7 dvdd dvss drvdd drvss dac_latch wt=16
-Xs_seg7 cs7 gp_seg7 gn_seg7 outp outn dac_switch wt=16      ; slot 6
-Xl_seg8 seg8 clkb rstb gp_seg8 gn_seg8 dvdd dvss drvdd drvss dac_latch wt=16
-Xs_seg8 cs1 gp_seg8 gn_seg8 outp outn dac_switch wt=16      ; slot 0
-Xl_seg9 seg9 clkb rstb gp_seg9 gn_seg9 dvdd dvss drvdd drvss dac_latch wt=16
-Xs_seg9 cs8 gp_seg9 gn_seg9 outp outn dac_switch wt=16      ; slot 8
-Xl_seg10 seg10 clkb rstb gp_seg10 gn_seg10 dvdd dvss drvdd drvss dac_latch wt=16
-Xs_seg10 cs11 gp_seg10 gn_seg10 outp outn dac_switch wt=16      ; slot 11
-Xl_seg11 seg11 clkb rstb gp_seg11 gn_seg11 dvdd dvss drvdd drvss dac_latch wt=16
-Xs_seg11 cs14 gp_seg11 gn_seg11 outp outn dac_switch wt=16      ; slot 14
-Xl_seg12 seg12 clkb rstb gp_seg12 gn_seg12 dvdd dvss drvdd drvss dac_latch wt=16
-Xs_seg12 cs9 gp_seg12 gn_seg12 outp outn dac_switch wt=16      ; slot 9
-Xl_seg13 seg13 clkb rstb gp_seg13 gn_seg13 dvdd dvss drvdd drvss dac_latch wt=16
-Xs_seg13 cs15 gp_seg13 gn_seg13 outp outn dac_switch wt=16      ; slot 15
-Xl_seg14 seg14 clkb rstb gp_seg14 gn_seg14 dvdd dvss drvdd drvss dac_latch wt=16
-Xs_seg14 cs10 gp_seg14 gn_seg14 outp outn dac_switch wt=16      ; slot 10
+* (sizing/order.py); the decks include spice/dac_slice.sp, or benches/slice_logic.inc in the ramp
+Xsl_seg0 seg0 clkb rstb cs3 outp outn dvdd dvss drvdd drvss dac_slice wt=16 ; slot 2
+Xsl_seg1 seg1 clkb rstb cs4 outp outn dvdd dvss drvdd drvss dac_slice wt=16 ; slot 3
+Xsl_seg2 seg2 clkb rstb cs5 outp outn dvdd dvss drvdd drvss dac_slice wt=16 ; slot 4
+Xsl_seg3 seg3 clkb rstb cs2 outp outn dvdd dvss drvdd drvss dac_slice wt=16 ; slot 1
+Xsl_seg4 seg4 clkb rstb cs6 outp outn dvdd dvss drvdd drvss dac_slice wt=16 ; slot 5
+Xsl_seg5 seg5 clkb rstb cs12 outp outn dvdd dvss drvdd drvss dac_slice wt=16 ; slot 12
+Xsl_seg6 seg6 clkb rstb cs13 outp outn dvdd dvss drvdd drvss dac_slice wt=16 ; slot 13
+Xsl_seg7 seg7 clkb rstb cs7 outp outn dvdd dvss drvdd drvss dac_slice wt=16 ; slot 6
+Xsl_seg8 seg8 clkb rstb cs1 outp outn dvdd dvss drvdd drvss dac_slice wt=16 ; slot 0
+Xsl_seg9 seg9 clkb rstb cs8 outp outn dvdd dvss drvdd drvss dac_slice wt=16 ; slot 8
+Xsl_seg10 seg10 clkb rstb cs11 outp outn dvdd dvss drvdd drvss dac_slice wt=16 ; slot 11
+Xsl_seg11 seg11 clkb rstb cs14 outp outn dvdd dvss drvdd drvss dac_slice wt=16 ; slot 14
+Xsl_seg12 seg12 clkb rstb cs9 outp outn dvdd dvss drvdd drvss dac_slice wt=16 ; slot 9
+Xsl_seg13 seg13 clkb rstb cs15 outp outn dvdd dvss drvdd drvss dac_slice wt=16 ; slot 15
+Xsl_seg14 seg14 clkb rstb cs10 outp outn dvdd dvss drvdd drvss dac_slice wt=16 ; slot 10
 * BINARY BITS (slot 7) AND THE SPARE
-Xl_bin0 bin0 clkb rstb gp_bin0 gn_bin0 dvdd dvss drvdd drvss dac_latch wt=1
-Xs_bin0 cs16 gp_bin0 gn_bin0 outp outn dac_switch wt=1
-Xl_bin1 bin1 clkb rstb gp_bin1 gn_bin1 dvdd dvss drvdd drvss dac_latch wt=2
-Xs_bin1 cs17 gp_bin1 gn_bin1 outp outn dac_switch wt=2
-Xl_bin2 bin2 clkb rstb gp_bin2 gn_bin2 dvdd dvss drvdd drvss dac_latch wt=4
-Xs_bin2 cs18 gp_bin2 gn_bin2 outp outn dac_switch wt=4
-Xl_bin3 bin3 clkb rstb gp_bin3 gn_bin3 dvdd dvss drvdd drvss dac_latch wt=8
-Xs_bin3 cs19 gp_bin3 gn_bin3 outp outn dac_switch wt=8
+Xsl_bin0 bin0 clkb rstb cs16 outp outn dvdd dvss drvdd drvss dac_slice wt=1
+Xsl_bin1 bin1 clkb rstb cs17 outp outn dvdd dvss drvdd drvss dac_slice wt=2
+Xsl_bin2 bin2 clkb rstb cs18 outp outn dvdd dvss drvdd drvss dac_slice wt=4
+Xsl_bin3 bin3 clkb rstb cs19 outp outn dvdd dvss drvdd drvss dac_slice wt=8
 Xs_spare cs20 dvdd dvss outp outn dac_switch wt=1      ; gate to outp off, to outn on: the spare's home
 
 * ARRAY AND CURRENT LOOP

@@ -81,6 +81,20 @@ def test_switching_order_follows_the_wiring(small):
     assert moved["dnl_lsb"] == pytest.approx(plain["dnl_lsb"], rel=1e-9)
 
 
+def test_slices_read_as_their_switches(small):
+    # dac_top wires each segment and bit as a dac_slice (d clk rst_n cs ...): the cs port is 4th
+    sliced = TOP
+    for name, port, wt in (("seg0", "cs3", 4), ("seg1", "cs1", 4), ("seg2", "cs4", 4), ("bin0", "cs5", 1),
+                           ("bin1", "cs6", 2)):
+        old = next(line for line in TOP.split("\n") if line.startswith(f"Xs_{name} "))
+        sliced = sliced.replace(old, f"Xsl_{name} {name} clk rst_n {port} outp outn dvdd dvss drvdd drvss "
+                                     f"dac_slice wt={wt}")
+    assert "dac_switch wt=4" not in sliced
+    plain = array.figures(currents({"cs1": 0.5}), TOP, array_text(WEIGHTS))
+    got = array.figures(currents({"cs1": 0.5}), sliced, array_text(WEIGHTS))
+    assert got == plain
+
+
 @pytest.mark.parametrize("first,second", [(0.3, -0.45), (-0.45, 0.3)])
 def test_worst_picked_in_both_orders(small, first, second):
     got = array.figures(currents({"cs3": first, "cs4": second}), TOP, array_text(WEIGHTS))

@@ -45,17 +45,17 @@ def test_top_wires_segments_in_the_switching_order():
     inst = top_instances()
     best, _ = order.best_order()
     for i, slot in enumerate(best):
-        words = inst[f"Xs_seg{i}"]
-        assert words[0] == order.cs_port(slot), f"seg{i} drives {words[0]}, the order says {order.cs_port(slot)}"
-        assert "wt=16" in words
-        assert inst[f"Xl_seg{i}"][0] == f"seg{i}"
+        words = inst[f"Xsl_seg{i}"]
+        assert words[3] == order.cs_port(slot), f"seg{i} drives {words[3]}, the order says {order.cs_port(slot)}"
+        assert "wt=16" in words and words[-2] == "dac_slice"
+        assert words[0] == f"seg{i}"
 
 
 def test_top_wires_binary_bits_and_spare():
     inst = top_instances()
     for b in range(4):
-        assert inst[f"Xs_bin{b}"][0] == f"cs{16 + b}" and f"wt={2 ** b}" in inst[f"Xs_bin{b}"]
-        assert f"wt={2 ** b}" in inst[f"Xl_bin{b}"]
+        words = inst[f"Xsl_bin{b}"]
+        assert words[0] == f"bin{b}" and words[3] == f"cs{16 + b}" and f"wt={2 ** b}" in words
     assert inst["Xs_spare"][:3] == ["cs20", "dvdd", "dvss"]   # gate to outp off, to outn on
 
 

@@ -8,6 +8,7 @@ step_dc: design-time check of the step bench's final level for code 255 (long ho
 .include sg13g2_stdcell.spice
 .include benches/harness.inc
 .include build/decoder/dac_decoder.sp
+.include spice/dac_slice.sp
 Vd0 d0_src 0 PWL(0 0 17.5n 0 17.55n {dvdd})
 Vd1 d1_src 0 PWL(0 0 17.5n 0 17.55n {dvdd})
 Vd2 d2_src 0 PWL(0 0 17.5n 0 17.55n {dvdd})

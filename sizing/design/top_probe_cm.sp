@@ -3,11 +3,12 @@ top_probe_cm: whole converter holding code 255 (step sequence), every pair and o
 .include sg13g2_stdcell.spice
 .include benches/harness.inc
 .include build/decoder/dac_decoder.sp
+.include spice/dac_slice.sp
 .include benches/stim/step.inc
 .control
 set wr_singlescale
 set wr_vecnames
-save clk outp outn avdd avss dvdd dvss drvdd drvss xdut.cs3 xdut.gp_seg0 xdut.gn_seg0 xdut.clkb xdut.xl_seg0.a_3 xdut.xl_seg0.b_3 xdut.vbp xdut.vbc vmp#branch vmn#branch
+save clk outp outn avdd avss dvdd dvss drvdd drvss xdut.cs3 xdut.xsl_seg0.gp xdut.xsl_seg0.gn xdut.clkb xdut.xsl_seg0.xl.a_3 xdut.xsl_seg0.xl.b_3 xdut.vbp xdut.vbc vmp#branch vmn#branch
 option method=gear
 tran 10p 45n 0 100p
 let ip = i(vmp)
@@ -19,10 +20,10 @@ let ds = v(dvss)
 let rv = v(drvdd)
 let rs = v(drvss)
 let cs3 = v(xdut.cs3)
-let gp0 = v(xdut.gp_seg0)
-let gn0 = v(xdut.gn_seg0)
-let a3 = v(xdut.xl_seg0.a_3)
-let b3 = v(xdut.xl_seg0.b_3)
+let gp0 = v(xdut.xsl_seg0.gp)
+let gn0 = v(xdut.xsl_seg0.gn)
+let a3 = v(xdut.xsl_seg0.xl.a_3)
+let b3 = v(xdut.xsl_seg0.xl.b_3)
 let clkb = v(xdut.clkb)
 let vbp = v(xdut.vbp)
 let vbc = v(xdut.vbc)

@@ -14,7 +14,7 @@ quadratic one.
 ```
  d[7:0] test_en test_idx[4:0] rst_n          clk
         |                                     |
-        |                              sg13g2_buf_16 (one balanced clock net)
+  8 x dac_din on d (minimum gate on a pin)   sg13g2_buf_2 -> sg13g2_buf_16 (one balanced clock net)
         v                                     |
   dac_decoder  (rtl/dac_decoder.sv -> yosys -> kit cells; registered on clk rising)
         | seg[14:0] (thermometer)  bin[3:0]

@@ -114,7 +114,7 @@ is sized for XM6's Vsg by size_bias.py as before).
   10.00 ss 0 C, 10.19 ff 0 C, so gm_ref x Rset = 4.77, 4.12, 5.00, 5.09.
 - C_vbp = 256 unit gates + 8 replica gates + the casbias mirror's two unit gates + 20 pF
   decoupling + 50 fF route = 49.4 pF at tt (48.2 to 50.4 pF across corners). The array's own
-  gate-line wire (0.52 pF, in dac_array.sp) adds to it in the benches.
+  gate-line wire adds to it in the benches from the extracted array (build/extracted/dac_array_sim.spice).
 - Crossover aim 0.5 MHz at tt: gm1 = 2 pi x 0.5 MHz x Cc / 4.77 = 9.9 uS with Cc = 15 pF, at
   gm/ID 22 (0.45 uA a side); the tail is one XMB finger, 1.0 uA by design.
 - Output pole gm6 / C_vbp at 3.2 x crossover: gm6 = 0.50 mS at gm/ID 12 (41 uA).

@@ -46,71 +46,71 @@ within the solver's tolerance and shows only that the bias point was found) and 
 <!-- CROSSINGS: written by sizing/crossings.py (make crossings-doc) -->
 | case | bench | row | figure | value | limit | signoff's status | from | run |
 |---|---|---|---|---|---|---|---|---|
-| ss_1p08V_0C | loop | phase_margin | loop.pm_deg | 78.54 | >= 55 deg | met on the schematic | schematic | build/crossings/ss_1p08V_0C/loop, 2026-12-23T12:38:56Z to 2026-12-23T12:39:11Z |
-| ss_1p08V_0C | startup | startup | startup.settle_us | 2.929 | <= 10 us | met on the schematic | schematic | build/crossings/ss_1p08V_0C/startup, 2026-12-23T12:38:56Z to 2026-12-23T12:39:26Z |
-| ss_1p08V_0C | rout | rout | rout.rout_mohm | 292.7 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ss_1p08V_0C/rout, 2026-12-23T12:39:11Z to 2026-12-23T12:39:12Z |
-| ss_1p08V_0C | array | array_dnl | array.dnl_lsb | 3.562e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_1p08V_0C/array, 2026-12-23T12:39:12Z to 2026-12-23T12:39:31Z |
-| ss_1p08V_0C | array | fullscale | array.fullscale_ma | 5.48 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ss_1p08V_0C/array, 2026-12-23T12:39:12Z to 2026-12-23T12:39:31Z |
-| ss_1p08V_0C | array | array_dnl_mismatch | array.dnl_lsb | 0.06846 (sample 1), 0.05536 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_1p08V_0C/array, 2026-12-23T12:39:12Z to 2026-12-23T12:39:31Z |
-| ff_1p08V_100C | loop | phase_margin | loop.pm_deg | 77.69 | >= 55 deg | met on the schematic | schematic | build/crossings/ff_1p08V_100C/loop, 2026-12-23T12:39:26Z to 2026-12-23T12:39:44Z |
-| ff_1p08V_100C | startup | startup | startup.settle_us | 2.066 | <= 10 us | met on the schematic | schematic | build/crossings/ff_1p08V_100C/startup, 2026-12-23T12:39:31Z to 2026-12-23T12:40:04Z |
-| ff_1p08V_100C | rout | rout | rout.rout_mohm | 278.9 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ff_1p08V_100C/rout, 2026-12-23T12:39:44Z to 2026-12-23T12:39:44Z |
-| ff_1p08V_100C | array | array_dnl | array.dnl_lsb | 3.247e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ff_1p08V_100C/array, 2026-12-23T12:39:44Z to 2026-12-23T12:39:59Z |
-| ff_1p08V_100C | array | fullscale | array.fullscale_ma | 6.572 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ff_1p08V_100C/array, 2026-12-23T12:39:44Z to 2026-12-23T12:39:59Z |
-| ff_1p08V_100C | array | array_dnl_mismatch | array.dnl_lsb | 0.05362 (sample 1), 0.04972 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ff_1p08V_100C/array, 2026-12-23T12:39:44Z to 2026-12-23T12:39:59Z |
-| ss_1p32V_100C | loop | phase_margin | loop.pm_deg | 81.37 | >= 55 deg | met on the schematic | schematic | build/crossings/ss_1p32V_100C/loop, 2026-12-23T12:39:59Z to 2026-12-23T12:40:16Z |
-| ss_1p32V_100C | startup | startup | startup.settle_us | 1.911 | <= 10 us | met on the schematic | schematic | build/crossings/ss_1p32V_100C/startup, 2026-12-23T12:40:04Z to 2026-12-23T12:40:35Z |
-| ss_1p32V_100C | rout | rout | rout.rout_mohm | 700.7 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ss_1p32V_100C/rout, 2026-12-23T12:40:16Z to 2026-12-23T12:40:17Z |
-| ss_1p32V_100C | array | array_dnl | array.dnl_lsb | 3.389e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_1p32V_100C/array, 2026-12-23T12:40:17Z to 2026-12-23T12:40:33Z |
-| ss_1p32V_100C | array | fullscale | array.fullscale_ma | 5.382 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ss_1p32V_100C/array, 2026-12-23T12:40:17Z to 2026-12-23T12:40:33Z |
-| ss_1p32V_100C | array | array_dnl_mismatch | array.dnl_lsb | 0.05694 (sample 1), 0.0513 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_1p32V_100C/array, 2026-12-23T12:40:17Z to 2026-12-23T12:40:33Z |
-| ss_bcs_1p08V_100C | loop | phase_margin | loop.pm_deg | 77.72 | >= 55 deg | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/loop, 2026-12-23T12:40:33Z to 2026-12-23T12:40:52Z |
-| ss_bcs_1p08V_100C | startup | startup | startup.settle_us | 2.814 | <= 10 us | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/startup, 2026-12-23T12:40:35Z to 2026-12-23T12:41:06Z |
-| ss_bcs_1p08V_100C | rout | rout | rout.rout_mohm | 281.9 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/rout, 2026-12-23T12:40:52Z to 2026-12-23T12:40:53Z |
-| ss_bcs_1p08V_100C | array | array_dnl | array.dnl_lsb | 2.875e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/array, 2026-12-23T12:40:53Z to 2026-12-23T12:41:12Z |
-| ss_bcs_1p08V_100C | array | fullscale | array.fullscale_ma | 6.568 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/array, 2026-12-23T12:40:53Z to 2026-12-23T12:41:12Z |
-| ss_bcs_1p08V_100C | array | array_dnl_mismatch | array.dnl_lsb | 0.05176 (sample 1), 0.04897 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/array, 2026-12-23T12:40:53Z to 2026-12-23T12:41:12Z |
-| ss_bcs_1p08V_0C | loop | phase_margin | loop.pm_deg | 75.59 | >= 55 deg | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/loop, 2026-12-23T12:41:06Z to 2026-12-23T12:41:27Z |
-| ss_bcs_1p08V_0C | startup | startup | startup.settle_us | 2.43 | <= 10 us | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/startup, 2026-12-23T12:41:12Z to 2026-12-23T12:41:48Z |
-| ss_bcs_1p08V_0C | rout | rout | rout.rout_mohm | 215.9 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/rout, 2026-12-23T12:41:27Z to 2026-12-23T12:41:28Z |
-| ss_bcs_1p08V_0C | array | array_dnl | array.dnl_lsb | 3e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/array, 2026-12-23T12:41:28Z to 2026-12-23T12:41:47Z |
-| ss_bcs_1p08V_0C | array | fullscale | array.fullscale_ma | 6.687 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/array, 2026-12-23T12:41:28Z to 2026-12-23T12:41:47Z |
-| ss_bcs_1p08V_0C | array | array_dnl_mismatch | array.dnl_lsb | 0.06251 (sample 1), 0.05282 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/array, 2026-12-23T12:41:28Z to 2026-12-23T12:41:47Z |
-| ff_wcs_1p32V_0C | loop | phase_margin | loop.pm_deg | 81.69 | >= 55 deg | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/loop, 2026-12-23T12:41:47Z to 2026-12-23T12:42:05Z |
-| ff_wcs_1p32V_0C | startup | startup | startup.settle_us | 1.883 | <= 10 us | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/startup, 2026-12-23T12:41:48Z to 2026-12-23T12:42:18Z |
-| ff_wcs_1p32V_0C | rout | rout | rout.rout_mohm | 481.7 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/rout, 2026-12-23T12:42:05Z to 2026-12-23T12:42:06Z |
-| ff_wcs_1p32V_0C | array | array_dnl | array.dnl_lsb | 2.509e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/array, 2026-12-23T12:42:06Z to 2026-12-23T12:42:26Z |
-| ff_wcs_1p32V_0C | array | fullscale | array.fullscale_ma | 5.484 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/array, 2026-12-23T12:42:06Z to 2026-12-23T12:42:26Z |
-| ff_wcs_1p32V_0C | array | array_dnl_mismatch | array.dnl_lsb | 0.07059 (sample 1), 0.05617 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/array, 2026-12-23T12:42:06Z to 2026-12-23T12:42:26Z |
-| ff_wcs_1p32V_100C | loop | phase_margin | loop.pm_deg | 81.79 | >= 55 deg | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/loop, 2026-12-23T12:42:18Z to 2026-12-23T12:42:33Z |
-| ff_wcs_1p32V_100C | startup | startup | startup.settle_us | 2.139 | <= 10 us | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/startup, 2026-12-23T12:42:26Z to 2026-12-23T12:42:57Z |
-| ff_wcs_1p32V_100C | rout | rout | rout.rout_mohm | 532.6 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/rout, 2026-12-23T12:42:33Z to 2026-12-23T12:42:34Z |
-| ff_wcs_1p32V_100C | array | array_dnl | array.dnl_lsb | 1.07e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/array, 2026-12-23T12:42:34Z to 2026-12-23T12:42:49Z |
-| ff_wcs_1p32V_100C | array | fullscale | array.fullscale_ma | 5.385 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/array, 2026-12-23T12:42:34Z to 2026-12-23T12:42:49Z |
-| ff_wcs_1p32V_100C | array | array_dnl_mismatch | array.dnl_lsb | 0.05886 (sample 1), 0.052 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/array, 2026-12-23T12:42:34Z to 2026-12-23T12:42:49Z |
-| tt_1p08V_drv1p32V_27C | loop | phase_margin | loop.pm_deg | 77.73 | >= 55 deg | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/loop, 2026-12-23T12:42:49Z to 2026-12-23T12:43:05Z |
-| tt_1p08V_drv1p32V_27C | startup | startup | startup.settle_us | 2.423 | <= 10 us | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/startup, 2026-12-23T12:42:57Z to 2026-12-23T12:43:29Z |
-| tt_1p08V_drv1p32V_27C | rout | rout | rout.rout_mohm | 304 | >= 2 MOhm | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/rout, 2026-12-23T12:43:05Z to 2026-12-23T12:43:06Z |
-| tt_1p08V_drv1p32V_27C | array | array_dnl | array.dnl_lsb | 1.28e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/array, 2026-12-23T12:43:06Z to 2026-12-23T12:43:25Z |
-| tt_1p08V_drv1p32V_27C | array | fullscale | array.fullscale_ma | 6.001 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/array, 2026-12-23T12:43:06Z to 2026-12-23T12:43:25Z |
-| tt_1p08V_drv1p32V_27C | array | array_dnl_mismatch | array.dnl_lsb | 0.06283 (sample 1), 0.05307 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/array, 2026-12-23T12:43:06Z to 2026-12-23T12:43:25Z |
-| tt_1p32V_drv1p08V_27C | loop | phase_margin | loop.pm_deg | 79.66 | >= 55 deg | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/loop, 2026-12-23T12:43:26Z to 2026-12-23T12:43:45Z |
-| tt_1p32V_drv1p08V_27C | startup | startup | startup.settle_us | 1.735 | <= 10 us | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/startup, 2026-12-23T12:43:29Z to 2026-12-23T12:44:04Z |
-| tt_1p32V_drv1p08V_27C | rout | rout | rout.rout_mohm | 505.4 | >= 2 MOhm | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/rout, 2026-12-23T12:43:45Z to 2026-12-23T12:43:46Z |
-| tt_1p32V_drv1p08V_27C | array | array_dnl | array.dnl_lsb | 3.2e-11 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/array, 2026-12-23T12:43:46Z to 2026-12-23T12:44:10Z |
-| tt_1p32V_drv1p08V_27C | array | fullscale | array.fullscale_ma | 6.002 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/array, 2026-12-23T12:43:46Z to 2026-12-23T12:44:10Z |
-| tt_1p32V_drv1p08V_27C | array | array_dnl_mismatch | array.dnl_lsb | 0.06324 (sample 1), 0.05339 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/array, 2026-12-23T12:43:46Z to 2026-12-23T12:44:10Z |
-| ss_1p08V_0C | glitch | glitch | glitch.area_lsb_ns | 0.6553 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ss_1p08V_0C/glitch, 2026-12-23T11:37:17Z to 2026-12-23T11:42:26Z |
-| ff_1p08V_100C | glitch | glitch | glitch.area_lsb_ns | 0.4753 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ff_1p08V_100C/glitch, 2026-12-23T11:37:17Z to 2026-12-23T11:41:19Z |
-| ss_1p32V_100C | glitch | glitch | glitch.area_lsb_ns | 0.5337 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ss_1p32V_100C/glitch, 2026-12-23T11:41:19Z to 2026-12-23T11:46:08Z |
-| ss_bcs_1p08V_100C | glitch | glitch | glitch.area_lsb_ns | 0.6417 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/glitch, 2026-12-23T11:42:26Z to 2026-12-23T11:48:14Z |
-| ss_bcs_1p08V_0C | glitch | glitch | glitch.area_lsb_ns | 0.6391 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/glitch, 2026-12-23T11:46:08Z to 2026-12-23T11:51:14Z |
-| ff_wcs_1p32V_0C | glitch | glitch | glitch.area_lsb_ns | 0.4421 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/glitch, 2026-12-23T11:48:14Z to 2026-12-23T11:52:52Z |
-| ff_wcs_1p32V_100C | glitch | glitch | glitch.area_lsb_ns | 0.4417 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/glitch, 2026-12-23T11:51:14Z to 2026-12-23T11:56:46Z |
-| tt_1p08V_drv1p32V_27C | glitch | glitch | glitch.area_lsb_ns | 0.6076 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/glitch, 2026-12-23T11:52:52Z to 2026-12-23T11:58:30Z |
-| tt_1p32V_drv1p08V_27C | glitch | glitch | glitch.area_lsb_ns | 0.4212 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/glitch, 2026-12-23T11:56:46Z to 2026-12-23T12:01:32Z |
-| tt_1p08V_drv1p32V_27C | step | settle | step.settle_ns | 2.142 | <= 3 ns | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/step, 2026-12-23T11:58:30Z to 2026-12-23T12:04:39Z |
-| tt_1p32V_drv1p08V_27C | step | settle | step.settle_ns | no value | <= 3 ns | not measured | - | build/crossings/tt_1p32V_drv1p08V_27C/step, 2026-12-23T12:01:32Z to 2026-12-23T12:08:16Z, exit 1 |
+| ss_1p08V_0C | loop | phase_margin | loop.pm_deg | 78.54 | >= 55 deg | met on the schematic | schematic | build/crossings/ss_1p08V_0C/loop, 2026-12-23T17:36:41Z to 2026-12-23T17:37:01Z |
+| ss_1p08V_0C | startup | startup | startup.settle_us | 2.929 | <= 10 us | met on the schematic | schematic | build/crossings/ss_1p08V_0C/startup, 2026-12-23T17:36:41Z to 2026-12-23T17:37:21Z |
+| ss_1p08V_0C | rout | rout | rout.rout_mohm | 292.7 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ss_1p08V_0C/rout, 2026-12-23T17:37:01Z to 2026-12-23T17:37:02Z |
+| ss_1p08V_0C | array | array_dnl | array.dnl_lsb | 3.562e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_1p08V_0C/array, 2026-12-23T17:37:02Z to 2026-12-23T17:37:26Z |
+| ss_1p08V_0C | array | fullscale | array.fullscale_ma | 5.48 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ss_1p08V_0C/array, 2026-12-23T17:37:02Z to 2026-12-23T17:37:26Z |
+| ss_1p08V_0C | array | array_dnl_mismatch | array.dnl_lsb | 0.06846 (sample 1), 0.05536 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_1p08V_0C/array, 2026-12-23T17:37:02Z to 2026-12-23T17:37:26Z |
+| ff_1p08V_100C | loop | phase_margin | loop.pm_deg | 77.69 | >= 55 deg | met on the schematic | schematic | build/crossings/ff_1p08V_100C/loop, 2026-12-23T17:37:21Z to 2026-12-23T17:37:40Z |
+| ff_1p08V_100C | startup | startup | startup.settle_us | 2.066 | <= 10 us | met on the schematic | schematic | build/crossings/ff_1p08V_100C/startup, 2026-12-23T17:37:26Z to 2026-12-23T17:38:01Z |
+| ff_1p08V_100C | rout | rout | rout.rout_mohm | 278.9 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ff_1p08V_100C/rout, 2026-12-23T17:37:40Z to 2026-12-23T17:37:41Z |
+| ff_1p08V_100C | array | array_dnl | array.dnl_lsb | 3.247e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ff_1p08V_100C/array, 2026-12-23T17:37:41Z to 2026-12-23T17:37:59Z |
+| ff_1p08V_100C | array | fullscale | array.fullscale_ma | 6.572 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ff_1p08V_100C/array, 2026-12-23T17:37:41Z to 2026-12-23T17:37:59Z |
+| ff_1p08V_100C | array | array_dnl_mismatch | array.dnl_lsb | 0.05362 (sample 1), 0.04972 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ff_1p08V_100C/array, 2026-12-23T17:37:41Z to 2026-12-23T17:37:59Z |
+| ss_1p32V_100C | loop | phase_margin | loop.pm_deg | 81.37 | >= 55 deg | met on the schematic | schematic | build/crossings/ss_1p32V_100C/loop, 2026-12-23T17:37:59Z to 2026-12-23T17:38:18Z |
+| ss_1p32V_100C | startup | startup | startup.settle_us | 1.911 | <= 10 us | met on the schematic | schematic | build/crossings/ss_1p32V_100C/startup, 2026-12-23T17:38:01Z to 2026-12-23T17:38:40Z |
+| ss_1p32V_100C | rout | rout | rout.rout_mohm | 700.7 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ss_1p32V_100C/rout, 2026-12-23T17:38:18Z to 2026-12-23T17:38:19Z |
+| ss_1p32V_100C | array | array_dnl | array.dnl_lsb | 3.389e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_1p32V_100C/array, 2026-12-23T17:38:19Z to 2026-12-23T17:38:38Z |
+| ss_1p32V_100C | array | fullscale | array.fullscale_ma | 5.382 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ss_1p32V_100C/array, 2026-12-23T17:38:19Z to 2026-12-23T17:38:38Z |
+| ss_1p32V_100C | array | array_dnl_mismatch | array.dnl_lsb | 0.05694 (sample 1), 0.0513 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_1p32V_100C/array, 2026-12-23T17:38:19Z to 2026-12-23T17:38:38Z |
+| ss_bcs_1p08V_100C | loop | phase_margin | loop.pm_deg | 77.72 | >= 55 deg | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/loop, 2026-12-23T17:38:38Z to 2026-12-23T17:38:58Z |
+| ss_bcs_1p08V_100C | startup | startup | startup.settle_us | 2.814 | <= 10 us | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/startup, 2026-12-23T17:38:40Z to 2026-12-23T17:39:15Z |
+| ss_bcs_1p08V_100C | rout | rout | rout.rout_mohm | 281.9 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/rout, 2026-12-23T17:38:58Z to 2026-12-23T17:38:59Z |
+| ss_bcs_1p08V_100C | array | array_dnl | array.dnl_lsb | 2.875e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/array, 2026-12-23T17:38:59Z to 2026-12-23T17:39:21Z |
+| ss_bcs_1p08V_100C | array | fullscale | array.fullscale_ma | 6.568 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/array, 2026-12-23T17:38:59Z to 2026-12-23T17:39:21Z |
+| ss_bcs_1p08V_100C | array | array_dnl_mismatch | array.dnl_lsb | 0.05176 (sample 1), 0.04897 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/array, 2026-12-23T17:38:59Z to 2026-12-23T17:39:21Z |
+| ss_bcs_1p08V_0C | loop | phase_margin | loop.pm_deg | 75.59 | >= 55 deg | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/loop, 2026-12-23T17:39:15Z to 2026-12-23T17:39:41Z |
+| ss_bcs_1p08V_0C | startup | startup | startup.settle_us | 2.43 | <= 10 us | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/startup, 2026-12-23T17:39:21Z to 2026-12-23T17:39:58Z |
+| ss_bcs_1p08V_0C | rout | rout | rout.rout_mohm | 215.9 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/rout, 2026-12-23T17:39:41Z to 2026-12-23T17:39:42Z |
+| ss_bcs_1p08V_0C | array | array_dnl | array.dnl_lsb | 3e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/array, 2026-12-23T17:39:42Z to 2026-12-23T17:40:06Z |
+| ss_bcs_1p08V_0C | array | fullscale | array.fullscale_ma | 6.687 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/array, 2026-12-23T17:39:42Z to 2026-12-23T17:40:06Z |
+| ss_bcs_1p08V_0C | array | array_dnl_mismatch | array.dnl_lsb | 0.06251 (sample 1), 0.05282 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/array, 2026-12-23T17:39:42Z to 2026-12-23T17:40:06Z |
+| ff_wcs_1p32V_0C | loop | phase_margin | loop.pm_deg | 81.69 | >= 55 deg | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/loop, 2026-12-23T17:39:58Z to 2026-12-23T17:40:18Z |
+| ff_wcs_1p32V_0C | startup | startup | startup.settle_us | 1.883 | <= 10 us | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/startup, 2026-12-23T17:40:06Z to 2026-12-23T17:40:42Z |
+| ff_wcs_1p32V_0C | rout | rout | rout.rout_mohm | 481.7 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/rout, 2026-12-23T17:40:18Z to 2026-12-23T17:40:19Z |
+| ff_wcs_1p32V_0C | array | array_dnl | array.dnl_lsb | 2.509e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/array, 2026-12-23T17:40:19Z to 2026-12-23T17:40:43Z |
+| ff_wcs_1p32V_0C | array | fullscale | array.fullscale_ma | 5.484 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/array, 2026-12-23T17:40:19Z to 2026-12-23T17:40:43Z |
+| ff_wcs_1p32V_0C | array | array_dnl_mismatch | array.dnl_lsb | 0.07059 (sample 1), 0.05617 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/array, 2026-12-23T17:40:19Z to 2026-12-23T17:40:43Z |
+| ff_wcs_1p32V_100C | loop | phase_margin | loop.pm_deg | 81.79 | >= 55 deg | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/loop, 2026-12-23T17:40:42Z to 2026-12-23T17:41:01Z |
+| ff_wcs_1p32V_100C | startup | startup | startup.settle_us | 2.139 | <= 10 us | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/startup, 2026-12-23T17:40:43Z to 2026-12-23T17:41:22Z |
+| ff_wcs_1p32V_100C | rout | rout | rout.rout_mohm | 532.6 | >= 2 MOhm | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/rout, 2026-12-23T17:41:01Z to 2026-12-23T17:41:02Z |
+| ff_wcs_1p32V_100C | array | array_dnl | array.dnl_lsb | 1.07e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/array, 2026-12-23T17:41:02Z to 2026-12-23T17:41:21Z |
+| ff_wcs_1p32V_100C | array | fullscale | array.fullscale_ma | 5.385 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/array, 2026-12-23T17:41:02Z to 2026-12-23T17:41:21Z |
+| ff_wcs_1p32V_100C | array | array_dnl_mismatch | array.dnl_lsb | 0.05886 (sample 1), 0.052 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/array, 2026-12-23T17:41:02Z to 2026-12-23T17:41:21Z |
+| tt_1p08V_drv1p32V_27C | loop | phase_margin | loop.pm_deg | 77.73 | >= 55 deg | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/loop, 2026-12-23T17:41:21Z to 2026-12-23T17:41:43Z |
+| tt_1p08V_drv1p32V_27C | startup | startup | startup.settle_us | 2.423 | <= 10 us | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/startup, 2026-12-23T17:41:22Z to 2026-12-23T17:42:06Z |
+| tt_1p08V_drv1p32V_27C | rout | rout | rout.rout_mohm | 304 | >= 2 MOhm | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/rout, 2026-12-23T17:41:43Z to 2026-12-23T17:41:44Z |
+| tt_1p08V_drv1p32V_27C | array | array_dnl | array.dnl_lsb | 1.28e-10 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/array, 2026-12-23T17:41:44Z to 2026-12-23T17:42:08Z |
+| tt_1p08V_drv1p32V_27C | array | fullscale | array.fullscale_ma | 6.001 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/array, 2026-12-23T17:41:44Z to 2026-12-23T17:42:08Z |
+| tt_1p08V_drv1p32V_27C | array | array_dnl_mismatch | array.dnl_lsb | 0.06283 (sample 1), 0.05307 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/array, 2026-12-23T17:41:44Z to 2026-12-23T17:42:08Z |
+| tt_1p32V_drv1p08V_27C | loop | phase_margin | loop.pm_deg | 79.66 | >= 55 deg | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/loop, 2026-12-23T17:42:06Z to 2026-12-23T17:42:28Z |
+| tt_1p32V_drv1p08V_27C | startup | startup | startup.settle_us | 1.735 | <= 10 us | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/startup, 2026-12-23T17:42:08Z to 2026-12-23T17:42:45Z |
+| tt_1p32V_drv1p08V_27C | rout | rout | rout.rout_mohm | 505.4 | >= 2 MOhm | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/rout, 2026-12-23T17:42:28Z to 2026-12-23T17:42:30Z |
+| tt_1p32V_drv1p08V_27C | array | array_dnl | array.dnl_lsb | 3.2e-11 | <= 0.5 LSB | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/array, 2026-12-23T17:42:30Z to 2026-12-23T17:42:54Z |
+| tt_1p32V_drv1p08V_27C | array | fullscale | array.fullscale_ma | 6.002 | >= 5.1 and <= 6.9 mA | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/array, 2026-12-23T17:42:30Z to 2026-12-23T17:42:54Z |
+| tt_1p32V_drv1p08V_27C | array | array_dnl_mismatch | array.dnl_lsb | 0.06324 (sample 1), 0.05339 (sample 2) | <= 0.5 LSB | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/array, 2026-12-23T17:42:30Z to 2026-12-23T17:42:54Z |
+| ss_1p08V_0C | glitch | glitch | glitch.area_lsb_ns | 0.6553 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ss_1p08V_0C/glitch, 2026-12-23T17:42:54Z to 2026-12-23T17:50:34Z |
+| ff_1p08V_100C | glitch | glitch | glitch.area_lsb_ns | 0.4751 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ff_1p08V_100C/glitch, 2026-12-23T17:42:54Z to 2026-12-23T17:49:49Z |
+| ss_1p32V_100C | glitch | glitch | glitch.area_lsb_ns | 0.5336 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ss_1p32V_100C/glitch, 2026-12-23T17:49:49Z to 2026-12-23T17:56:56Z |
+| ss_bcs_1p08V_100C | glitch | glitch | glitch.area_lsb_ns | 0.6416 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_100C/glitch, 2026-12-23T17:50:34Z to 2026-12-23T17:57:26Z |
+| ss_bcs_1p08V_0C | glitch | glitch | glitch.area_lsb_ns | 0.6392 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ss_bcs_1p08V_0C/glitch, 2026-12-23T17:56:56Z to 2026-12-23T18:04:01Z |
+| ff_wcs_1p32V_0C | glitch | glitch | glitch.area_lsb_ns | 0.443 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_0C/glitch, 2026-12-23T17:57:26Z to 2026-12-23T18:09:33Z |
+| ff_wcs_1p32V_100C | glitch | glitch | glitch.area_lsb_ns | 0.4409 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/ff_wcs_1p32V_100C/glitch, 2026-12-23T18:04:01Z to 2026-12-23T18:11:06Z |
+| tt_1p08V_drv1p32V_27C | glitch | glitch | glitch.area_lsb_ns | 0.608 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/glitch, 2026-12-23T18:09:33Z to 2026-12-23T18:13:58Z |
+| tt_1p32V_drv1p08V_27C | glitch | glitch | glitch.area_lsb_ns | 0.4202 | <= 2.5 LSB*ns | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/glitch, 2026-12-23T18:11:06Z to 2026-12-23T18:15:27Z |
+| tt_1p08V_drv1p32V_27C | step | settle | step.settle_ns | 2.139 | <= 3 ns | met on the schematic | schematic | build/crossings/tt_1p08V_drv1p32V_27C/step, 2026-12-23T18:13:59Z to 2026-12-23T18:18:11Z |
+| tt_1p32V_drv1p08V_27C | step | settle | step.settle_ns | 2.035 | <= 3 ns | met on the schematic | schematic | build/crossings/tt_1p32V_drv1p08V_27C/step, 2026-12-23T18:15:27Z to 2026-12-23T18:21:47Z |
 
 Every `name = number` line that each simulation printed (run.log, post.log):
 
@@ -170,44 +170,35 @@ Every `name = number` line that each simulation printed (run.log, post.log):
 | tt_1p32V_drv1p08V_27C | array | tt_1p32V_drv1p08V_27C | vbp_v = 7.8053656120e-01; vbc_v = 5.6302497148e-01; dnl_lsb = 3.20033e-11; dnl_worst_code = 88; inl_lsb = 3.14926e-11; inl_worst_code = 3; fullscale_ma = 6.00153; lsb_ua = 23.5354 |
 | tt_1p32V_drv1p08V_27C | array | tt_1p32V_drv1p08V_27C_sample_1 | vbp_v = 7.8062543298e-01; vbc_v = 5.6514407260e-01; dnl_lsb = 0.0632369; dnl_worst_code = 96; inl_lsb = 0.0575764; inl_worst_code = 144; fullscale_ma = 5.99298; lsb_ua = 23.5019 |
 | tt_1p32V_drv1p08V_27C | array | tt_1p32V_drv1p08V_27C_sample_2 | vbp_v = 7.8128748723e-01; vbc_v = 5.6321614546e-01; dnl_lsb = 0.0533876; dnl_worst_code = 192; inl_lsb = 0.0765713; inl_worst_code = 200; fullscale_ma = 5.96094; lsb_ua = 23.3763 |
-| ss_1p08V_0C | glitch | ss_1p08V_0C | area_lsb_ns = 0.65531; area_up_lsb_ns = -0.645709; area_down_lsb_ns = 0.65531; delay_ns = 0.9446; lsb_ua = 21.4916; cs_lift_mv = 19.5811 |
-| ff_1p08V_100C | glitch | ff_1p08V_100C | area_lsb_ns = 0.475251; area_up_lsb_ns = -0.468493; area_down_lsb_ns = 0.475251; delay_ns = 0.639412; lsb_ua = 25.7758; cs_lift_mv = 17.1019 |
-| ss_1p32V_100C | glitch | ss_1p32V_100C | area_lsb_ns = 0.533705; area_up_lsb_ns = -0.524604; area_down_lsb_ns = 0.533705; delay_ns = 0.681423; lsb_ua = 21.1081; cs_lift_mv = 22.6349 |
-| ss_bcs_1p08V_100C | glitch | ss_bcs_1p08V_100C | area_lsb_ns = 0.641721; area_up_lsb_ns = -0.630486; area_down_lsb_ns = 0.641721; delay_ns = 0.931653; lsb_ua = 25.7578; cs_lift_mv = 20.8537 |
-| ss_bcs_1p08V_0C | glitch | ss_bcs_1p08V_0C | area_lsb_ns = 0.639147; area_up_lsb_ns = -0.631162; area_down_lsb_ns = 0.639147; delay_ns = 0.928631; lsb_ua = 26.225; cs_lift_mv = 19.523 |
-| ff_wcs_1p32V_0C | glitch | ff_wcs_1p32V_0C | area_lsb_ns = 0.442076; area_up_lsb_ns = -0.436088; area_down_lsb_ns = 0.442076; delay_ns = 0.488098; lsb_ua = 21.5057; cs_lift_mv = 23.7458 |
-| ff_wcs_1p32V_100C | glitch | ff_wcs_1p32V_100C | area_lsb_ns = 0.441706; area_up_lsb_ns = -0.441706; area_down_lsb_ns = 0.439767; delay_ns = 0.516393; lsb_ua = 21.117; cs_lift_mv = 20.6719 |
-| tt_1p08V_drv1p32V_27C | glitch | tt_1p08V_drv1p32V_27C | area_lsb_ns = 0.607553; area_up_lsb_ns = -0.597639; area_down_lsb_ns = 0.607553; delay_ns = 0.763022; lsb_ua = 23.5364; cs_lift_mv = 18.5129 |
-| tt_1p32V_drv1p08V_27C | glitch | tt_1p32V_drv1p08V_27C | area_lsb_ns = 0.421178; area_up_lsb_ns = -0.412272; area_down_lsb_ns = 0.421178; delay_ns = 0.569356; lsb_ua = 23.5363; cs_lift_mv = 25.3833 |
-| tt_1p08V_drv1p32V_27C | step | tt_1p08V_drv1p32V_27C | settle_ns = 2.1424; settle_up_ns = 2.13777; settle_down_ns = 2.1424; hold_end_lsb = -0.00188312; up_edge_ns = 22.5251; down_edge_ns = 122.525; feedthrough_lsb = 0.0557075; feedthrough_255_lsb = 0.0557075; feedthrough_0_lsb = 0.0539914; data_kick_lsb = 0.410504; droop_mv = 12.5466; avdd_droop_mv = 5.47591; drv_droop_mv = 24.5278; ground_mv = 367.875 |
-| tt_1p32V_drv1p08V_27C | step | tt_1p32V_drv1p08V_27C | post.log: post step: can't measure: settled only 4.874 ns before the end of the window: too short to tell; in the window's second half the output still strays 1.23 x the band |
+| ss_1p08V_0C | glitch | ss_1p08V_0C | area_lsb_ns = 0.655348; area_up_lsb_ns = -0.645774; area_down_lsb_ns = 0.655348; delay_ns = 0.94454; lsb_ua = 21.4916; cs_lift_mv = 19.6107 |
+| ff_1p08V_100C | glitch | ff_1p08V_100C | area_lsb_ns = 0.475114; area_up_lsb_ns = -0.468489; area_down_lsb_ns = 0.475114; delay_ns = 0.639383; lsb_ua = 25.7758; cs_lift_mv = 17.1523 |
+| ss_1p32V_100C | glitch | ss_1p32V_100C | area_lsb_ns = 0.533576; area_up_lsb_ns = -0.524036; area_down_lsb_ns = 0.533576; delay_ns = 0.681403; lsb_ua = 21.1081; cs_lift_mv = 22.6543 |
+| ss_bcs_1p08V_100C | glitch | ss_bcs_1p08V_100C | area_lsb_ns = 0.641648; area_up_lsb_ns = -0.630393; area_down_lsb_ns = 0.641648; delay_ns = 0.931646; lsb_ua = 25.7578; cs_lift_mv = 20.861 |
+| ss_bcs_1p08V_0C | glitch | ss_bcs_1p08V_0C | area_lsb_ns = 0.639212; area_up_lsb_ns = -0.631316; area_down_lsb_ns = 0.639212; delay_ns = 0.928626; lsb_ua = 26.225; cs_lift_mv = 19.57 |
+| ff_wcs_1p32V_0C | glitch | ff_wcs_1p32V_0C | area_lsb_ns = 0.442982; area_up_lsb_ns = -0.435317; area_down_lsb_ns = 0.442982; delay_ns = 0.488103; lsb_ua = 21.5057; cs_lift_mv = 23.9042 |
+| ff_wcs_1p32V_100C | glitch | ff_wcs_1p32V_100C | area_lsb_ns = 0.440933; area_up_lsb_ns = -0.440933; area_down_lsb_ns = 0.439896; delay_ns = 0.516336; lsb_ua = 21.117; cs_lift_mv = 20.7293 |
+| tt_1p08V_drv1p32V_27C | glitch | tt_1p08V_drv1p32V_27C | area_lsb_ns = 0.608035; area_up_lsb_ns = -0.599977; area_down_lsb_ns = 0.608035; delay_ns = 0.763092; lsb_ua = 23.5364; cs_lift_mv = 18.5371 |
+| tt_1p32V_drv1p08V_27C | glitch | tt_1p32V_drv1p08V_27C | area_lsb_ns = 0.420205; area_up_lsb_ns = -0.414955; area_down_lsb_ns = 0.420205; delay_ns = 0.569342; lsb_ua = 23.5363; cs_lift_mv = 25.4346 |
+| tt_1p08V_drv1p32V_27C | step | tt_1p08V_drv1p32V_27C | settle_ns = 2.13885; settle_up_ns = 2.12949; settle_down_ns = 2.13885; hold_end_lsb = -0.00205602; up_edge_ns = 22.5251; down_edge_ns = 122.525; feedthrough_lsb = 0.0562331; feedthrough_255_lsb = 0.0562331; feedthrough_0_lsb = 0.0538881; data_kick_lsb = 0.103477; droop_mv = 12.5453; avdd_droop_mv = 5.54062; drv_droop_mv = 24.5354; ground_mv = 370.991 |
+| tt_1p32V_drv1p08V_27C | step | tt_1p32V_drv1p08V_27C | settle_ns = 2.03546; settle_up_ns = 2.02971; settle_down_ns = 2.03546; hold_end_lsb = -0.00225844; up_edge_ns = 22.5251; down_edge_ns = 122.525; feedthrough_lsb = 0.0792843; feedthrough_255_lsb = 0.0779598; feedthrough_0_lsb = 0.0792843; data_kick_lsb = 0.191923; droop_mv = 18.9749; avdd_droop_mv = 6.71625; drv_droop_mv = 16.9363; ground_mv = 487.507 |
 <!-- /CROSSINGS -->
 
 ## Readings
 
-State of the tree: the working tree at each run's time (column run, UTC, 2026-12-23): the bias
-and array benches 12:39 to 12:44, glitch and step 11:37 to 12:08, all after the last change to
-spice/ (spice/dac_unit.sp, 11:30) and with the array extracted at 11:37 from that unit.
+State of the tree: the working tree at each run's time (column run, UTC, 2026-12-23, 17:42 to
+18:22), with the data pins' receiver dac_din (spice/dac_din.sp) and the latch and switch of each
+slot as one dac_slice, and the array extracted at 16:59 from the unit of 11:30.
 
 Met at every case: phase margin (least 75.6 deg, ss_bcs_1p08V_0C), start-up (longest 2.93 us,
 ss_1p08V_0C), Rout (least 216 MOhm, ss_bcs_1p08V_0C), full scale (5.38 to 6.69 mA), array DNL
 with seeds 1 and 2 (largest 0.071 LSB, ff_wcs_1p32V_0C), glitch (largest 0.655 LSB*ns,
-ss_1p08V_0C; cs lift at most 25.4 mV), and the step at tt_1p08V_drv1p32V_27C (2.14 ns, drvdd
-droop 24.5 mV).
-
-Not measured: the step at tt_1p32V_drv1p08V_27C. The up step settles, then leaves the 0.5 LSB
-band 4.87 ns before the window's end: 0.617 LSB (1.23 x the band) 0.1 ns after the launching
-edge at which the data pins change from 255 to 0, while the output code is still 255. The cycle
-before it, with the data unchanged, moves 0.077 LSB. The same kick is 0.411 LSB at
-tt_1p08V_drv1p32V_27C (data_kick_lsb), so it grows with dvdd, and the data inputs' buffers and
-the decoder on dvdd are the likely source; the drivers' pair is not the cause. Two runs on the
-tree of 11:19 (array schematic in the first, extracted in the second, spice/dac_unit.sp not yet
-saved at 11:30) gave the same miss with no crossing: `signoff sim sizing/crossings.toml step
---corner tt_1p32V_drv1p08V_27C --at drvdd=1.32` (build/crossings/ref/tt_1p32V_step) 1.22 x the
-band, and `signoff sim signoff/dac.toml step --corner ff_1p32V_0C` (build/crossings/ref/
-ff_1p32V_0C_step) 1.43 x; at tt_1p32V_drv1p08V_27C on that tree it was 1.15 x. The ground pins
-swing up to 0.49 V against the board ground within 10 ns of the step's edges at 1.32 V (0.37 V at
-1.08 V, ground_mv; no limit).
+ss_1p08V_0C), and the step at both drivers' pair cases: 2.14 ns at tt_1p08V_drv1p32V_27C (data
+kick 0.10 LSB, drvdd droop 24.5 mV) and 2.04 ns at tt_1p32V_drv1p08V_27C (data kick 0.19 LSB).
+The latter gave no figure in the run of 12:08, before dac_din: with a sg13g2_buf_1 on each data
+pin, the pins changing from 255 to 0 kicked the held 255 by 0.617 LSB (1.23 x the band), 0.1 ns
+after the launching edge (docs/notes/top-pin-charge.md). The ground pins swing up to 0.49 V
+against the board ground within 10 ns of the step's edges at 1.32 V (0.37 V at 1.08 V,
+ground_mv; no limit; signoff/pending ground-step).
 
 Design-time probe, not a bench: sizing/design/unit_headroom.sp sets the unit current to
 23.53 uA at every corner; with ss transistors and bcs resistors the loop sets 25.76 uA at 100 C

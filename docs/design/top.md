@@ -9,11 +9,15 @@ pre-layout junction areas, estimated wire loads), from `signoff sim` runs named 
 
 - The decoder (kit cells, `build/decoder/dac_decoder.sp`) registers d on clk rising; 19
   dac_latch launch its outputs on clk falling: 15 segments of weight 16 and 4 binary bits of
-  weight 1, 2, 4, 8 (the latch's driver and the switch scale with the parameter wt).
+  weight 1, 2, 4, 8 (the latch's driver and the switch scale with the parameter wt). Each latch
+  and its switch are one dac_slice (spice/dac_slice.sp); the ramp alone includes
+  benches/slice_logic.inc in its place (docs/notes/sim-cost-step.md).
 - The clk pin drives one sg13g2_buf_2 (1.6 um of gate), which drives one sg13g2_buf_16 onto one
   clock net to the 19 latches and the decoder's 19 flip-flops (~175 fF with wire; 89 ps at
-  200 fF in the delay table at tt). Each data pin drives one sg13g2_buf_1 (1.4 um of gate) before
-  the decoder. rst_n is buffered by one sg13g2_buf_2. The small input cells keep the pins' charge
+  200 fF in the delay table at tt). Each data pin drives one dac_din (spice/dac_din.sp: a
+  minimum inverter, 0.45 um of gate, then a sg13g2_inv_1) before the decoder; with a
+  sg13g2_buf_1 (1.39 um) the eight pins changing together kicked a held code by 0.71 LSB at
+  ff 0 C, with dac_din by 0.22 LSB. rst_n is buffered by one sg13g2_buf_2. The small input cells keep the pins' charge
   small: it returns through the package to the board, which moves the whole macro against the
   loads' ground (docs/notes/top-pin-charge.md).
 - Switching order: sizing/order.py searches all orders of the 15 thermometer slots (2^15

@@ -4,8 +4,13 @@
 "Timestep too small; trouble with node vclk#branch" (gear, 500 ps maximum step, the decoder as
 d_cosim, extracted array); the dnl row got no value from that run, the other seven met it.
 
-**Cause:** not found yet; the stop came at a clock edge, where the d_cosim bridges and the
-clock source's branch meet.
+**Cause:** not found; the stop came at a clock edge, where the d_cosim bridges and the clock
+source's branch meet, at one seed only.
 
-**Next:** the ramp's options against the stop (`reltol=1e-4` with gear, which the kit's MOS needed
-before), checked against the 20 ps reference; the row stands in signoff/pending (dac:spec:dnl).
+**Since:** the ramp's latches became XSPICE logic with transistor output stages
+(benches/slice_logic.inc, docs/notes/sim-cost-step.md), which changes the netlist and so the
+mismatch each seed draws. The three typical seeds of the new deck ran through
+(`signoff sim signoff/dac.toml ramp --corner tt_1p20V_27C`, build/try/ramp_tt: dnl 0.082, 0.056
+and 0.041 LSB) and so did the nominal run. Nothing here shows that the stop cannot come back at
+another seed or corner: if it does, the next step is `reltol=1e-4` with gear, as the kit's MOS
+needed before, checked against the 20 ps reference.

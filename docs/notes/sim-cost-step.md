@@ -50,3 +50,45 @@ step and method, moved by 0.0009 LSB.
 dummies, every terminal on avdd), 2.5 times the schematic's 512; layout/merge_fingers.py merges
 each device's fingers back into one (summed width and junctions, ng = fingers) and leaves the
 shorted dummies out, as LVS does, keeping all 2,805 extracted capacitors.
+
+## The ramp's latches as logic, and KLU
+
+**Seen:** after the levers above, the ramp still took 1,100 to 4,409 s a run in the CI run of
+827ac86 (372 of its 463 core-minutes); nine runs of it cannot fit 250 core-minutes with the
+other benches. Its figures are static readings 4.9 ns after each launching edge, which depend on
+the array, the switches and the levels of the switch gates, not on the latches' edges.
+
+**Compared** (the first 102.5 ns of the ramp at tt_1p20V_27C, nominal devices, the deck that
+`signoff sim signoff/dac.toml ramp` wrote, run by ngspice with `rusage all`, two to six other
+runs beside it, 2026-12-23):
+
+| latches in the ramp | linear solver | transient s | iterations | time points | matrix load s | factor s |
+|---|---|---|---|---|---|---|
+| dac_latch, transistors | SPARSE | 174.2 | 11,059 | 3,230 | 125.8 | 39.3 |
+| dac_latch, transistors | KLU | 130.3 | 11,061 | 3,229 | 115.9 | 7.8 |
+| benches/slice_logic.inc | SPARSE | 92.4 | 13,788 | 4,630 | 69.4 | 17.7 |
+| benches/slice_logic.inc | KLU | 65.3 | 13,726 | 4,597 | 56.1 | 4.9 |
+
+benches/slice_logic.inc is dac_slice for the ramp alone: dac_latch's flip-flop and pre-drivers
+as XSPICE logic (q = d after clk falling, cleared while rst_n is low), dac_latch's own output
+stages on drvdd/drvss and the steering pair as transistors, so each switch gate still sits at
+the driver pair's levels. The other benches keep the transistor latch (spice/dac_slice.sp), so
+its edges, its supply current and its part in settle, glitch, power and convert stay judged.
+KLU (`option klu` in every transient deck) solves the same matrix: the readings at the read
+times moved by 1 nA (0.00002 LSB) against SPARSE on the same deck.
+
+Not kept: the decoder's outputs wired to the slices as digital nodes, without bridges (85.2 s
+against 84.2 s); a 1 ns maximum step (83.1 s; 1.6% of the steps reach 500 ps); the logic
+bridges' edges at 60 ps for 30 ps (64.1 s). About 34 time points a simulated ns sit at the clock
+edges, a quarter of them rejected.
+
+The whole nominal ramp with the logic latches and SPARSE took 923 s at tt with seven other runs
+beside it (build/try/ramp_nom), the three typical seeds 941 to 947 s each.
+
+**The ramp against its 20 ps reference, nominal devices** (tt_1p20V_27C, `--samples 0`, so that
+both netlists carry the same devices; build/try/ramp_nom and, on a copy of the tree whose ramp
+deck includes the kit-cell decoder and spice/dac_slice.sp and runs `tran 20p` trapezoidal,
+build/try/ramp_ref20, 4,388 s): dnl_lsb 0.0186 against 0.0124, inl_lsb 0.0188 against 0.0122,
+fullscale_ma 6.00156 against 6.00154; every one of the 256 readings within 0.0069 LSB of the
+reference's, DNL within 0.0064 and INL within 0.0066 LSB code by code. The mismatch seeds are
+left out of this comparison because another netlist draws other mismatch for the same seed.

@@ -15,10 +15,25 @@ the board ground, the loads' reference; the outputs' unequal capacitance to the 
 off switches) turns part of that into a differential current. The data pins do the same when
 they change: each fed up to 8 decoder cells.
 
-**Fix:** a sg13g2_buf_2 (1.6 um of gate) between the clk pin and the buf_16, and a sg13g2_buf_1
-(1.4 um) on each data pin before the decoder (spice/dac_top.sp). Held-code feedthrough at ff 0 C
-fell to 0.09 LSB (`--out build/supplies/step_ff3`). The 8 data pins changing together (255 to 0)
-still kick the held output by 0.71 LSB there, 0.1 ns after the next code's data arrive (open:
-signoff/pending, dac:spec:settle); next: less gate on each data pin (sg13g2_dlygate4sd1_1 has
-0.84 um against buf_1's 1.39 um, if its delay fits the half cycle), or the data pins' return
-tied to the other grounds.
+**Fix:** a sg13g2_buf_2 (1.6 um of gate) between the clk pin and the buf_16 (spice/dac_top.sp).
+Held-code feedthrough at ff 0 C fell to 0.09 LSB (`--out build/supplies/step_ff3`). The data pins
+then did the same when they changed together (255 to 0): with a sg13g2_buf_1 (1.39 um) on each
+pin they kicked the held output by 0.71 LSB at ff 0 C, 0.1 ns after the next code's data arrived,
+and the up step gave no settle figure there. Step bench at ff_1p32V_0C (schematic blocks,
+extracted array, one run each, `signoff sim signoff/dac.toml step --corner ff_1p32V_0C`), with
+the data pin's input cell:
+
+| input cell | gate on the pin | data_kick_lsb | settle_ns |
+|---|---|---|---|
+| sg13g2_buf_1 | 1.39 um | 0.71 | no figure |
+| sg13g2_dlygate4sd1_1 | 0.84 um | 0.438 | 2.171 |
+| dac_din, nmos 0.15 um and pmos 0.30 um, then sg13g2_inv_1 | 0.45 um | 0.223 | 2.154 |
+| the same with pmos 0.15 um | 0.30 um | 0.192 | 2.146 |
+
+The data pins now go to dac_din (spice/dac_din.sp): a minimum inverter, pmos twice the nmos so
+its trip point stays near half dvdd, then a sg13g2_inv_1 for the decoder's fan-out. The kick
+falls with the gate on the pin, as the charge does.
+
+**Failure met on the way:** the first dac_din had its ports in the order (input, output) while
+dac_top wires receivers as the kit cells are, output first; the pin drove the receiver's output
+and code 255 came out 16 LSB low. Fix: (y, a) as the kit's cells.
