@@ -12,6 +12,7 @@ set wr_vecnames
 save clk outp outn vmp#branch vmn#branch
 option method=gear
 option klu
+option reltol=2e-3
 tran 50p $&tstop 0 500p
 let clkpin = v(clk)
 let ip = i(vmp)

@@ -10,6 +10,7 @@ power: whole converter at 200 MS/s, seeded pseudo-random codes, 200 ns window
 save clk avdd_src dvdd_src drvdd_src vref_src vavdd#branch vdvdd#branch vdrvdd#branch vref#branch
 option method=gear
 option klu
+option reltol=2e-3
 tran 50p $&tstop 0 500p
 * the macro's supplies only: soc and the clock source are the system's
 let pavdd = -v(avdd_src)*i(vavdd)

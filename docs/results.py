@@ -71,10 +71,11 @@ def met(spec, value):
 
 def wall_times(run):
     """{bench: [(corner, seconds of its run)]} from the files of build/signoff/<config>/spec/<bench>/<corner>/:
-    first file written to last."""
+    first file written to last. Links are left out: a link's target (the decoder's compiled bench)
+    was written before the run."""
     times = {}
     for folder in sorted((Path(run) / "spec").glob("*/*")):
-        files = [p for p in folder.iterdir() if p.is_file()]
+        files = [p for p in folder.iterdir() if p.is_file() and not p.is_symlink()]
         if not files:
             continue
         stamps = [p.stat().st_mtime for p in files]

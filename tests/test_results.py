@@ -46,3 +46,21 @@ def test_rows_of_each_configuration_read_their_own_limits(tmp_path):
     assert len(lines) == 1 and "array_dnl" in lines[0] and "met" in lines[0] and "extracted" in lines[0]
     lines = results.config_rows("dac_array", {"array_dnl": [{"value": "0.7", "where": "tt", "netlist": "extracted"}]}, {})
     assert "not met" in lines[0]
+
+
+def test_wall_time_runs_from_first_file_to_last_and_leaves_links_out(tmp_path):
+    import os
+    folder = tmp_path / "spec" / "ramp" / "tt_1p20V_27C_sample_1"
+    folder.mkdir(parents=True)
+    target = tmp_path / "dac_decoder.vvp"
+    target.write_text("")
+    os.utime(target, (1000.0, 1000.0))
+    for name, stamp in (("run.sp", 5000.0), ("run.log", 5600.0)):
+        (folder / name).write_text("")
+        os.utime(folder / name, (stamp, stamp))
+    (folder / "cosim1").symlink_to(target)
+    assert results.wall_times(tmp_path) == {"ramp": [("tt_1p20V_27C_sample_1", 600.0)]}
+
+
+def test_no_run_folders_give_no_wall_times(tmp_path):
+    assert results.wall_times(tmp_path) == {}

@@ -14,3 +14,7 @@ mismatch each seed draws. The three typical seeds of the new deck ran through
 and 0.041 LSB) and so did the nominal run. Nothing here shows that the stop cannot come back at
 another seed or corner: if it does, the next step is `reltol=1e-4` with gear, as the kit's MOS
 needed before, checked against the 20 ps reference.
+
+With `option reltol=2e-3` in the ramp (docs/notes/sim-cost-step.md) all nine seeded runs of
+the four corners ran through on the copy that compared it; that tolerance is looser, not
+tighter, so it is no evidence that the stop is gone.

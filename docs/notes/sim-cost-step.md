@@ -92,3 +92,30 @@ build/try/ramp_ref20, 4,388 s): dnl_lsb 0.0186 against 0.0124, inl_lsb 0.0188 ag
 fullscale_ma 6.00156 against 6.00154; every one of the 256 readings within 0.0069 LSB of the
 reference's, DNL within 0.0064 and INL within 0.0066 LSB code by code. The mismatch seeds are
 left out of this comparison because another netlist draws other mismatch for the same seed.
+
+## reltol 2e-3 for convert, ramp and power
+
+**Seen:** in the CI run of ddc03e5 (bash .ci/run on a clean clone, 8 cores) the runs of
+`signoff run` added up to 282 core-minutes, over the 250 that a 2-core CI can carry; the ramp's
+nine runs were 194 of them (1,155 to 1,461 s each, 0.9 to 1.1 s per simulated ns with eight runs
+side by side). On the first 102.5 ns of the ramp at tt (with `rusage all`), 1,492 of 5,115 time
+points were rejected, nearly all within 0.5 ns after a clock edge, where ngspice's default
+relative tolerance (1e-3) holds the step to 2 to 5 ps.
+
+**Compared** (`signoff sim signoff/dac.toml ramp` and `convert power` on a copy of the tree with
+`option reltol=2e-3` in those three decks, the CI run's extracted array, the rows' own seeds,
+eight runs side by side as in CI, 2026-12-23), against the CI run of ddc03e5 with the same
+netlists and seeds:
+
+| bench | runs | largest difference | wall time a run, CI run -> reltol 2e-3 |
+|---|---|---|---|
+| ramp | 9 (4 corners x 2 seeds + the third typical seed) | every reading within 0.0007 LSB; dnl_lsb, inl_lsb within 0.0008 LSB; fullscale_ma within 0.00001 mA | 1,155 - 1,461 s -> 712 - 967 s (194 -> 135 core-minutes) |
+| convert | 4 corners | error_lsb 0.0025, drift_lsb 0.0015 LSB, fullscale_ma 0.00012 mA | 306 - 331 s -> 231 - 251 s |
+| power | tt | total_mw 9.931 against 9.915 (0.16%) | 520 s -> 399 s |
+
+No run stopped. These decks were within 0.0069 LSB (ramp, nominal devices) and 0.001 LSB
+(convert) of their 20 ps references before; the change adds at most 0.0025 LSB to that, so
+every figure stays within 0.02 LSB of the reference. The comparison is against the previous deck
+at each seed, not a new 20 ps run. The step and the glitch keep the default tolerance: the
+step's settle was already 0.018 ns from its reference, and the glitch's 20 ps step sets its
+cost, not the tolerance.
