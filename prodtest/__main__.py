@@ -1,0 +1,5 @@
+import sys
+
+from prodtest.cli import main
+
+sys.exit(main())
