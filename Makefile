@@ -35,6 +35,11 @@ build/decoder/dac_decoder.vvp: rtl/dac_decoder.sv benches/decoder_cosim.v
 	@mkdir -p build/decoder
 	iverilog -g2012 -o $@ benches/decoder_cosim.v rtl/dac_decoder.sv
 
+# the decoder's logic bench and reset test in Icarus (the logic bench of signoff/dac.toml), once
+.PHONY: logic
+logic:
+	$(PYTHON) tb/run_logic.py --dir build/logic
+
 # design-time checks of the digital path (not part of make check: a few minutes each)
 decoder-check: decoder
 	sh flow/decoder_gate_check.sh
