@@ -1,13 +1,4 @@
-// Reset test of rtl/dac_decoder.sv (Icarus, iverilog -g2012), run by tb/run_logic.py.
-//
-// Every input starts unknown and the clock is not running. rst_n goes from x to 0 at time 0, as
-// an edge (a nonblocking assignment, so that the register's process already waits on it: an RTL
-// asynchronous reset that sees no edge leaves the outputs unknown). Each output bit is then read
-// for x or z at three points: 1 ns into reset with the clock stopped (the asynchronous reset
-// alone); after two clock edges in reset with the inputs still unknown; and one cycle after
-// rst_n rises with known inputs.
-// reset_unknowns counts the OUTPUT BITS (of 19: seg[14:0], bin[3:0]) that are x or z at one or
-// more of the three points.
+// Reset test of the decoder: every output bit known after reset, from unknown inputs and clock.
 `timescale 1ns/1ps
 module dac_decoder_reset_tb;
     logic        clk;        // x: not running

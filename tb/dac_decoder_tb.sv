@@ -1,28 +1,4 @@
-// Self-checking bench of rtl/dac_decoder.sv (Icarus, iverilog -g2012), run by tb/run_logic.py.
-//
-// The reference model below is written from the specification, not from the RTL: the
-// thermometer is a count (the lowest d[7:4] of the 15 segments on, as (1 << n) - 1), the binary
-// bits are d mod 16, and test mode is an index decode (0..14 one segment, 15..18 one binary bit,
-// 19..31 everything to the dump). The model is a register of its own, loaded on clk rising and
-// cleared while rst_n is low.
-//
-// Sequence (clk 5 ns, 200 MHz; inputs change on clk falling, half a cycle from the sampling
-// edge): reset from time 0; normal mode through every code 0..255 in order, then all 256 again in
-// a scrambled order (other transitions than +1); test mode through every index 0..31, each for
-// two cycles with other d each cycle, then the indices again in a scrambled order with test_en
-// dropped between some of them; rst_n pulled low in the middle of a cycle of code 255 (all
-// groups on), held for three cycles with the clock and inputs still moving, and released; then
-// more normal and test-mode codes.
-//
-// Checks, each comparing all 19 output bits with !== (an x or z bit is a failure):
-//   - on clk falling (half a cycle after the edge that loaded the model): outputs equal the model;
-//   - 0.5 ns before clk rising, after the inputs have changed: outputs still equal the model,
-//     so they come from the register and not through a combinational path (latency one cycle,
-//     not zero; a second register stage would fail the check on clk falling);
-//   - 0.2 ns after rst_n falls mid-cycle: every output at the dump (0) with no clock edge.
-// failures counts OUTPUT BITS that differ from the model, summed over all checks (one check of
-// 19 bits with two wrong bits adds 2). Every code 0..255 and every index 0..31 that the sequence
-// did not reach adds 1 more, so a bench cut short cannot pass.
+// Self-checking bench of the decoder against a reference model written from the specification.
 `timescale 1ns/1ps
 module dac_decoder_tb;
     localparam real HALF = 2.5;  // ns: 200 MHz
@@ -38,7 +14,7 @@ module dac_decoder_tb;
     dac_decoder dut (.clk(clk), .rst_n(rst_n), .d(d), .test_en(test_en), .test_idx(test_idx),
                      .seg(seg), .bin(bin));
 
-    // ---- reference model
+    // REFERENCE MODEL
     function automatic logic [18:0] model(input logic [7:0] code, input logic ten, input logic [4:0] idx);
         int n, k;
         logic [14:0] s;
@@ -60,8 +36,8 @@ module dac_decoder_tb;
         if (rst_n !== 1'b1) expected <= 19'd0;       // reset: every group to the dump
         else                expected <= model(d, test_en, test_idx);
 
-    // ---- checking
-    int failures = 0, checks = 0, shown = 0;
+    // CHECKING
+    int failures = 0, checks = 0, shown = 0;        // failures: output bits unequal to the model, over all checks
     bit [255:0] code_seen = '0;                      // codes loaded in normal mode
     bit [31:0]  idx_seen = '0;                       // indices loaded in test mode
     always @(posedge clk)
@@ -104,6 +80,7 @@ module dac_decoder_tb;
         return {x[6:0], x[7] ^ x[5] ^ x[4] ^ x[3]};
     endfunction
 
+    // SEQUENCE
     initial begin
         // reset from time 0: an edge from x at once (nonblocking, so the register's process waits)
         rst_n <= 1'b0;
