@@ -58,8 +58,8 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
    * - R9
      - test readings and full scale at different output voltages
      - medium
-     - open
-     - waits: the production test procedure (signoff/pending `prodtest`)
+     - fixed
+     - prodtest/procedure.py corrects each group's reading from its own output voltage to each code's (a unit's current changes by -dV/Rout) before the superposition; tests/test_prodtest.py: the Rout correction against its closed form at all 256 codes (0.2029 LSB bow at code 127 for 2 Mohm), readings at 2 Mohm taken as ideal failing closure by 0.76 LSB, known segment errors, missing, garbled and drifted readings failing. The ramp does not print the procedure's INL beside its own yet (signoff/pending `agree`)
    * - R10
      - launching edge not named
      - medium
@@ -98,7 +98,7 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
    * - D1
      - Sign-off costs four times what CI can carry (394 core-minutes)
      - high
-     - maximum step 500 ps (gear for convert, ramp and power; trapezoidal for the step; the glitch keeps its 20 ps reference step, since 500 ps and 100 ps moved it by 0.027 and 0.021), one operating point a run, the decoder as d_cosim of the same RTL in the ramp and the latches' logic as XSPICE there (benches/slice_logic.inc: transistor output stages and switches), KLU in every transient deck, the agreement a figure of the ramp (lock)
+     - maximum step 500 ps (gear for convert, ramp and power; trapezoidal for the step; the glitch keeps its 20 ps reference step, since 500 ps and 100 ps moved it by 0.027 and 0.021), one operating point a run, the decoder as d_cosim of the same RTL in the ramp and the latches' logic as XSPICE there (benches/slice_logic.inc: transistor output stages and switches), KLU in every transient deck, reltol 2e-3 in convert, ramp and power (readings within 0.0025 LSB of the previous deck at every seed), the agreement a figure of the ramp (lock)
      - docs/notes/sim-cost-step.md (20 ps reference comparison at tt); README.md simulation cost (sum of the CI run's run times, 2-core projection); signoff/pending ci-time
    * - D2
      - Benches' grounds ideal: on-switch gates never bounce
@@ -109,7 +109,7 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
      - Filtered driver rail cannot hold; 0.55 LSB clock feedthrough at ff
      - high
      - the drivers' output stages on their own supply pair (drvdd, drvss), apart from the clock buffer, flip-flops and decoder
-     - step bench feedthrough_lsb: 0.065 / 0.050 / 0.054 / 0.080 LSB at tt / ss 100 C / ss 0 C / ff 0 C (aim 0.25, met); the data pins' kick (0.71 LSB at ff 0 C with sg13g2_buf_1 on each pin) fell to 0.22 LSB with dac_din, the minimum-gate receiver (docs/notes/top-pin-charge.md); settle at every corner in the CI run (README.md)
+     - step bench feedthrough_lsb: 0.070 / 0.050 / 0.054 / 0.089 LSB at tt / ss 100 C / ss 0 C / ff 0 C (aim 0.25, met; CI run of d3c098d, extracted array); the data pins' kick (0.71 LSB at ff 0 C with sg13g2_buf_1 on each pin) fell to 0.22 LSB with dac_din, the minimum-gate receiver (docs/notes/top-pin-charge.md); settle 2.10 / 2.18 / 2.23 / 2.15 ns at every corner in the CI run of d3c098d (README.md)
    * - D4
      - Headroom 41 mV at ss 1.08 V 100 C against 60 mV
      - high
@@ -138,7 +138,7 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
    * - D9
      - The cost levers do not reach half
      - high
-     - budget on recorded rates; gear with the 500 ps step where it keeps the figures, the decoder as d_cosim and the latches' logic as XSPICE in the ramp (2.7 times less transient time with KLU on a 102.5 ns piece), one operating point a run, the array's fingers merged
+     - budget on recorded rates; gear with the 500 ps step where it keeps the figures, the decoder as d_cosim and the latches' logic as XSPICE in the ramp (2.7 times less transient time with KLU on a 102.5 ns piece), reltol 2e-3 where the time points crowd the clock edges (30% less ramp time), one operating point a run, the array's fingers merged
      - README.md simulation cost (CI run) and docs/notes/sim-cost-step.md; ci-time stays pending while CI takes over 30 minutes
    * - D10
      - Nothing checks the array's technique: a swapped half-row or a missing dummy passes LVS, DRC and array_dnl

@@ -47,63 +47,71 @@ next clk falling edge (the launching edge); test_en with a 5-bit index steers on
 <!-- RESULTS: written by docs/results.py -->
 | row | limit | figure | from | where | status |
 |---|---|---|---|---|---|
-| convert_tt | <= 0.5 LSB | 0.09546 LSB | schematic | tt_1p20V_27C | met |
-| convert | <= 0.5 LSB | 0.113 LSB | schematic | ff_1p32V_0C | met |
+| convert_tt | <= 0.5 LSB | 0.09534 LSB | schematic | tt_1p20V_27C | met |
+| convert | <= 0.5 LSB | 0.1126 LSB | schematic | ff_1p32V_0C | met |
 | fullscale_tt | >= 5.88 and <= 6.12 mA | 6.006 mA | schematic | tt_1p20V_27C | met |
 | fullscale | >= 5.1 and <= 6.9 mA | 6.698 mA | schematic | ff_1p32V_0C | met |
-| dnl | <= 0.5 LSB | no value in the run | - | - | open: one of the 8 ramp runs gave no value: tt_1p20V_27C sample 1 stopped at 622.5 ns with 'timestep too small' at vclk#branch (gear, 500 ps maximum step, decoder as d_cosim; bash .ci/run on a clean clone of 827ac86); the other seven runs met the row (extracted array); next: the ramp's options against that stop (reltol 1e-4 with gear, which the kit's MOS needed before) |
+| dnl | <= 0.5 LSB | 0.09073 LSB | schematic | ss_1p08V_0C sample 1 | met |
 | inl_model | <= 0.75 LSB | no value in the run | - | - | open: not built yet: the Python model and its command bench (block sims at the corner and seed, then the model) come with the model |
 | agreement | <= 0.15 LSB | no value in the run | - | - | open: not built yet: the ramp bench does not print inl_diff_lsb yet; its test-mode readings (19 groups, zero, full scale) before the ramp and the model's INL from them come with the model; its third typical seed runs the ramp already |
 | sfdr | >= 50 dBc | no value in the run | - | - | open: a stretch row (printed, gating nothing) of the model bench, which is not built yet (signoff/pending: model) |
-| settle | <= 3 ns | no value in the run | - | - | open: not met at ff_1p32V_0C: the 8 data pins changing together (255 -> 0) kick the held 255 by 0.71 LSB (1.43 x the 0.5 LSB band) 0.1 ns after the next code's data arrive, inside the up step's window, so the bench gives no figure there (signoff sim step --corner ff_1p32V_0C, build/supplies/step_ff3, schematic); held-code feedthrough there 0.09 LSB, the down step alone settles in 2.14 ns; met at tt 2.38 ns, ss_1p08V_100C 2.19 ns, ss_1p08V_0C 2.23 ns (build/supplies/step_*, schematic; data kick 0.50, 0.33, 0.38 LSB). Next: less gate on the data pins (docs/notes/top-pin-charge.md); in the CI run of 827ac86 (extracted array) tt_1p20V_27C also gave no figure: the output strays 1.05 x the band in the window's second half (the data pins' kick) |
+| settle | <= 3 ns | 2.23 ns | schematic | ss_1p08V_0C | met |
 | glitch | <= 2.5 LSB*ns | 0.6582 LSB*ns | schematic | ss_1p08V_100C | met |
 | rout | >= 2 MOhm | 403.5 MOhm | schematic | ss_1p08V_100C | met |
 | phase_margin | >= 55 deg | 77.72 deg | schematic | ff_1p32V_0C | met |
 | startup | <= 10 us | 3.409 us | schematic | ss_1p08V_100C | met |
-| power | <= 20 mW | 9.916 mW | schematic | tt_1p20V_27C | met |
+| power | <= 20 mW | 9.931 mW | schematic | tt_1p20V_27C | met |
 | logic_bench | <= 0 failures | no value in the run | - | - | open: not built yet: the decoder's self-checking Icarus bench (command bench, no corners) |
 | logic_reset | <= 0 outputs | no value in the run | - | - | open: not built yet: the decoder's reset test in Icarus; rst_n must be driven as an edge from x or 1 to 0 at time 0, or an RTL async reset leaves the outputs unknown |
 | flow_setup | >= 0 ns | no value in the run | - | - | open: not built yet: the decoder through the kit's stock OpenROAD flow by one short script (slow and fast Liberty, 5% derate, 200 MHz) |
 | flow_hold | >= 0 ns | no value in the run | - | - | open: not built yet: the decoder through the kit's stock OpenROAD flow by one short script (slow and fast Liberty, 5% derate) |
 | flow_route | <= 0 violations | no value in the run | - | - | open: not built yet: the decoder through the kit's stock OpenROAD flow by one short script (detailed-routing violations) |
+| array_dnl | <= 0.5 LSB | 0.1249 LSB | layout | ss_1p08V_0C sample 5 | met |
 
-Run: bash .ci/run on a clean clone of 827ac86 with an empty HOME, 2026-12-23: signoff run signoff/dac.toml ended SIGNOFF FAIL on two rows now listed in signoff/pending (dnl: one ramp run stopped; settle at tt); the whole-converter and bias rows ran on the extracted array (build/extracted/dac_array_sim.spice) with every other block schematic, which signoff's netlist column names 'schematic'; signoff/dac_array.toml did not run after that failure (its DRC, LVS, faults and array_dnl at 4 corners x 8 seeds passed in signoff run --only and signoff sim, docs/design/layout.md, docs/design/mismatch.md). Every figure is the worst over the row's corners and mismatch samples; 'from' says whether it comes from the schematic, an extracted layout or the model.
+Run: bash .ci/run on a clean clone of d3c098d with an empty HOME, 8 cores, 2026-12-23 (32 minutes in all; the spec check of signoff/dac.toml 1,630 s): signoff run signoff/dac.toml ended SIGNOFF OPEN, every failed item one of the rows not built yet (signoff/pending); signoff/dac_array.toml ended SIGNOFF PASS (DRC zero, LVS match, array_dnl at 4 corners x 8 seeds). The whole-converter and bias rows ran on the extracted array (build/extracted/dac_array_sim.spice, C only) with every other block schematic, which signoff's netlist column names 'schematic'; array_dnl's 'layout' is the extracted array alone. Every figure is the worst over the row's corners and mismatch samples; 'from' says whether it comes from the schematic, an extracted layout or the model.
 
 Wall time of each bench's runs (seconds, one per corner and sample, side by side):
 
 | bench | runs | longest s | each run, s |
 |---|---|---|---|
-| dac: convert | 4 | 490 | ff_1p32V_0C 430, ss_1p08V_0C 490, ss_1p08V_100C 482, tt_1p20V_27C 415 |
-| dac: glitch | 4 | 346 | ff_1p32V_0C 297, ss_1p08V_0C 332, ss_1p08V_100C 346, tt_1p20V_27C 286 |
-| dac: loop | 4 | 10 | ff_1p32V_0C 10, ss_1p08V_0C 7, ss_1p08V_100C 6, tt_1p20V_27C 7 |
-| dac: power | 1 | 529 | tt_1p20V_27C 529 |
-| dac: ramp | 9 | 4409 | ff_1p32V_0C s1 2422, ff_1p32V_0C s2 2348, ss_1p08V_0C s1 2294, ss_1p08V_0C s2 2318, ss_1p08V_100C s1 3480, ss_1p08V_100C s2 1927, tt_1p20V_27C s1 1100, tt_1p20V_27C s2 2006, tt_1p20V_27C s3 4409 |
+| dac: convert | 4 | 282 | ff_1p32V_0C 282, ss_1p08V_0C 276, ss_1p08V_100C 259, tt_1p20V_27C 270 |
+| dac: glitch | 4 | 276 | ff_1p32V_0C 269, ss_1p08V_0C 276, ss_1p08V_100C 268, tt_1p20V_27C 263 |
+| dac: loop | 4 | 14 | ff_1p32V_0C 14, ss_1p08V_0C 7, ss_1p08V_100C 8, tt_1p20V_27C 9 |
+| dac: power | 1 | 341 | tt_1p20V_27C 341 |
+| dac: ramp | 9 | 860 | ff_1p32V_0C s1 853, ff_1p32V_0C s2 841, ss_1p08V_0C s1 856, ss_1p08V_0C s2 860, ss_1p08V_100C s1 852, ss_1p08V_100C s2 845, tt_1p20V_27C s1 807, tt_1p20V_27C s2 793, tt_1p20V_27C s3 679 |
 | dac: rout | 1 | 0 | ss_1p08V_100C 0 |
-| dac: startup | 4 | 24 | ff_1p32V_0C 24, ss_1p08V_0C 24, ss_1p08V_100C 23, tt_1p20V_27C 22 |
-| dac: step | 4 | 476 | ff_1p32V_0C 414, ss_1p08V_0C 451, ss_1p08V_100C 476, tt_1p20V_27C 425 |
+| dac: startup | 4 | 36 | ff_1p32V_0C 27, ss_1p08V_0C 29, ss_1p08V_100C 36, tt_1p20V_27C 35 |
+| dac: step | 4 | 384 | ff_1p32V_0C 365, ss_1p08V_0C 357, ss_1p08V_100C 356, tt_1p20V_27C 384 |
+| dac_array: array | 32 | 13 | ff_1p32V_0C s1 7, ff_1p32V_0C s2 8, ff_1p32V_0C s3 8, ff_1p32V_0C s4 8, ff_1p32V_0C s5 7, ff_1p32V_0C s6 8, ff_1p32V_0C s7 8, ff_1p32V_0C s8 8, ss_1p08V_0C s1 7, ss_1p08V_0C s2 7, ss_1p08V_0C s3 8, ss_1p08V_0C s4 8, ss_1p08V_0C s5 7, ss_1p08V_0C s6 7, ss_1p08V_0C s7 7, ss_1p08V_0C s8 4, ss_1p08V_100C s1 6, ss_1p08V_100C s2 6, ss_1p08V_100C s3 6, ss_1p08V_100C s4 7, ss_1p08V_100C s5 6, ss_1p08V_100C s6 7, ss_1p08V_100C s7 6, ss_1p08V_100C s8 6, tt_1p20V_27C s1 7, tt_1p20V_27C s2 8, tt_1p20V_27C s3 7, tt_1p20V_27C s4 8, tt_1p20V_27C s5 7, tt_1p20V_27C s6 13, tt_1p20V_27C s7 7, tt_1p20V_27C s8 8 |
 
-Sum of the runs: 463 core-minutes.
+Sum of the runs: 196 core-minutes.
 
 <!-- /RESULTS -->
 
 ## Simulation cost
 
-Recorded in the CI run above (8 cores; at its start other simulations shared the machine): the
-runs of `signoff run signoff/dac.toml` add up to 463 core-minutes, over the 250 core-minutes
-(200 by the machine's own budget) that a 2-core CI machine can carry in its 120 minutes: on 2
-cores, without crowding relief, 232 minutes. The aim is not met; it stands in signoff/pending
-(`ci-time`). The ramp's nine runs took 1,100 to 4,409 s each (1.0 to 3.4 s per simulated ns),
-so the crowded machine, not only the deck, sets these figures.
+Recorded in the CI run above (8 cores, nothing else running): the runs of `signoff run` on both
+configurations add up to 196 core-minutes (the ramp's nine runs 123 of them), within the 250
+core-minutes, and the 200 of the machine's own budget, that a 2-core CI machine can carry in its
+120 minutes. On 2 cores the same run times give 98 minutes of simulation; runs that do not crowd
+each other go faster (the first 102.5 ns of the ramp took 63 s of transient with one other run
+beside it and 118 s with five), so 98 minutes is an upper estimate. The ramp at typical took
+807 and 793 s for its 1,302.5 ns with eight runs side by side (0.61 s per simulated ns), 679 s
+(0.52 s/ns) for the third seed, which ran with fewer beside it. The whole CI run took 32 minutes
+on 8 cores, over its 30-minute aim (signoff/pending `ci-time`): the ramp's nine runs need two
+waves.
 
-Reductions applied (docs/notes/sim-cost-step.md, each against a 20 ps reference at typical): a
-500 ps maximum step with gear for convert, ramp and power (convert within 0.001 LSB; 2,257 time
-points against 7,531), trapezoidal with 500 ps for the step (settle within 0.018 ns), the
-glitch kept at its 20 ps step (a coarser step moved it by 0.021 to 0.087 LSB*ns); one operating
-point a run; the decoder as d_cosim of the same RTL in the ramp only (benches/decoder_cosim.inc;
-the other benches keep its kit-cell transistors and so its edge current); the extracted array's
-fingers merged and its shorted dummies left out (layout/merge_fingers.py: 512 devices, not
-1,296). Measured side by side on the first 202.5 ns of the ramp at typical: 266 s of transient
-with the old deck, 226 s with gear and the maximum step, 129 s with the decoder as d_cosim too.
+Reductions applied (docs/notes/sim-cost-step.md, each against a 20 ps reference at typical or
+against the previous deck at every seed): a 500 ps maximum step with gear for convert, ramp and
+power, trapezoidal with 500 ps for the step (settle within 0.018 ns), the glitch kept at its
+20 ps step (a coarser step moved it by 0.021 to 0.087 LSB*ns); one operating point a run; the
+decoder as d_cosim of the same RTL in the ramp only (benches/decoder_cosim.inc) and, in the ramp
+only, the latches' flip-flops as XSPICE logic with their output stages and switches as
+transistors (benches/slice_logic.inc; the other benches keep the kit-cell decoder and the
+transistor latches, and so their edge current); KLU in every transient deck; reltol 2e-3 in
+convert, ramp and power (readings within 0.0025 LSB of the previous deck at every seed); the
+extracted array's fingers merged and its shorted dummies left out (layout/merge_fingers.py:
+512 devices, not 1,296). From the CI run of 827ac86 to this one: 463 to 196 core-minutes.
 
 ## Two commands
 
