@@ -9,6 +9,8 @@ extracted array; what sets it apart is the array: 256 identical unit cells insid
 wired into 20 slots that each cancel linear gradients, switched in an order that cancels the
 quadratic one.
 
+The datasheet: [docs/datasheet.md](docs/datasheet.md).
+
 ## Block diagram
 
 ```
@@ -146,11 +148,13 @@ built yet, which CI prints.
 |---|---|
 | spice/ | the blocks, one subcircuit a file, each size with its reason; dac_array.sp is written by sizing/array_map.py |
 | rtl/dac_decoder.sv | the thermometer decoder with production test mode |
+| tb/ | the decoder's self-checking bench and reset test in Icarus (tb/run_logic.py, the logic bench) |
+| prodtest/ | the production test procedure: INL and DNL from the 19 test-mode readings, zero and full scale |
 | flow/ | yosys script and the writer of the decoder's kit-cell SPICE netlist (build/decoder/) |
 | sizing/ | gm/ID and delay sweeps (make tables), size.py and the size_*.py per block, the switching order, design-time decks (sizing/design/, run by sizing/sim.py) |
 | benches/ | sign-off benches: plain ngspice decks; benches/stimulus.py writes their code sequences (benches/stim/) |
 | measure/ | the measurements of the transient benches (DNL, INL, endpoint error, settling, glitch area), tested in tests/test_measure.py |
 | layout/ | the array in gdstk (dac_array.py, kit PCells through KLayout), the placement check, the merge of the extracted fingers for simulation |
 | signoff/ | dac.toml (the converter, kind models), dac_array.toml (the drawn array, kind analog), the lock's copies *.limits.toml, and pending |
-| docs/ | design notes (docs/design/), failures met and fixed (docs/notes/), the array's picture (dac_array.png) |
+| docs/ | the datasheet (docs/datasheet.md, curves by docs/datasheet.py), design notes (docs/design/), failures met and fixed (docs/notes/), the array's picture (dac_array.png) |
 | doc/design_review.rst | the review table: every finding with its case, severity, fix and the run or test that covers it |

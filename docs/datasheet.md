@@ -1,0 +1,151 @@
+# pyrite-steer: datasheet
+
+Engineering notes on the 8-bit, 200 MS/s current-steering DAC hard macro for IHP SG13G2
+(sg13_lv devices only), the analog display output of a graphics processor. Figures name the run
+that made them and say whether they come from the schematic, the extracted layout or the model.
+
+## The design
+
+The converter steers 255 equal PMOS unit currents (23.5 uA each at typical) between two outputs,
+outp and outn, each loaded by 25 ohm to the board ground: 6 mA full scale per side, 1 LSB =
+23.5 uA (0.59 mV per side). The four MSBs are unary, 15 segments of 16 units; the four LSBs are
+binary (1, 2, 4 and 8 units); a spare unit steers to outn for good. The 16 x 16 array sits in a
+ring of dummies, so that every unit, the LSB units included, has the same neighbours; each of
+the 20 slots takes the left half of one row and the right half of its mirror row, which cancels
+linear gradients, and the segments switch in an order that cancels the quadratic one
+(sizing/order.py; after "A Module Generator for High Speed CMOS Current Output Digital/Analog
+Converters", section III, DAC Architecture). A two-stage Miller op-amp sets the full scale from
+vref across an rppd resistor; a high-swing cascode bias holds the cascodes.
+
+```
+ d[7:0] test_en test_idx[4:0] rst_n               clk
+        |                                          |
+  dac_din (one minimum gate per data pin)         sg13g2_buf_2 -> sg13g2_buf_16
+        v                                          |
+  dac_decoder: thermometer decoder and test mode, registered on clk rising (kit cells)
+        | seg[14:0] bin[3:0]
+  19 x dac_latch: TSPC flip-flop on dvdd, launches on clk falling; output stage on drvdd/drvss
+        | gp/gn
+  20 x dac_switch -> cs1..cs20 -> dac_array (16 x 16 units, dummy ring, vbp/vbc tapped mid-row)
+        ^ vbp, vbc
+  dac_bias: dac_opamp + dac_ref (rppd Rset, 8 unit replicas) + dac_casbias
+                                                           outp, outn -> 25 ohm per side
+```
+
+| pin | direction | function |
+|---|---|---|
+| avdd, avss | supply | array, bias chain (1.2 V, 1.08 to 1.32 V) |
+| dvdd, dvss | supply | clock buffers, data receivers, decoder, latch flip-flops |
+| drvdd, drvss | supply | the switch drivers' output stages, at dvdd's level |
+| vref | in | full-scale reference, 0.5 V |
+| clk | in | 200 MHz; the launching edge is clk falling at the pin |
+| rst_n | in | asynchronous, active low: every group to outn |
+| d0 .. d7 | in | the code, sampled at clk rising |
+| test_en, test_idx0 .. test_idx4 | in | production test mode |
+| outp, outn | out | current outputs; outn is the dump |
+
+## Electrical characteristics
+
+Every locked row of the specification with its limit and its figure at each corner. The
+whole-converter and bias rows simulate every block as transistors (the decoder as kit cells,
+except in the ramp, where it is its own RTL under d_cosim and the latches' flip-flops are
+XSPICE logic with transistor output stages: docs/notes/sim-cost-step.md) with the array as
+extracted from its layout (capacitance only).
+
+<!-- CHARACTERISTICS: written by docs/datasheet.py -->
+| row | limit | tt_1p20V_27C | ss_1p08V_100C | ss_1p08V_0C | ff_1p32V_0C | from |
+|---|---|---|---|---|---|---|
+| convert_tt | <= 0.5 LSB | 0.09534 | - | - | - | schematic, extracted array |
+| convert | <= 0.5 LSB | 0.09534 | 0.1026 | 0.08716 | 0.1126 | schematic, extracted array |
+| fullscale_tt | >= 5.88 and <= 6.12 mA | 6.006 | - | - | - | schematic, extracted array |
+| fullscale | >= 5.1 and <= 6.9 mA | 6.006 | 5.386 | 5.484 | 6.698 | schematic, extracted array |
+| dnl | <= 0.5 LSB | 0.08224 | 0.07213 | 0.09073 | 0.08443 | schematic, extracted array |
+| inl_model | <= 0.75 LSB | - | - | - | - | not measured in this run |
+| agreement | <= 0.15 LSB | - | - | - | - | not measured in this run |
+| sfdr | >= 50 dBc | - | - | - | - | not measured in this run |
+| settle | <= 3 ns | 2.095 | 2.184 | 2.23 | 2.154 | schematic, extracted array |
+| glitch | <= 2.5 LSB*ns | 0.4909 | 0.6582 | 0.6553 | 0.4062 | schematic, extracted array |
+| rout | >= 2 MOhm | - | 403.5 | - | - | schematic |
+| phase_margin | >= 55 deg | 78.71 | 79.85 | 78.54 | 77.72 | schematic, extracted array |
+| startup | <= 10 us | 1.956 | 3.409 | 2.929 | 1.538 | schematic, extracted array |
+| power | <= 20 mW | 9.931 | - | - | - | schematic, extracted array |
+| logic_bench | <= 0 failures | - | - | - | - | not measured in this run |
+| logic_reset | <= 0 outputs | - | - | - | - | not measured in this run |
+| flow_setup | >= 0 ns | - | - | - | - | not measured in this run |
+| flow_hold | >= 0 ns | - | - | - | - | not measured in this run |
+| flow_route | <= 0 violations | - | - | - | - | not measured in this run |
+
+Run: bash .ci/run on a clean clone of d3c098d, 2026-12-23 (README.md). Each cell is the worst figure at that corner over its mismatch samples; '-' where the row is not set at that corner or has no figure yet.
+<!-- /CHARACTERISTICS -->
+
+Further figures of the same run (step bench, schematic with the extracted array): held-code
+clock feedthrough 0.070 / 0.050 / 0.054 / 0.089 LSB at tt / ss 100 C / ss 0 C / ff 0 C; the
+data pins' kick on a held code 0.150 / 0.096 / 0.108 / 0.223 LSB; droop across each supply pair
+at its pins after a full-scale step, dvdd 15.7 / 10.1 / 10.2 / 23.5 mV, avdd 5.9 / 5.9 / 6.2 /
+6.7 mV, drvdd 20.9 / 10.4 / 10.0 / 38.9 mV; the ground pins move up to 0.47 V from the board
+ground for under one cycle after a full-scale step (signoff/pending `ground-step`). Full scale
+with mismatch, 30 seeds (make mismatch, extracted array, docs/design/mismatch.md): tt mean
+5.992 mA, 3 sigma 5.921 to 6.063 mA; ss 0 C 5.471 mA. Untrimmed, the full scale follows the
+rppd sheet resistance across corners (5.39 to 6.70 mA).
+
+## Integration requirements
+
+- **Supplies.** Three pairs, avdd/avss, dvdd/dvss and drvdd/drvss, each 1.08 to 1.32 V;
+  drvdd sits at dvdd's level. Each pair needs 2 nF with at most 0.2 ohm of the SoC grid's
+  on-die decoupling across it beside the macro; the benches put the package (0.5 ohm + 1 nH) on
+  supply and ground of every pair (benches/supplies.inc). An off-die capacitor does not qualify:
+  it brings its own inductance. The drivers' pair may rise before or after dvdd: both orders
+  come out of reset with every group on outn (sizing/design/latch_powerup.sp at tt,
+  docs/design/top.md).
+- **vref.** 0.5 V, from a source of about 1 kohm (the benches' source); the full scale follows
+  vref in proportion.
+- **Clock.** 200 MHz, driven through 50 ohm with 50 ps edges in the benches; the clk pin is one
+  sg13g2_buf_2 input. d is sampled at clk rising and reaches the output after the next clk
+  falling edge (the launching edge); change d at clk falling.
+- **Reset.** rst_n low steers every group to outn; release it between clock edges. The
+  decoder's outputs are known from the first reset edge, whatever its inputs (the reset test,
+  tb/dac_decoder_reset_tb.sv).
+- **Test mode.** test_en high with test_idx 0 .. 14 steers segment 0 .. 14 to outp, 15 .. 18
+  binary bit 0 .. 3, 19 .. 31 nothing; every other group and the spare go to outn. Change the
+  index at clk falling, like d; read 4.9 ns after the launching edge with the clock running.
+  The production test (prodtest/) takes the 19 readings, code 0 and code 255, corrects each
+  reading to its code's output voltage with the unit's Rout and gives INL and DNL of outp.
+- **Minimum clock.** Not measured yet (signoff/pending `min-clock`): the latches are dynamic
+  (TSPC), and their nodes droop with the clock stopped; keep the clock running for test
+  readings.
+
+## vref absent or late
+
+Start-up bench (benches/startup.sp: supplies from 0 in 1 us, every node at 0, schematic blocks
+with the extracted array, the CI run named in the table above): the array current settles to 1% in 1.96 / 3.41 / 2.93
+/ 1.54 us at tt / ss 100 C / ss 0 C / ff 0 C with vref rising with the supplies, and in 2.81 /
+4.45 / 3.24 / 2.11 us counted from vref's start when vref comes 5 us late. With vref absent the
+loop does not turn the array off: the op-amp's input pair works only once its feedback node has
+risen about one Vgs, so the array carries part of full scale (2.05 mA at tt with the first-cut
+sizes, docs/design/bias.md; not measured again with the present sizes).
+
+## Output noise
+
+Not estimated yet: the estimate from `.noise` (ngspice has no periodic noise analysis, and its
+devices are silent in transient, so it can only be an estimate) is still to be run
+(signoff/pending `datasheet`).
+
+## Area
+
+The drawn array with its dummy ring: 36,997 um2 (dac_array.area_um2, signoff run
+signoff/dac_array.toml in the CI run named in the table above). The rest of the macro is not drawn; area is
+reported only.
+
+## Curves
+
+From the CI run's waveforms (docs/datasheet.py):
+
+![DNL and INL against code, typical](datasheet/dnl_inl_tt.png)
+
+![Full-scale step at each corner](datasheet/step_corners.png)
+
+![127 to 128 at each corner](datasheet/glitch_127_128.png)
+
+![The drawn array](dac_array.png)
+
+The model's spectrum at 10 MHz comes with the model (signoff/pending `model`).
