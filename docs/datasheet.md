@@ -124,11 +124,22 @@ loop does not turn the array off: the op-amp's input pair works only once its fe
 risen about one Vgs, so the array carries part of full scale (2.05 mA at tt with the first-cut
 sizes, docs/design/bias.md; not measured again with the present sizes).
 
-## Output noise
+## Output noise (estimate)
 
-Not estimated yet: the estimate from `.noise` (ngspice has no periodic noise analysis, and its
-devices are silent in transient, so it can only be an estimate) is still to be run
-(signoff/pending `datasheet`).
+An estimate from `.noise`, not a measurement of the clocked converter: ngspice has no periodic
+noise analysis and its devices are silent in transient. sizing/design/output_noise.sp holds the
+bias chain, the schematic array and the 20 switches at code 255 with 25 ohm per side, ideal
+supplies and no clock, and reads the differential output noise (`python3 sizing/sim.py
+sizing/design/output_noise.sp --corner NAME`, 2026-12-23):
+
+| corner | density at 1 MHz | density at 10 MHz | integrated, 1 kHz to 100 MHz |
+|---|---|---|---|
+| tt_1p20V_27C | 25.1 nV/rtHz | 3.52 nV/rtHz | 43.6 uV rms, 0.037 LSB rms |
+| ss_1p08V_100C | 21.3 nV/rtHz | 2.68 nV/rtHz | 39.9 uV rms, 0.034 LSB rms |
+
+One LSB here is the nominal differential step, 2 x 25 ohm x 6 mA / 255 = 1.18 mV. The density
+falls with frequency: the bias chain's noise, common to every unit, dominates below the loop's
+bandwidth. The switches' and latches' clocked noise and the supplies' noise are not in it.
 
 ## Area
 
