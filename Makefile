@@ -52,6 +52,13 @@ latch-design: tables
 	$(PYTHON) sizing/sim.py sizing/design/latch_tran.sp --corner $(TT)
 	$(PYTHON) sizing/sim.py sizing/design/latch_tran.sp --corner ss_1p08V_0C
 
+# the decoder through the kit's stock OpenROAD flow ($FLOW_HOME, ihp-sg13g2), timed at the slow and
+# fast Liberty corners with a 5% derate: prints setup_slack_ns, hold_slack_ns, route_violations
+# (build/flow; `signoff run` runs the same script as the bench flow)
+.PHONY: decoder-flow
+decoder-flow:
+	$(PYTHON) flow/orfs_decoder.py --out build/flow
+
 # the drawn array: build/layout/dac_array.gds (kit PCells through KLayout, gdstk) and its picture
 .PHONY: layout check-layout cs-cap extracted
 layout: build/layout/dac_array.gds
