@@ -107,6 +107,12 @@ check: test check-layout signoff pending
 convert: all
 	$(SIGNOFF) sim signoff/dac.toml convert --corner $(TT)
 
+# the model bench at typical, both of its row seeds: block decks at the corner and seed, then the
+# model's INL, DNL and SFDR (docs/design/model.md)
+.PHONY: model
+model:
+	$(SIGNOFF) sim signoff/dac.toml model --corner $(TT) -j 2 --out build/model/$(TT)
+
 clean:
 	rm -rf build
 
