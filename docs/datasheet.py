@@ -111,7 +111,7 @@ def spectrum_plot(model, out):
         raise MeasureError(f"can't read {path}: {error}") from error
     fig, ax = plt.subplots(figsize=SIZE)
     ax.plot(data[:, 0] / 1e6, data[:, 1], lw=0.7)
-    ax.set(xlabel="MHz", ylabel="dBc", title="model, 10 MHz at 200 MS/s, typical")
+    ax.set(xlabel="MHz", ylabel="dBc", title="model, 10 MHz at 200 MS/s, typical, median-SFDR array")
     return save(fig, out / "spectrum_model.png")
 
 

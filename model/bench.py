@@ -30,6 +30,7 @@ DECKS = ROOT / "benches" / "model"
 UNITS = 256
 NGSPICE_TIMEOUT_S = 600
 NO_MISMATCH_PCT = 0.05       # sigma below this: the kit's mismatch was off in the run
+SPECTRUM_ARRAYS_SHOWN = 201  # the datasheet's spectrum: the median-SFDR array of these draws
 
 # ---- GLITCH DECK'S TIMING (benches/model/glitch.sp)
 PERIOD = 5e-9
@@ -213,7 +214,11 @@ def main(argv=None):
         if blocks["sigma_pct"] < NO_MISMATCH_PCT:
             raise BenchError(f"sigma {blocks['sigma_pct']:.3g}%: no mismatch in this run (it needs a seed)")
         start = time.monotonic()
-        model = Converter.from_files().figures(Blocks.from_figures(blocks))
+        converter, parameters = Converter.from_files(), Blocks.from_figures(blocks)
+        model = converter.figures(parameters)
+        freq, dbc = converter.median_spectrum(parameters, arrays=SPECTRUM_ARRAYS_SHOWN)
+        np.savetxt(Path(args.dir) / "spectrum.csv", np.column_stack((freq, dbc)), delimiter=",",
+                   header="freq_hz,dbc", comments="", fmt="%.6g")
         print(f"model: the model {time.monotonic() - start:.1f} s")
     except (BenchError, ModelError) as error:
         print(f"model: {error}", file=sys.stderr)

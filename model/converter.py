@@ -238,6 +238,20 @@ class Converter:
                 "inl_median_lsb": found["inl_median_lsb"], "dnl_median_lsb": found["dnl_median_lsb"],
                 "sfdr_median_dbc": float(np.median(sfdr)), "glitch_carry_lsb_ns": float(carry)}
 
+    def median_spectrum(self, blocks, arrays=SPECTRUM_ARRAYS, seed=SEED):
+        """(f in Hz, dBc) of the 10 MHz sine from the array whose SFDR is the median of the first
+        `arrays` draws (the datasheet's curve)."""
+        found = self.yield_figures(blocks, arrays, seed, keep=arrays)
+        sfdr = self.sfdr_figures(blocks, found["drawn"], found["worst_case"], found["patterns"])
+        k = int(np.argsort(sfdr)[len(sfdr) // 2])
+        codes = sine_codes()
+        levels = self.outputs(1.0 + found["drawn"][k] + found["patterns"][found["worst_case"][k]], blocks.rout_mohm)
+        lsb = (levels[-1] - levels[0]) / FULL
+        mag = spectrum((levels[codes] - levels[0]) / lsb,
+                       self.glitch(codes, blocks.glitch_on_lsb_ns, blocks.glitch_off_lsb_ns))
+        freq = np.arange(mag.size) / (codes.size * PERIOD_NS * 1e-9)
+        return freq[1:], 20 * np.log10(np.maximum(mag[1:], 1e-30) / mag[CYCLES])
+
 
 def sine_codes(cycles=CYCLES, record=RECORD):
     """Codes of a full-scale sine, `cycles` periods in `record` samples."""

@@ -248,3 +248,11 @@ def test_slice_glitch_fails_when_the_output_does_not_return():
     wave["ip"] = np.where(t > 43e-9, wave["ip"] + step / 4, wave["ip"])
     with pytest.raises(MeasureError):
         bench.slice_glitch(wave)
+
+
+def test_median_spectrum_puts_the_carrier_at_10_mhz_and_0_dbc():
+    conv = Converter.from_files()
+    freq, dbc = conv.median_spectrum(Blocks(**TYPICAL), arrays=21)
+    k = int(np.argmax(dbc))
+    assert abs(freq[k] - 10.01e6) < 0.01e6 and abs(dbc[k]) < 1e-9
+    assert np.sort(dbc)[-2] < -40

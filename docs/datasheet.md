@@ -157,6 +157,10 @@ From the CI run's waveforms (docs/datasheet.py):
 
 ![127 to 128 at each corner](datasheet/glitch_127_128.png)
 
+![The model's spectrum at 10 MHz](datasheet/spectrum_model.png)
+
 ![The drawn array](dac_array.png)
 
-The model's spectrum at 10 MHz comes with the model (signoff/pending `model`).
+The spectrum is the model's (model/converter.py, docs/design/model.md) for the array whose SFDR
+is the median of 201 drawn arrays, with the block figures of the model bench's typical run
+(sample 1): a full-scale 10.01 MHz sine at 200 MS/s, held samples plus each transition's glitch.
