@@ -152,3 +152,22 @@ crossings-converter: decoder extracted
 
 crossings-doc:
 	$(PYTHON) sizing/crossings.py $(CROSS_CONFIG) build/crossings docs/design/crossings.md $(CROSS_BIAS_RUNS) $(CROSS_CONV_RUNS)
+
+# ---- MINIMUM CLOCK (outside make check; design review R8 and C1): the macro in test mode with its clock
+# slowed and stopped high and low (benches/min_clock.py's plans) at ff, 1.32 V, 100 C, the three runs at
+# once, each in build/min_clock/BENCH with its log beside it; measure/min_clock.py writes the figures into
+# docs/design/min_clock.md and the stop curves into docs/min_clock.png
+MIN_CLOCK_CONFIG := sizing/min_clock.toml
+MIN_CLOCK_CORNER := ff_1p32V_100C
+MIN_CLOCK_RUNS := min_clock_slow min_clock_high min_clock_low
+.PHONY: min-clock min-clock-doc
+min-clock: decoder extracted
+	@rm -rf build/min_clock; mkdir -p build/min_clock
+	@printf '%s\n' $(MIN_CLOCK_RUNS) | xargs -P 3 -n 1 sh -c 'log=build/min_clock/$$0.log; \
+	  echo "start: $$(date -u +%Y-%m-%dT%H:%M:%SZ)" > $$log; \
+	  $(SIGNOFF) sim $(MIN_CLOCK_CONFIG) $$0 --corner $(MIN_CLOCK_CORNER) -j 1 --out build/min_clock/$$0 >> $$log 2>&1; \
+	  rc=$$?; echo "end: $$(date -u +%Y-%m-%dT%H:%M:%SZ) exit $$rc" >> $$log; echo "== $$0"; tail -n 12 $$log'
+	$(MAKE) min-clock-doc
+
+min-clock-doc:
+	$(PYTHON) -m measure.min_clock doc build/min_clock docs/design/min_clock.md --png docs/min_clock.png

@@ -39,6 +39,10 @@ pre-layout junction areas, estimated wire loads), from `signoff sim` runs named 
 
 ## Harness (benches/harness.inc)
 
+benches/harness.inc is benches/board.inc (supplies, reference, data and reset buffers, loads) with
+the 200 MHz clock and the macro, test pins low; the minimum-clock benches put their own clock and
+test pins on the same board (benches/min_clock.inc, docs/design/min_clock.md).
+
 Every supply pair (avdd/avss, dvdd/dvss, drvdd/drvss) alike (benches/supplies.inc, also used by
 the rout, loop, startup and array benches): supply and ground each through 0.5 ohm + 1 nH of
 package, and 2 nF + 0.2 ohm across the pair at the pins, which stands for the SoC grid's on-die
