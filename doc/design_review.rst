@@ -2,7 +2,7 @@ Design review table
 ===================
 
 Each finding of the plan's review (R1 to R13), of its second reading (C1 to C3) and of the review
-of the first circuit (D1 to D10), with its failing case, its severity, the fix or the reason for
+of the first circuit (D1 to D11), with its failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. Figures name their run and whether they come from the
 schematic, an extracted layout or the model; open items stand in signoff/pending.
 
@@ -53,8 +53,8 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
    * - R8
      - leakage garbles slow-clock test readings
      - medium
-     - open
-     - waits: the slow-clock test-mode bench (min_clock_mhz) is not built; signoff/pending `min-clock` carries its rule (C1)
+     - met
+     - make min-clock (benches/min_clock_*.sp, measure/min_clock.py, tests/test_min_clock.py) at ff, 1.32 V, 100 C, 2026-12-23, schematic latches with the extracted array: every test-mode reading within 0.1 LSB with the clock slowed to a 5 us period (min_clock_mhz 0.2), stopped low for the whole 5 us run, stopped high for 2,797 ns (docs/design/min_clock.md); the datasheet states it
    * - R9
      - test readings and full scale at different output voltages
      - medium
@@ -83,8 +83,8 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
    * - C1
      - minimum clock found at the slow corner, where dynamic latches leak least
      - medium
-     - open
-     - not built yet: the minimum-clock bench runs at ff, 1.32 V, 100 C, both data values, clock stopped high and low (rule in signoff/pending `min-clock`)
+     - fixed
+     - the minimum-clock bench runs at ff, 1.32 V, 100 C, both data values (test index 0: one latch holds 1, eighteen hold 0), clock slowed and stopped high and low (make min-clock, docs/design/min_clock.md; see R8)
    * - C2
      - step bench too short to see a bias kick
      - medium
@@ -145,3 +145,8 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
      - high
      - layout/check_placement.py reads the drawn GDS back (devices, positions, slot nets, eight neighbours, each slot's gradient error against the slot map's); make check-layout in CI
      - tests/test_placement.py (swapped half-rows, a missing dummy, a moved unit, missing and garbled GDS); fault layout_dummy_column (signoff/dac_array.toml) caught by make check-layout; DRC zero and LVS match (signoff run signoff/dac_array.toml)
+   * - D11
+     - The agreement tests the model's structure, not its parameters
+     - medium
+     - the ramp reads the 19 test-mode readings, code 0 and code 255 (each held four cycles) before its codes; its post builds the model's INL from them with the switching order and weights read from spice/dac_top.sp and spice/dac_array.sp and the unit Rout of the model's block deck at the run's corner and seed (measure/agreement.py), and prints beside it the production test's INL and DNL of outp and the spread of the 15 segment readings against the block deck's unit sigma / 4; the model bench takes its own sigma, Rout and glitch from block decks at the corner and seed
+     - tests/test_agreement.py (a segment and a bit error seen alike by readings and ramp agree; swapped readings do not; the Rout correction; a ramp without its readings fails); signoff sim ramp at tt, three seeds, extracted array, 2026-12-24: inl_diff_lsb 0.0190 / 0.0194 / 0.0188 (limit 0.15), segment spread 0.195 / 0.154 / 0.118% against 0.146 / 0.146 / 0.152% from the block deck; the CI run in README.md at every ramp run

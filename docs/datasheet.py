@@ -51,7 +51,8 @@ def folder(run, bench, corner):
 def dnl_inl_plot(run, out):
     wave = read(folder(run, "ramp", f"{TT}_sample_1") / "ramp.dat", ["clkpin", "ip", "in"])
     code, diff, _, _ = readings(wave, stim.sequences()["ramp"])
-    dnl, inl = dnl_inl(code, diff)
+    n = stim.RAMP_CODES_AT                  # the test-mode readings before the ramp
+    dnl, inl = dnl_inl(code[n:], diff[n:])
     fig, ax = plt.subplots(figsize=SIZE)
     ax.plot(np.arange(1, 256), dnl[1:], lw=0.8, label="DNL")
     ax.plot(np.arange(256), inl, lw=0.8, label="INL")

@@ -7,10 +7,14 @@ Reads FOLDER/<bench>.dat (ngspice wrdata, one time column, named vectors; FOLDER
 $SIGNOFF_DIR, the run's folder), the bench's code sequence from benches/stimulus.py, and prints
 figures as `name = number`. Output currents are the bench's ammeters in series with the 25 ohm
 loads (ip, in: into the load, amperes); the launching edges are the falling 50% crossings of
-the clk macro pin (clkpin). It exits non-zero, printing why, when a figure can't be measured.
+the clk macro pin (clkpin). The ramp also runs the model's sigma and Rout decks at the run's
+corner and seed (the model lines of FOLDER/run.sp, its netlist; measure/agreement.py). It exits non-zero,
+printing why, when a figure can't be measured.
 """
 import argparse
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -26,6 +30,10 @@ from measure.dynamic import glitch_area, output_delay, settle_time  # noqa: E402
 from measure.edges import launching_edges  # noqa: E402
 from measure.static import dnl_inl, drift, endpoint_error  # noqa: E402
 from measure.wave import mean_over, read, sample, window  # noqa: E402
+from measure import agreement  # noqa: E402
+from model import bench  # noqa: E402
+from model.converter import Converter  # noqa: E402
+from prodtest import procedure  # noqa: E402
 
 UNITS = 256             # array units, the spare included
 LEVEL_WINDOW = 1e-9     # a held code's level: mean over the last ns before the next launching edge
@@ -65,12 +73,79 @@ def convert(wave, codes):
             "lsb_ua": lsb / 2 * 1e6, "launch_edge_ns": launch[stim.LEAD_IN] * 1e9}
 
 
-def ramp(wave, codes):
+def ramp(wave, codes, blocks):
+    """The ramp's DNL and INL; from the test-mode readings before it, the model's INL against the
+    ramp's (inl_diff_lsb), the production test's INL and DNL of outp beside the ramp's own, and
+    the spread of the segments against the unit sigma of the block deck. blocks: rout_mohm and
+    sigma_pct of this run's corner and seed (ramp_blocks)."""
     code, diff, ip, launch = readings(wave, codes)
-    dnl, inl = dnl_inl(code, diff)
+    i_n = ip - diff
+    n = stim.RAMP_CODES_AT
+    if code.size != n + 256:
+        raise MeasureError(f"{code.size} readings, not {n} before the ramp and 256 ramp codes")
+    ramp_code, ramp_diff, ramp_ip = code[n:], diff[n:], ip[n:]
+    dnl, inl = dnl_inl(ramp_code, ramp_diff)
+    dnl_p, inl_p = dnl_inl(ramp_code, ramp_ip)
+    # the test-mode block in agreement's order: code 0, indices 0..18, code 255
+    at = [stim.RAMP_ZERO_AT] + [stim.RAMP_GROUPS_AT + g for g in range(agreement.GROUPS)] + [stim.RAMP_FULL_AT]
+    block_p, block_n = ip[at], i_n[at]
+    conv = Converter.from_files()
+    model = agreement.model_inl(conv, block_p, block_n, blocks["rout_mohm"])
+    try:
+        test = procedure.evaluate(procedure.Readings(
+            groups={g: block_p[1 + g] for g in range(agreement.GROUPS)}, zero=block_p[0], full=block_p[-1],
+            rload=agreement.R_LOAD, rout=blocks["rout_mohm"] * 1e6))
+    except procedure.ProdTestError as error:
+        raise MeasureError(f"production test on the run's readings: {error}") from None
     return {"dnl_lsb": float(np.abs(dnl).max()), "inl_lsb": float(np.abs(inl).max()),
-            "dnl_worst_code": int(np.abs(dnl).argmax()), "fullscale_ma": ip[code == 255].mean() * 1e3,
-            "launch_edge_ns": launch[stim.LEAD_IN] * 1e9}
+            "dnl_worst_code": int(np.abs(dnl).argmax()), "fullscale_ma": ramp_ip[ramp_code == 255].mean() * 1e3,
+            "launch_edge_ns": launch[stim.LEAD_IN] * 1e9,
+            "inl_diff_lsb": agreement.inl_difference(model, inl[np.argsort(ramp_code)]),
+            "inl_model_lsb": float(np.abs(model).max()),
+            "prodtest_inl_lsb": float(np.abs(test.inl).max()), "prodtest_dnl_lsb": float(np.abs(test.dnl).max()),
+            "inl_outp_lsb": float(np.abs(inl_p).max()), "dnl_outp_lsb": float(np.abs(dnl_p).max()),
+            "segment_spread_pct": agreement.segment_spread_pct(conv, block_p),
+            "segment_sigma_pct": blocks["sigma_pct"] / math.sqrt(16),
+            "rout_mohm": blocks["rout_mohm"], "sigma_pct": blocks["sigma_pct"]}
+
+
+def run_header(folder):
+    """The run's own models, corner, temperature, seed and parameters for the block decks: the
+    lines of its deck (run.sp) between the title and the netlist's include, written to
+    blocks_header.spice. A deck in another form fails."""
+    try:
+        lines = (Path(folder) / "run.sp").read_text().split("\n")
+    except OSError as error:
+        raise MeasureError(f"can't read the run's deck: {error}") from None
+    ends = [k for k, line in enumerate(lines) if re.match(r"^\.include\s+\S*cells\.spice\s*$", line, re.I)]
+    head = lines[1:ends[0]] if ends else []
+    if not ends or not any(line.lower().startswith(".lib") for line in head) \
+            or not any(line.lower().startswith(".temp") for line in head):
+        raise MeasureError("run.sp has no model lines and .temp before its netlist's include")
+    path = Path(folder) / "blocks_header.spice"
+    path.write_text("\n".join(head) + "\n")
+    return path
+
+
+def ramp_blocks(folder, header, netlist):
+    """rout_mohm and sigma_pct of the model's block decks (model/bench.py) at this run's corner and
+    seed: its header and netlist, with the unit's schematic where the netlist has no dac_unit."""
+    text = Path(netlist).read_text()
+    if not re.search(r"^\.subckt\s+dac_unit\b", text, re.M | re.I):
+        text += "\n" + (ROOT / "spice" / "dac_unit.sp").read_text()
+    cells = Path(folder) / "blocks.spice"
+    cells.write_text(text)
+    try:
+        bench.units_include(folder)
+        bench.run_ngspice(bench.write_deck("sigma", folder, Path(header).resolve(), cells.resolve()))
+        sigma, _ = bench.unit_sigma(bench.read_raw(Path(folder) / "sigma.raw"))
+        log = bench.run_ngspice(bench.write_deck("rout", folder, Path(header).resolve(), cells.resolve()))
+        gout_ns = bench.figure(log, "gout_ns")
+    except bench.BenchError as error:
+        raise MeasureError(f"block decks: {error}") from None
+    if not gout_ns > 0:
+        raise MeasureError(f"block decks: output conductance {gout_ns} nS is not positive")
+    return {"rout_mohm": 1e3 / gout_ns, "sigma_pct": sigma}
 
 
 def held_runs(codes):
@@ -225,7 +300,13 @@ def main(argv=None):
     codes = stim.sequences()[args.bench]
     try:
         wave = read(Path(args.dir) / f"{args.bench}.dat", columns)
-        figures = function(wave, codes)
+        if args.bench == "ramp":
+            netlist = os.environ.get("SIGNOFF_NETLIST") or str(Path(args.dir) / "cells.spice")
+            if not Path(netlist).exists():
+                raise MeasureError(f"the ramp's block decks need the run's netlist ({netlist} is missing)")
+            figures = function(wave, codes, ramp_blocks(args.dir, run_header(args.dir), netlist))
+        else:
+            figures = function(wave, codes)
     except MeasureError as error:
         print(f"post {args.bench}: can't measure: {error}", file=sys.stderr)
         return 1

@@ -23,16 +23,22 @@ def falling_edges(n, high=0.3):
     return np.array([CLK_SKEW + (k + high) * stim.PERIOD for k in range(n)])
 
 
-def record(codes, level, delay=0.6e-9, high=0.3, extra=None, total=255 * UNIT):
+def record(codes, level, delay=0.6e-9, high=0.3, extra=None, total=255 * UNIT, by_position=None):
     """Waveform dict: time, clkpin, ip, in. level(code) gives the differential current; ip and in
-    split the total array current `total` around it."""
+    split the total array current `total` around it. by_position(j) overrides level where it
+    gives a number (test-mode readings)."""
     n = len(codes)
     stop = falling_edges(n + 1, high)[-1] + 5.1e-9
     t = np.arange(0.0, stop, DT)
     launch = falling_edges(n + 1, high)[1:]
-    diff = np.full(t.shape, level(codes[0]))
+
+    def value(j, code):
+        own = by_position(j) if by_position is not None else None
+        return level(code) if own is None else own
+
+    diff = np.full(t.shape, value(0, codes[0]))
     for j, code in enumerate(codes):
-        diff = np.where(t >= launch[j] + delay, level(code), diff)
+        diff = np.where(t >= launch[j] + delay, value(j, code), diff)
     if extra is not None:
         diff = diff + extra(t, launch)
     return {"time": t, "clkpin": clock(t, high), "ip": (total + diff) / 2, "in": (total - diff) / 2}, launch

@@ -14,7 +14,26 @@ ROOT = Path(__file__).resolve().parent.parent
 @pytest.mark.parametrize("bench", sorted(stim.sequences()))
 def test_stimulus_files_are_current(bench):
     committed = (ROOT / "benches" / "stim" / f"{bench}.inc").read_text()
-    assert committed == stim.include(bench, stim.sequences()[bench]), "run `make stimulus`"
+    assert committed == stim.include(bench, stim.sequences()[bench], stim.test_modes()[bench]), "run `make stimulus`"
+
+
+def test_ramp_reads_the_19_test_indices_before_its_codes():
+    codes, modes = stim.sequences()["ramp"], stim.test_modes()["ramp"]
+    first = stim.LEAD_IN
+    assert codes[first + stim.RAMP_FULL_AT] == 255 and codes[first + stim.RAMP_FULL_AT - stim.READ_HOLD + 1] == 255
+    assert codes[first + stim.RAMP_ZERO_AT] == 0 and codes[first + stim.RAMP_ZERO_AT - stim.READ_HOLD + 1] == 0
+    assert [modes[first + stim.RAMP_GROUPS_AT + g] for g in range(19)] == [(1, g) for g in range(19)]
+    assert codes[first + stim.RAMP_CODES_AT:] == list(range(256))
+    assert sum(en for en, _ in modes) == 19
+    assert all(m == (0, 0) for bench, ms in stim.test_modes().items() if bench != "ramp" for m in ms)
+
+
+def test_test_pins_change_at_clk_falling_only():
+    for bench, modes in stim.test_modes().items():
+        for values in ([en for en, _ in modes], *[[(i >> b) & 1 for _, i in modes] for b in range(5)]):
+            for t, _ in stim.pin_points(values)[1:]:
+                phase = ((t - stim.FIRST_FALL) / stim.PERIOD) % 1.0
+                assert min(phase, 1 - phase) < 0.011 + stim.RAMP / stim.PERIOD, (bench, t)
 
 
 def test_stimulus_changes_data_at_clk_falling_only():

@@ -183,15 +183,6 @@ def test_convert_reads_each_code_after_its_own_launching_edge():
     assert post.convert(wave, codes)["error_lsb"] == pytest.approx(0.0, abs=1e-6)
 
 
-def test_ramp_bench_known_answer():
-    codes = stim.sequences()["ramp"]
-    errors = {c: 0.2 for c in range(64, 192)}
-    wave, _ = synth.record(codes, lambda c: (c + errors.get(c, 0.0)) * LSB)
-    got = post.ramp(wave, codes)
-    assert got["dnl_lsb"] == pytest.approx(0.2, abs=1e-6)
-    assert got["inl_lsb"] == pytest.approx(0.2, abs=1e-6)
-
-
 def step_record(tail_up=0.0, tail_down=0.0, tau=2e-9, kick=None):
     """0 -> 255 -> 0 as the converter makes it: 256 units, all on outn at code 0 (the operating
     point), all but the spare on outp at code 255; an exponential tail of the given size (LSB)

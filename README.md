@@ -130,8 +130,10 @@ $PYTHON_EXE, Magic, signoff) and works with an empty HOME. `make check` draws th
 (`make layout`), runs the unit tests (pytest), the placement check of the drawn array
 (`make check-layout`), then `signoff run` on each configuration in signoff/, then prints
 signoff/pending. Outside CI: `make mismatch` (array bench, 30 seeds at tt and ss 0 C,
-docs/design/mismatch.md) and `make crossings` (each block's shortest bench at the crossing
-corners, docs/design/crossings.md).
+docs/design/mismatch.md), `make crossings` (each block's shortest bench at the crossing
+corners, docs/design/crossings.md) and `make min-clock` (test-mode readings with the clock
+slowed and stopped, docs/design/min_clock.md); while working, `make logic`, `make model` and
+`make decoder-flow` run one bench each.
 
 ## Sign-off
 
@@ -150,10 +152,11 @@ built yet, which CI prints.
 | rtl/dac_decoder.sv | the thermometer decoder with production test mode |
 | tb/ | the decoder's self-checking bench and reset test in Icarus (tb/run_logic.py, the logic bench) |
 | prodtest/ | the production test procedure: INL and DNL from the 19 test-mode readings, zero and full scale |
-| flow/ | yosys script and the writer of the decoder's kit-cell SPICE netlist (build/decoder/) |
+| flow/ | yosys script and the writer of the decoder's kit-cell SPICE netlist (build/decoder/); orfs_decoder.py and orfs/, the decoder through the kit's stock OpenROAD flow (the flow bench) |
+| model/ | the Python model of the converter and its command bench (block decks in benches/model/) |
 | sizing/ | gm/ID and delay sweeps (make tables), size.py and the size_*.py per block, the switching order, design-time decks (sizing/design/, run by sizing/sim.py) |
 | benches/ | sign-off benches: plain ngspice decks; benches/stimulus.py writes their code sequences (benches/stim/) |
-| measure/ | the measurements of the transient benches (DNL, INL, endpoint error, settling, glitch area), tested in tests/test_measure.py |
+| measure/ | the measurements of the transient benches (DNL, INL, endpoint error, settling, glitch area; the agreement of the model with the ramp, measure/agreement.py; the minimum clock), tested in tests/ |
 | layout/ | the array in gdstk (dac_array.py, kit PCells through KLayout), the placement check, the merge of the extracted fingers for simulation |
 | signoff/ | dac.toml (the converter, kind models), dac_array.toml (the drawn array, kind analog), the lock's copies *.limits.toml, and pending |
 | docs/ | the datasheet (docs/datasheet.md, curves by docs/datasheet.py), design notes (docs/design/), failures met and fixed (docs/notes/), the array's picture (dac_array.png) |

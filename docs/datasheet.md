@@ -107,12 +107,20 @@ rppd sheet resistance across corners (5.39 to 6.70 mA).
   tb/dac_decoder_reset_tb.sv).
 - **Test mode.** test_en high with test_idx 0 .. 14 steers segment 0 .. 14 to outp, 15 .. 18
   binary bit 0 .. 3, 19 .. 31 nothing; every other group and the spare go to outn. Change the
-  index at clk falling, like d; read 4.9 ns after the launching edge with the clock running.
+  index at clk falling, like d; read with the clock running, and hold a reading several
+  cycles after a full-scale change: 4.9 ns after a step to code 255, outp still sits 0.3 LSB
+  high (docs/notes/test-reading-tail.md); the benches hold codes 255 and 0 four cycles.
   The production test (prodtest/) takes the 19 readings, code 0 and code 255, corrects each
   reading to its code's output voltage with the unit's Rout and gives INL and DNL of outp.
-- **Minimum clock.** Not measured yet (signoff/pending `min-clock`): the latches are dynamic
-  (TSPC), and their nodes droop with the clock stopped; keep the clock running for test
-  readings.
+- **Minimum clock.** The latches are dynamic (TSPC): their storage nodes leak with the clock
+  slow or stopped. At ff, 1.32 V, 100 C, the fastest leakage (make min-clock, schematic latches
+  with the extracted array, 2026-12-23, docs/design/min_clock.md), every test-mode reading stays
+  within 0.1 LSB of its 200 MHz value with the clock slowed to a 5 us period (0.2 MHz, 50% duty;
+  at 6 us seg0 is lost), stopped low for at least 5 us (the whole run), and stopped high for up
+  to 2.8 us; past that every latch's low output floats up and the groups turn off on both sides,
+  and 200 ns of 200 MHz clock after the stop do not bring the readings back (the current loop
+  needs microseconds). Read with the clock running at 0.2 MHz or faster, never stopped high.
+  The locked corners and other duty cycles were not run.
 
 ## vref absent or late
 

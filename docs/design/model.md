@@ -93,7 +93,13 @@ the spread is 0.02 LSB. `tests/test_model.py` checks seeds 1 and 2 at typical fi
 seeds, extracted array, no gradient) gives mean + 3 sigma of INL 0.159 LSB at tt and 0.171 LSB at
 ss 0 C; the model's 99.7% figure with gradients and the avdd drop is 0.179 and 0.191 LSB. The
 agreement row (model against the ramp on the same seeds) is a figure of the ramp bench, not of
-this one, and is not built yet.
+this one: the ramp reads the 19 test-mode readings, code 0 and code 255 before its codes, and
+its post builds this model's transfer from them, gradients off, with the unit Rout of
+benches/model/rout.sp at the run's corner and seed (measure/agreement.py). `signoff sim
+signoff/dac.toml ramp --corner tt_1p20V_27C`, extracted array, 2026-12-24: inl_diff_lsb 0.0190,
+0.0194 and 0.0188 at the three seeds (limit 0.15 LSB), the dynamic error that review finding D11
+expects (0.013 to 0.026 LSB); the 15 segments' readings spread by 0.195, 0.154 and 0.118%
+against 0.146, 0.146 and 0.152% (the block deck's unit sigma / 4).
 
 **Planted fault.** `tests/faults/top_bit_ports.patch` (binary bits 2 and 3 on each other's cs
 port in dac_top) on a copy, the same command: inl_lsb 4.15 to 4.18 LSB, dnl_lsb 8.06 to 8.07,
