@@ -109,7 +109,7 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
      - Filtered driver rail cannot hold; 0.55 LSB clock feedthrough at ff
      - high
      - the drivers' output stages on their own supply pair (drvdd, drvss), apart from the clock buffer, flip-flops and decoder
-     - step bench feedthrough_lsb: 0.070 / 0.050 / 0.054 / 0.089 LSB at tt / ss 100 C / ss 0 C / ff 0 C (aim 0.25, met; CI run of d3c098d, extracted array); the data pins' kick (0.71 LSB at ff 0 C with sg13g2_buf_1 on each pin) fell to 0.22 LSB with dac_din, the minimum-gate receiver (docs/notes/top-pin-charge.md); settle 2.10 / 2.18 / 2.23 / 2.15 ns at every corner in the CI run of d3c098d (README.md)
+     - step bench feedthrough_lsb: 0.068 / 0.049 / 0.054 / 0.089 LSB at tt / ss 100 C / ss 0 C / ff 0 C (aim 0.25, met; CI run of 64ac4c1, extracted array); the data pins' kick (0.71 LSB at ff 0 C with sg13g2_buf_1 on each pin) fell to 0.22 LSB with dac_din, the minimum-gate receiver (docs/notes/top-pin-charge.md); settle 2.11 / 2.20 / 2.23 / 2.18 ns at every corner in the CI run of 64ac4c1 (README.md)
    * - D4
      - Headroom 41 mV at ss 1.08 V 100 C against 60 mV
      - high
@@ -149,4 +149,4 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
      - The agreement tests the model's structure, not its parameters
      - medium
      - the ramp reads the 19 test-mode readings, code 0 and code 255 (each held four cycles) before its codes; its post builds the model's INL from them with the switching order and weights read from spice/dac_top.sp and spice/dac_array.sp and the unit Rout of the model's block deck at the run's corner and seed (measure/agreement.py), and prints beside it the production test's INL and DNL of outp and the spread of the 15 segment readings against the block deck's unit sigma / 4; the model bench takes its own sigma, Rout and glitch from block decks at the corner and seed
-     - tests/test_agreement.py (a segment and a bit error seen alike by readings and ramp agree; swapped readings do not; the Rout correction; a ramp without its readings fails); signoff sim ramp at tt, three seeds, extracted array, 2026-12-24: inl_diff_lsb 0.0190 / 0.0194 / 0.0188 (limit 0.15), segment spread 0.195 / 0.154 / 0.118% against 0.146 / 0.146 / 0.152% from the block deck; the CI run in README.md at every ramp run
+     - tests/test_agreement.py (a segment and a bit error seen alike by readings and ramp agree; swapped readings do not; the Rout correction; a ramp without its readings fails); signoff sim ramp at tt, three seeds, extracted array, 2026-12-24: inl_diff_lsb 0.0190 / 0.0194 / 0.0188 (limit 0.15), segment spread 0.195 / 0.154 / 0.118% against 0.146 / 0.146 / 0.152% from the block deck; CI run of 64ac4c1 (README.md): 0.017 to 0.023 LSB at all nine ramp runs

@@ -119,13 +119,17 @@ def spectrum_plot(model, out):
 BEGIN = "<!-- CHARACTERISTICS: written by docs/datasheet.py -->"
 END = "<!-- /CHARACTERISTICS -->"
 FROM = {"schematic": "schematic", "layout": "extracted layout", "model": "model"}
+BENCH_FROM = {"model": "model (schematic block decks)", "logic": "RTL in Icarus",
+              "flow": "routed decoder (OpenROAD flow)"}
 
 
 def origin(run, figure, row):
     """Where a figure comes from: the netlist signoff names, and whether the run simulated the
     extracted array (its cells.spice holds the extracted dac_array: nets named net_*)."""
-    source = FROM.get(row["netlist"], row["netlist"])
     bench = figure.split(".")[0]
+    if bench in BENCH_FROM:
+        return BENCH_FROM[bench]
+    source = FROM.get(row["netlist"], row["netlist"])
     cells = [p / "cells.spice" for p in (Path(run) / "spec" / bench).glob("*") if (p / "cells.spice").exists()]
     if source == "schematic" and cells and any(
             re.search(r"^\.subckt dac_array\b.*?^\.ends", c.read_text(), flags=re.S | re.M | re.I)

@@ -55,38 +55,40 @@ extracted from its layout (capacitance only).
 <!-- CHARACTERISTICS: written by docs/datasheet.py -->
 | row | limit | tt_1p20V_27C | ss_1p08V_100C | ss_1p08V_0C | ff_1p32V_0C | from |
 |---|---|---|---|---|---|---|
-| convert_tt | <= 0.5 LSB | 0.09534 | - | - | - | schematic, extracted array |
-| convert | <= 0.5 LSB | 0.09534 | 0.1026 | 0.08716 | 0.1126 | schematic, extracted array |
+| convert_tt | <= 0.5 LSB | 0.09501 | - | - | - | schematic, extracted array |
+| convert | <= 0.5 LSB | 0.09501 | 0.1025 | 0.08788 | 0.1127 | schematic, extracted array |
 | fullscale_tt | >= 5.88 and <= 6.12 mA | 6.006 | - | - | - | schematic, extracted array |
 | fullscale | >= 5.1 and <= 6.9 mA | 6.006 | 5.386 | 5.484 | 6.698 | schematic, extracted array |
-| dnl | <= 0.5 LSB | 0.08224 | 0.07213 | 0.09073 | 0.08443 | schematic, extracted array |
-| inl_model | <= 0.75 LSB | - | - | - | - | not measured in this run |
-| agreement | <= 0.15 LSB | - | - | - | - | not measured in this run |
-| sfdr | >= 50 dBc | - | - | - | - | not measured in this run |
-| settle | <= 3 ns | 2.095 | 2.184 | 2.23 | 2.154 | schematic, extracted array |
-| glitch | <= 2.5 LSB*ns | 0.4909 | 0.6582 | 0.6553 | 0.4062 | schematic, extracted array |
+| dnl | <= 0.5 LSB | 0.08223 | 0.07213 | 0.09072 | 0.08442 | schematic, extracted array |
+| inl_model | <= 0.75 LSB | 0.1789 | 0.1664 | 0.1906 | 0.1816 | model (schematic block decks) |
+| agreement | <= 0.15 LSB | 0.01939 | - | - | - | schematic, extracted array |
+| sfdr | >= 50 dBc | 62.44 | 61.43 | 60.69 | 63.01 | model (schematic block decks) |
+| settle | <= 3 ns | 2.106 | 2.196 | 2.232 | 2.182 | schematic, extracted array |
+| glitch | <= 2.5 LSB*ns | 0.491 | 0.6574 | 0.6543 | 0.4038 | schematic, extracted array |
 | rout | >= 2 MOhm | - | 403.5 | - | - | schematic |
 | phase_margin | >= 55 deg | 78.71 | 79.85 | 78.54 | 77.72 | schematic, extracted array |
 | startup | <= 10 us | 1.956 | 3.409 | 2.929 | 1.538 | schematic, extracted array |
-| power | <= 20 mW | 9.931 | - | - | - | schematic, extracted array |
-| logic_bench | <= 0 failures | - | - | - | - | not measured in this run |
-| logic_reset | <= 0 outputs | - | - | - | - | not measured in this run |
-| flow_setup | >= 0 ns | - | - | - | - | not measured in this run |
-| flow_hold | >= 0 ns | - | - | - | - | not measured in this run |
-| flow_route | <= 0 violations | - | - | - | - | not measured in this run |
+| power | <= 20 mW | 9.93 | - | - | - | schematic, extracted array |
+| logic_bench | <= 0 failures | 0 | - | - | - | RTL in Icarus |
+| logic_reset | <= 0 outputs | 0 | - | - | - | RTL in Icarus |
+| flow_setup | >= 0 ns | 2.811 | - | - | - | routed decoder (OpenROAD flow) |
+| flow_hold | >= 0 ns | 0.9545 | - | - | - | routed decoder (OpenROAD flow) |
+| flow_route | <= 0 violations | 0 | - | - | - | routed decoder (OpenROAD flow) |
 
-Run: bash .ci/run on a clean clone of d3c098d, 2026-12-23 (README.md). Each cell is the worst figure at that corner over its mismatch samples; '-' where the row is not set at that corner or has no figure yet.
+Run: bash .ci/run on a clean clone of 64ac4c1, 2026-12-24 (README.md). Each cell is the worst figure at that corner over its mismatch samples; '-' where the row is not set at that corner or has no figure yet.
 <!-- /CHARACTERISTICS -->
 
 Further figures of the same run (step bench, schematic with the extracted array): held-code
-clock feedthrough 0.070 / 0.050 / 0.054 / 0.089 LSB at tt / ss 100 C / ss 0 C / ff 0 C; the
-data pins' kick on a held code 0.150 / 0.096 / 0.108 / 0.223 LSB; droop across each supply pair
-at its pins after a full-scale step, dvdd 15.7 / 10.1 / 10.2 / 23.5 mV, avdd 5.9 / 5.9 / 6.2 /
-6.7 mV, drvdd 20.9 / 10.4 / 10.0 / 38.9 mV; the ground pins move up to 0.47 V from the board
-ground for under one cycle after a full-scale step (signoff/pending `ground-step`). Full scale
-with mismatch, 30 seeds (make mismatch, extracted array, docs/design/mismatch.md): tt mean
-5.992 mA, 3 sigma 5.921 to 6.063 mA; ss 0 C 5.471 mA. Untrimmed, the full scale follows the
-rppd sheet resistance across corners (5.39 to 6.70 mA).
+clock feedthrough 0.068 / 0.049 / 0.054 / 0.089 LSB at tt / ss 100 C / ss 0 C / ff 0 C; the
+data pins' kick on a held code 0.150 / 0.097 / 0.107 / 0.221 LSB; droop across each supply pair
+at its pins after a full-scale step, dvdd 15.7 / 10.1 / 10.2 / 23.6 mV, avdd 6.3 / 5.8 / 6.3 /
+6.7 mV, drvdd 21.2 / 10.5 / 10.0 / 38.7 mV; the ground pins move up to 0.46 V from the board
+ground for under one cycle after a full-scale step (signoff/pending `ground-step`). From the
+ramp bench's test-mode readings at its nine runs: the model's INL from them against the ramp's
+INL within 0.017 to 0.023 LSB (the agreement row), and the production test's INL of outp beside
+the ramp's own. Full scale with mismatch, 30 seeds (make mismatch, extracted array,
+docs/design/mismatch.md): tt mean 5.992 mA, 3 sigma 5.921 to 6.063 mA; ss 0 C 5.471 mA.
+Untrimmed, the full scale follows the rppd sheet resistance across corners (5.39 to 6.70 mA).
 
 ## Integration requirements
 
@@ -171,4 +173,5 @@ From the CI run's waveforms (docs/datasheet.py):
 
 The spectrum is the model's (model/converter.py, docs/design/model.md) for the array whose SFDR
 is the median of 201 drawn arrays, with the block figures of the model bench's typical run
-(sample 1): a full-scale 10.01 MHz sine at 200 MS/s, held samples plus each transition's glitch.
+(sample 1) in the CI run named above: a full-scale 10.01 MHz sine at 200 MS/s, held samples plus
+each transition's glitch.
