@@ -33,8 +33,8 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
    * - R4
      - switch gate charge rings the supply into the outputs
      - high
-     - open: held-code feedthrough met (0.050 to 0.080 LSB) with the drivers' own supply pair; droop across each pair 15.7 mV dvdd, 5.4 mV avdd, 21.4 mV drvdd at tt (step bench, schematic, build/supplies/step\_\*; docs/design/top.md); drvdd and avdd over plan (signoff/pending supply-droop)
-     - step bench droop_mv (dvdd pin): 33.0 mV tt, 21.0 ss 100 C, 21.2 ss 0 C; avdd_droop_mv 10.3, 6.1, 6.5 (signoff sim step, schematic)
+     - open: held-code feedthrough met (0.049 to 0.089 LSB) with the drivers' own supply pair; droop across each pair over its plan budget at some corners: avdd 5.85 to 6.69 mV (plan 5 mV), drvdd 21.2 mV at tt (plan 20 mV) and 38.7 mV at ff 0 C (signoff/pending supply-droop)
+     - step bench in the CI run of 64ac4c1 (extracted array, README.md): droop_mv (dvdd) 15.7 / 10.1 / 10.2 / 23.6 mV, avdd_droop_mv 6.34 / 5.85 / 6.25 / 6.69 mV, drv_droop_mv 21.2 / 10.5 / 10.0 / 38.7 mV at tt / ss 100 C / ss 0 C / ff 0 C; settle met at every corner
    * - R5
      - loop factor and gate-line capacitance under-counted
      - high
@@ -88,7 +88,7 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
    * - C2
      - step bench too short to see a bias kick
      - medium
-     - fixed; settle at ff_1p32V_0C stands open (clock-edge spikes of 0.55 LSB, signoff/pending)
+     - fixed; settle is met at every corner since the drivers' own supply pair and the data pins' receivers (D3): 2.11 to 2.23 ns in the CI run of 64ac4c1
      - step bench: both final levels are DC levels from the operating point (code 0: the operating point; code 255: its total array current x (1 - 2/256)), and both directions are judged against them (measure/post.py step); tests/test_measure.py: a 2 LSB tail with a 1 us time constant fails the bench; end of a 100 ns hold of code 255 lies 0.014 to 0.019 LSB from that DC level at tt and the ss corners (hold_end_lsb); sizing/design/step_dc.sp at tt: after a 2.5 us hold (seven loop time constants) code 255 lies 1.1e-4 LSB from it
    * - C3
      - glitch timed from the clock edge lets the converter's delay cancel glitch area
@@ -129,7 +129,7 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
      - Pin decoupling without inductance
      - medium
      - the 2 nF + 0.2 ohm stands for the SoC grid's on-die decoupling beside the macro (integration requirement for the datasheet); the macro's own MIM on each pair
-     - droop across each pair in the step bench (docs/design/top.md); datasheet statement waits (signoff/pending datasheet)
+     - droop across each pair in the step bench (docs/design/top.md; CI run of 64ac4c1, signoff/pending supply-droop); docs/datasheet.md states the decoupling as an integration requirement
    * - D8
      - Only an own supply pair takes the clock off the switch gates; the pair has gaps of its own
      - high

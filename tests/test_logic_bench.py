@@ -14,7 +14,7 @@ RTL = ROOT / "rtl" / "dac_decoder.sv"
 KNOWN = """logic bench: 1421 checks of 19 output bits, 256 codes and 32 test indices loaded
 MISMATCH at 20000 ps (after the edge): d 0 test_en 0 test_idx 0: bin,seg 0000000000000000001, model 0000000000000000000 (1 bits)
 failures = 17
-/work/tb/dac_decoder_tb.sv:158: $finish called at 3550000 (1ps)
+tb/dac_decoder_tb.sv:158: $finish called at 3550000 (1ps)
 """
 
 
