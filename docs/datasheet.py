@@ -35,6 +35,8 @@ from measure.post import launches, readings  # noqa: E402
 from measure.static import dnl_inl  # noqa: E402
 from measure.wave import read  # noqa: E402
 
+import results  # noqa: E402  (docs/results.py, beside this file)
+
 TT = "tt_1p20V_27C"
 CORNERS = ("tt_1p20V_27C", "ss_1p08V_100C", "ss_1p08V_0C", "ff_1p32V_0C")
 SIZE = (6.4, 3.2)
@@ -155,8 +157,7 @@ def characteristics(run, label):
     head = "| row | limit | " + " | ".join(CORNERS) + " | from |"
     lines = [head, "|" + "---|" * (len(CORNERS) + 3)]
     for spec in rows:
-        limit = " and ".join(([f">= {spec['min']:g}"] if "min" in spec else []) +
-                             ([f"<= {spec['max']:g}"] if "max" in spec else [])) + f" {spec.get('unit', '')}"
+        limit = results.limit_text(spec)
         cells, source = [], set()
         for corner in CORNERS:
             got = [r for r in found if r["row"] == spec["name"] and corner_of(r["where"]) == corner]
@@ -168,7 +169,7 @@ def characteristics(run, label):
             source.update(origin(run, spec["figure"], r) for r in got)
         if all(c == "-" for c in cells):
             source = {"not measured in this run"}
-        lines.append(f"| {spec['name']} | {limit.strip()} | " + " | ".join(cells) + f" | {', '.join(sorted(source))} |")
+        lines.append(f"| {spec['name']} | {limit} | " + " | ".join(cells) + f" | {', '.join(sorted(source))} |")
     lines += ["", f"Run: {label}. Each cell is the worst figure at that corner over its mismatch samples; "
               "'-' where the row is not set at that corner or has no figure yet."]
     return "\n".join(lines)

@@ -29,6 +29,7 @@ from benches import min_clock as plan  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.edges import crossings, midlevel  # noqa: E402
 from measure.wave import read, sample  # noqa: E402
+from sizing import crossings as crossing_runs  # noqa: E402
 
 LIMIT_LSB = 0.1
 UNITS = 256                 # array units, the spare included
@@ -199,21 +200,12 @@ def figures(case, folder):
 
 BEGIN = "<!-- MIN_CLOCK: written by measure/min_clock.py (make min-clock) -->"
 END = "<!-- /MIN_CLOCK -->"
-STAMP = re.compile(r"^(start|end): (\d{4}-\d\d-\d\dT\d\d:\d\d:\d\dZ)(?: exit (\d+))?$")
-
-
 def read_log(path):
-    """(start, end, exit code) from the Makefile's lines in RUNS/<bench>.log."""
-    if not path.is_file():
-        raise MeasureError(f"{path}: missing")
-    found = {}
-    for line in path.read_text().splitlines():
-        m = STAMP.match(line)
-        if m:
-            found[m.group(1)] = (m.group(2), m.group(3))
-    if "start" not in found or "end" not in found or found["end"][1] is None:
-        raise MeasureError(f"{path}: no start or end line")
-    return found["start"][0], found["end"][0], int(found["end"][1])
+    """(start, end, exit code) from the Makefile's lines in RUNS/<bench>.log (the crossings' format)."""
+    try:
+        return crossing_runs.read_log(path)
+    except crossing_runs.CrossingsError as error:
+        raise MeasureError(str(error)) from None
 
 
 def find_wave(runs, case):
