@@ -136,10 +136,12 @@ CROSS_CASES := ss_1p08V_0C ff_1p08V_100C ss_1p32V_100C ss_bcs_1p08V_100C ss_bcs_
 CROSS_DRV_CASES := tt_1p08V_drv1p32V_27C tt_1p32V_drv1p08V_27C
 CROSS_BIAS_RUNS := $(foreach c,$(CROSS_CASES),$(foreach b,loop startup rout array,$(c)/$(b)))
 CROSS_CONV_RUNS := $(foreach c,$(CROSS_CASES),$(c)/glitch) $(foreach c,$(CROSS_DRV_CASES),$(c)/step)
-CROSS_RUN = xargs -P 2 -n 1 sh -c 'c=$${0%%/*}; b=$${0\#*/}; log=build/crossings/$$c/$$b.log; \
-  mkdir -p build/crossings/$$c; echo "start: $$(date -u +%Y-%m-%dT%H:%M:%SZ)" > $$log; \
-  $(SIGNOFF) sim $(CROSS_CONFIG) $$b --corner $$c -j 1 --out build/crossings/$$c/$$b >> $$log 2>&1; \
+# $(call CASE_RUN,PARALLEL,CONFIG,FOLDER): each CASE/BENCH line of standard input as one signoff sim
+CASE_RUN = xargs -P $(1) -n 1 sh -c 'c=$${0%%/*}; b=$${0\#*/}; log=$(3)/$$c/$$b.log; \
+  mkdir -p $(3)/$$c; echo "start: $$(date -u +%Y-%m-%dT%H:%M:%SZ)" > $$log; \
+  $(SIGNOFF) sim $(2) $$b --corner $$c -j 1 --out $(3)/$$c/$$b >> $$log 2>&1; \
   rc=$$?; echo "end: $$(date -u +%Y-%m-%dT%H:%M:%SZ) exit $$rc" >> $$log; echo "== $$c $$b"; tail -n 4 $$log'
+CROSS_RUN = $(call CASE_RUN,2,$(CROSS_CONFIG),build/crossings)
 .PHONY: crossings crossings-bias crossings-converter crossings-doc
 crossings: crossings-bias crossings-converter
 	$(MAKE) crossings-doc
@@ -153,21 +155,38 @@ crossings-converter: decoder extracted
 crossings-doc:
 	$(PYTHON) sizing/crossings.py $(CROSS_CONFIG) build/crossings docs/design/crossings.md $(CROSS_BIAS_RUNS) $(CROSS_CONV_RUNS)
 
-# ---- MINIMUM CLOCK (outside make check; design review R8 and C1): the macro in test mode with its clock
-# slowed and stopped high and low (benches/min_clock.py's plans) at ff, 1.32 V, 100 C, the three runs at
-# once, each in build/min_clock/BENCH with its log beside it; measure/min_clock.py writes the figures into
+# ---- MINIMUM CLOCK (outside make check; design review R8, C1 and G2): the macro in test mode with its
+# clock slowed and stopped high and low (benches/min_clock.py's plans and RUNS): the slow clock at
+# ff, 1.32 V, 100 C, the two stops there and at ss, 1.08 V, 0 C, three runs at a time, each in
+# build/min_clock/BENCH_CORNER with its log beside it; measure/min_clock.py writes the figures into
 # docs/design/min_clock.md and the stop curves into docs/min_clock.png
 MIN_CLOCK_CONFIG := sizing/min_clock.toml
-MIN_CLOCK_CORNER := ff_1p32V_100C
-MIN_CLOCK_RUNS := min_clock_slow min_clock_high min_clock_low
+MIN_CLOCK_RUNS := min_clock_slow:ff_1p32V_100C min_clock_high:ff_1p32V_100C min_clock_low:ff_1p32V_100C \
+  min_clock_high:ss_1p08V_0C min_clock_low:ss_1p08V_0C
 .PHONY: min-clock min-clock-doc
 min-clock: decoder extracted
 	@rm -rf build/min_clock; mkdir -p build/min_clock
-	@printf '%s\n' $(MIN_CLOCK_RUNS) | xargs -P 3 -n 1 sh -c 'log=build/min_clock/$$0.log; \
+	@printf '%s\n' $(MIN_CLOCK_RUNS) | xargs -P 3 -n 1 sh -c 'bench=$${0%%:*}; corner=$${0#*:}; \
+	  run=$${bench}_$$corner; log=build/min_clock/$$run.log; \
 	  echo "start: $$(date -u +%Y-%m-%dT%H:%M:%SZ)" > $$log; \
-	  $(SIGNOFF) sim $(MIN_CLOCK_CONFIG) $$0 --corner $(MIN_CLOCK_CORNER) -j 1 --out build/min_clock/$$0 >> $$log 2>&1; \
-	  rc=$$?; echo "end: $$(date -u +%Y-%m-%dT%H:%M:%SZ) exit $$rc" >> $$log; echo "== $$0"; tail -n 12 $$log'
+	  $(SIGNOFF) sim $(MIN_CLOCK_CONFIG) $$bench --corner $$corner -j 1 --out build/min_clock/$$run >> $$log 2>&1; \
+	  rc=$$?; echo "end: $$(date -u +%Y-%m-%dT%H:%M:%SZ) exit $$rc" >> $$log; echo "== $$run"; tail -n 12 $$log'
 	$(MAKE) min-clock-doc
 
 min-clock-doc:
 	$(PYTHON) -m measure.min_clock doc build/min_clock docs/design/min_clock.md --png docs/min_clock.png
+
+# ---- SUPPLY SWEEP (outside make check): the step and glitch benches at typical and ff 1.32 V 0 C with the
+# core grid's decoupling at 0.5, 1 and 2 nF and with the package inductance doubled (sizing/supply_sweep.toml),
+# four runs at once, each in build/supply_sweep/CASE/BENCH with its log beside it; sizing/crossings.py
+# collects the figures into docs/design/supply_sweep.md
+SWEEP_CONFIG := sizing/supply_sweep.toml
+SWEEP_CASES := $(foreach c,tt_1p20V_27C ff_1p32V_0C,$(foreach g,grid0p5n grid1n grid2n pkg2nH,$(c)_$(g)))
+SWEEP_RUNS := $(foreach c,$(SWEEP_CASES),$(c)/step $(c)/glitch)
+.PHONY: supply-sweep supply-sweep-doc
+supply-sweep: decoder extracted
+	@printf '%s\n' $(SWEEP_RUNS) | $(call CASE_RUN,4,$(SWEEP_CONFIG),build/supply_sweep)
+	$(MAKE) supply-sweep-doc
+
+supply-sweep-doc:
+	$(PYTHON) sizing/crossings.py $(SWEEP_CONFIG) build/supply_sweep docs/design/supply_sweep.md $(SWEEP_RUNS)

@@ -2,12 +2,13 @@
 .include spice/dac_top.sp
 .include benches/supplies.inc
 
-* SUPPLIES: each pair through the package, decoupled across the pair at its pins; the drivers'
+* SUPPLIES: each pair through the package, the core grid's decoupling across dvdd/dvss alone; the drivers'
 * pair (drvdd, drvss) sits at dvdd's level
 Vavdd avdd_src 0 {vdd}
 Xpa avdd_src avdd avss supply_pair
 Vdvdd dvdd_src 0 {dvdd}
 Xpd dvdd_src dvdd dvss supply_pair
+Xgd dvdd dvss grid_decap
 .param drvdd = {dvdd}
 Vdrvdd drvdd_src 0 {drvdd}
 Xpr drvdd_src drvdd drvss supply_pair

@@ -14,6 +14,8 @@ Then, by case:
   high  the clock rises 2.5 ns after FAST_END and stays high for STOP, then runs at 200 MHz again
         for RESTART_CYCLES cycles;
   low   the clock stays low from its falling edge at FAST_END for STOP, then runs at 200 MHz again.
+RUNS names the case and corner of each run (make min-clock): the slow clock at the fastest
+leakage alone, the two stops there and at the corner where a keeper fights hardest.
 
     python3 benches/min_clock.py          # rewrites benches/stim/min_clock_*.inc
 """
@@ -30,9 +32,12 @@ FAST_CYCLES = 9            # 200 MHz cycles before the slow clock or the stop
 FAST_END = (FAST_CYCLES - 1) * PERIOD + PERIOD / 2      # the last 200 MHz falling edge (42.5 ns)
 TEST_INDEX = 0             # seg0: one segment of 16 units to outp (rtl/dac_decoder.sv)
 PERIODS = (10e-9, 20e-9, 50e-9, 100e-9, 200e-9, 500e-9, 1e-6, 2e-6, 5e-6, 6e-6)
-STOP = 5e-6
+STOP = 20e-6
 RESTART_CYCLES = 40
 CASES = ("slow", "high", "low")
+FAST_LEAK = "ff_1p32V_100C"     # fast transistors, high supply, hot: the storage nodes leak fastest
+SLOW_KEEP = "ss_1p08V_0C"       # slow, low supply, cold: a keeper is strongest against the stage it fights
+RUNS = (("slow", FAST_LEAK), ("high", FAST_LEAK), ("low", FAST_LEAK), ("high", SLOW_KEEP), ("low", SLOW_KEEP))
 
 
 def edges(case):

@@ -3,11 +3,12 @@ min_clock_high: whole converter in test mode, clock at 200 MHz, then stopped hig
 .include benches/stim/min_clock_high.inc
 .include benches/min_clock.inc
 
-* TRANSIENT: 1 ns steps at most where nothing switches; the last stages of a latch holding 1 (seg0) and one holding 0 (seg1) kept
+* TRANSIENT: 1 ns steps at most where nothing switches; the flip-flop outputs and stage-2 nodes (the keepers' nodes)
+* of a latch holding 1 (seg0) and one holding 0 (seg1) kept
 .control
 set wr_singlescale
 set wr_vecnames
-save clk outp outn vmp#branch vmn#branch xdut.xsl_seg0.xl.q_p xdut.xsl_seg0.xl.q_n xdut.xsl_seg1.xl.q_p xdut.xsl_seg1.xl.q_n
+save clk outp outn vmp#branch vmn#branch xdut.xsl_seg0.xl.q_p xdut.xsl_seg0.xl.q_n xdut.xsl_seg1.xl.q_p xdut.xsl_seg1.xl.q_n xdut.xsl_seg0.xl.p_y xdut.xsl_seg0.xl.n_y xdut.xsl_seg1.xl.p_y xdut.xsl_seg1.xl.n_y
 option method=gear
 option klu
 option reltol=2e-3
@@ -19,6 +20,10 @@ let qp1 = v(xdut.xsl_seg0.xl.q_p)
 let qn1 = v(xdut.xsl_seg0.xl.q_n)
 let qp0 = v(xdut.xsl_seg1.xl.q_p)
 let qn0 = v(xdut.xsl_seg1.xl.q_n)
-wrdata min_clock_high.dat clkpin ip in qp1 qn1 qp0 qn0
+let py1 = v(xdut.xsl_seg0.xl.p_y)
+let ny1 = v(xdut.xsl_seg0.xl.n_y)
+let py0 = v(xdut.xsl_seg1.xl.p_y)
+let ny0 = v(xdut.xsl_seg1.xl.n_y)
+wrdata min_clock_high.dat clkpin ip in qp1 qn1 qp0 qn0 py1 ny1 py0 ny0
 .endc
 .end

@@ -1,8 +1,8 @@
-ramp: whole converter, codes 0 to 255 at 200 MS/s, decoder and latch logic as XSPICE
+ramp: whole converter, codes 0 to 255 at 200 MS/s, latches as transistors, decoder as d_cosim of its RTL
 * CONVERTER AND STIMULUS
 .include benches/harness.inc
 .include benches/decoder_cosim.inc
-.include benches/slice_logic.inc
+.include spice/dac_slice.sp
 .include benches/stim/ramp.inc
 
 * TRANSIENT

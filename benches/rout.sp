@@ -6,13 +6,14 @@
 .include spice/dac_casbias.sp
 .include spice/dac_bias.sp
 
-* SUPPLIES: each pair through the package, decoupled across the pair at its pins; the switch
+* SUPPLIES: each pair through the package, the core grid's decoupling across dvdd/dvss alone; the switch
 * gates sit on dvdd and dvss here (drvdd and drvss in dac_top, at dvdd's level)
 .include benches/supplies.inc
 vsa sa 0 {vdd}
 xpa sa avdd avss supply_pair
 vsd sd 0 {dvdd}
 xpd sd dvdd dvss supply_pair
+xgd dvdd dvss grid_decap
 
 * REFERENCE
 vrs vrs 0 0.5

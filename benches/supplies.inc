@@ -1,12 +1,18 @@
-* supplies: one supply pair from the board (src, from node 0) to the macro's pins (vdd, vss)
+* supplies: what an integrator gives the macro (avdd and drvdd: the package alone; dvdd: the SoC's core grid)
+.param lpk=1n cgrid=2n
+
+* PACKAGE: one supply pair from the board (src, from node 0) to the macro's pins (vdd, vss), on
+* supply and ground alike
 .subckt supply_pair src vdd vss
-* PACKAGE: supply and ground alike
 Rps src vdd_pk 0.5
-Lps vdd_pk vdd 1n
+Lps vdd_pk vdd {lpk}
 Rpg 0 vss_pk 0.5
-Lpg vss_pk vss 1n
-* PIN DECOUPLING, across the pair: the SoC grid's on-die decoupling beside the macro, which the
-* datasheet states as the integration requirement
-Rdc vdd vdd_dc 0.2
-Cdc vdd_dc vss 2n
+Lpg vss_pk vss {lpk}
 .ends supply_pair
+
+* CORE GRID: the SoC's on-die decoupling beside the macro, across dvdd/dvss only; the datasheet
+* states it as the integration requirement
+.subckt grid_decap vdd vss
+Rdc vdd vdd_dc 0.2
+Cdc vdd_dc vss {cgrid}
+.ends grid_decap

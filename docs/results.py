@@ -56,6 +56,12 @@ def worst(spec, rows):
     return min(numbers, key=lambda item: item[0])
 
 
+def source(spec, row):
+    """Where a row's figure comes from: the model for the model bench's figures (its block decks are
+    schematic, the figure is the model's), else the netlist that signoff names."""
+    return "model" if spec["figure"].startswith("model.") else row["netlist"]
+
+
 def limit_text(spec):
     parts = []
     if "min" in spec:
@@ -115,7 +121,7 @@ def config_rows(config, found, open_rows):
         status = "met" if met(spec, value) else "not met (pending)"
         if spec.get("stretch"):
             status += ", stretch"
-        lines.append(f"| {name} | {limit_text(spec)} | {value:.4g} {spec.get('unit', '')} | {row['netlist']} | "
+        lines.append(f"| {name} | {limit_text(spec)} | {value:.4g} {spec.get('unit', '')} | {source(spec, row)} | "
                      f"{row['where']} | {status} |")
     return lines
 

@@ -2,15 +2,17 @@
 """Minimum clock of the test-mode readings, from the minimum-clock benches' waveforms.
 
     python3 -m measure.min_clock slow|high|low [--dir FOLDER]     figures of one run
-    python3 -m measure.min_clock doc RUNS DOC [--png PNG]         the three runs into DOC's figures
+    python3 -m measure.min_clock doc RUNS DOC [--png PNG]         the plan's runs into DOC's figures
 
 A reading is outp's current (ip) at any time at least 4.9 ns after a clock edge at the pin and at
 least 0.1 ns before the next one (the edge's own feedthrough lies inside its 50 ps ramp). Each
 is taken against the 200 MHz reading (the mean of the readings 4.9 ns after the launching edges of
 the 200 MHz part, from 20 ns after the release of rst_n), in LSB of the run's own unit current (the
 total array current at the operating point, rst_n low, over 256 units). The clock plans are
-benches/min_clock.py's; each pin edge must lie just after its planned source edge. Exits non-zero,
-printing why, when a figure can't be measured.
+benches/min_clock.py's; each pin edge must lie just after its planned source edge. After a stop, the
+restart's readings (4.9 ns after each launching edge) and its peak: the largest drift at any point
+from the restarting edge to the first reading, edges included, against the same peak over the
+200 MHz part. Exits non-zero, printing why, when a figure can't be measured.
 """
 import argparse
 import os
@@ -139,6 +141,13 @@ def longest_period(periods, drifts):
     return longest, None
 
 
+def peak(t, ip, start, stop, ref, lsb):
+    """The drift of largest magnitude (LSB, signed) at any simulator point from `start` to `stop`."""
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    return worst((sample(t, ip, times) - ref) / lsb)
+
+
 def stop(wave, case):
     """The longest stop through which every reading holds, and the readings after the restart."""
     edges, segments, pins, lsb, ref, spread = setup(wave, case)
@@ -153,10 +162,13 @@ def stop(wave, case):
         raise MeasureError("no launching edge after the restart")
     at = np.array(launch) + plan.READ_AFTER
     after = (sample(t, ip, at) - ref) / lsb
+    ref_peak = peak(t, ip, plan.RELEASE + plan.UNMEASURED, pins[segments[0][2]], ref, lsb)
     out = {"lsb_ua": lsb * 1e6, "ref_ua": ref * 1e6, "ref_spread_lsb": spread,
            "stop_ns": held * 1e9, "stop_bounded": int(bounded), "stop_worst_lsb": worst(drift),
-           "stop_end_lsb": float(drift[-1]), "restart_drift_lsb": float(after[-1]),
-           "restart_readings": len(after)}
+           "stop_end_lsb": float(drift[-1]), "restart_first_lsb": float(after[0]),
+           "restart_worst_lsb": worst(after), "restart_drift_lsb": float(after[-1]),
+           "restart_readings": len(after), "restart_peak_lsb": peak(t, ip, pins[restart_first], at[0], ref, lsb),
+           "ref_peak_lsb": ref_peak}
     recovered = recovery(at - pins[restart_first], after)
     out["restart_recovered"] = int(recovered is not None)
     if recovered is not None:
@@ -200,19 +212,27 @@ def figures(case, folder):
 
 BEGIN = "<!-- MIN_CLOCK: written by measure/min_clock.py (make min-clock) -->"
 END = "<!-- /MIN_CLOCK -->"
+
+
+def run_name(case, corner):
+    """The run folder and log name of one run of the plan: RUNS/<name>/ and RUNS/<name>.log."""
+    return f"min_clock_{case}_{corner}"
+
+
 def read_log(path):
-    """(start, end, exit code) from the Makefile's lines in RUNS/<bench>.log (the crossings' format)."""
+    """(start, end, exit code) from the Makefile's lines in RUNS/<run>.log (the crossings' format)."""
     try:
         return crossing_runs.read_log(path)
     except crossing_runs.CrossingsError as error:
         raise MeasureError(str(error)) from None
 
 
-def find_wave(runs, case):
-    """The one min_clock_<case>.dat under RUNS/min_clock_<case>/."""
-    found = sorted((runs / f"min_clock_{case}").rglob(f"min_clock_{case}.dat"))
+def find_wave(runs, case, corner):
+    """The one min_clock_<case>.dat under RUNS/<run>/."""
+    folder = runs / run_name(case, corner)
+    found = sorted(folder.rglob(f"min_clock_{case}.dat"))
     if len(found) != 1:
-        raise MeasureError(f"{len(found)} files min_clock_{case}.dat under {runs / f'min_clock_{case}'}, not one")
+        raise MeasureError(f"{len(found)} files min_clock_{case}.dat under {folder}, not one")
     return found[0]
 
 
@@ -221,43 +241,55 @@ def seconds(start, end):
     return (datetime.strptime(end, fmt) - datetime.strptime(start, fmt)).total_seconds()
 
 
+def held_text(fig):
+    return f"{fig['stop_ns']:.0f} ns" if fig["stop_bounded"] else f"at least {fig['stop_ns']:.0f} ns (no reading failed)"
+
+
 def block(results, logs):
-    """The DOC's figures as markdown lines."""
-    slow_fig, high, low = results["slow"], results["high"], results["low"]
-    stops = {"high": high, "low": low}
-    shortest = min(stops, key=lambda c: stops[c]["stop_ns"])
-    lines = [BEGIN, "", "| figure | value | from |", "|---|---|---|"]
-    longest = slow_fig["longest_period_ns"]
-    fail = slow_fig.get("first_failing_period_ns")
-    bracket = f", the next period of the plan ({fail:g} ns) fails" if fail else ", the longest period of the plan"
-    lines.append(f"| longest clock period, every reading within {LIMIT_LSB} LSB | {longest:g} ns "
-                 f"({1e3 / longest:.3g} MHz){bracket} | min_clock_slow |")
-    for case in ("high", "low"):
-        fig = stops[case]
-        held = f"{fig['stop_ns']:.4g} ns" if fig["stop_bounded"] else f"at least {fig['stop_ns']:.4g} ns (no reading failed)"
-        lines.append(f"| longest stop, clock held {case}, every reading within {LIMIT_LSB} LSB | {held} | min_clock_{case} |")
-    lines.append(f"| longest stop, either level | {stops[shortest]['stop_ns']:.4g} ns (held {shortest}"
-                 f"{'' if stops[shortest]['stop_bounded'] else ', a lower bound'}) | min_clock_high, min_clock_low |")
-    lines += ["", "| run | 200 MHz reading | spread | LSB (unit) | worst drift | after the restart | wall time | exit |",
-              "|---|---|---|---|---|---|---|---|"]
-    for case in plan.CASES:
-        fig = results[case]
-        start, end, code = logs[case]
-        if case == "slow":
+    """The DOC's figures as markdown lines; results and logs keyed by (case, corner) as in plan.RUNS."""
+    stops = [key for key in plan.RUNS if key[0] != "slow"]
+    slows = [key for key in plan.RUNS if key[0] == "slow"]
+    shortest = min(stops, key=lambda key: results[key]["stop_ns"])
+    lines = [BEGIN, "", "| figure | corner | value | from |", "|---|---|---|---|"]
+    for key in slows:
+        fig = results[key]
+        longest = fig["longest_period_ns"]
+        fail = fig.get("first_failing_period_ns")
+        bracket = f", the next period of the plan ({fail:g} ns) fails" if fail else ", the longest period of the plan"
+        lines.append(f"| longest clock period, every reading within {LIMIT_LSB} LSB | {key[1]} | {longest:g} ns "
+                     f"({1e3 / longest:.3g} MHz){bracket} | {run_name(*key)} |")
+    for key in stops:
+        lines.append(f"| longest stop, clock held {key[0]}, every reading within {LIMIT_LSB} LSB | {key[1]} | "
+                     f"{held_text(results[key])} | {run_name(*key)} |")
+    fig = results[shortest]
+    lines.append(f"| longest stop, either level, every corner run | {shortest[1]} | {fig['stop_ns']:.0f} ns "
+                 f"(held {shortest[0]}{'' if fig['stop_bounded'] else ', a lower bound'}) | "
+                 f"{', '.join(run_name(*key) for key in stops)} |")
+    lines += ["", "| run | 200 MHz reading | spread | LSB (unit) | worst drift | first reading after the restart | "
+              "worst restart reading | restart peak (200 MHz peak) | after the restart | wall time | exit |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for key in plan.RUNS:
+        fig = results[key]
+        start, end, code = logs[key]
+        if key[0] == "slow":
             worst_drift = max((v for k, v in fig.items() if k.startswith("drift_")), key=abs)
-            restart = "-"
+            first = worst_restart = restart_peak = restart = "-"
         else:
             worst_drift = fig["stop_worst_lsb"]
+            first = f"{fig['restart_first_lsb']:+.4f} LSB"
+            worst_restart = f"{fig['restart_worst_lsb']:+.4f} LSB"
+            restart_peak = f"{fig['restart_peak_lsb']:+.3g} LSB ({fig['ref_peak_lsb']:+.3g} LSB)"
             restart = f"{fig['restart_drift_lsb']:+.4f} LSB at the last of {fig['restart_readings']} readings; "
             restart += (f"within {LIMIT_LSB} LSB from {fig['restart_recovered_ns']:.4g} ns after the restart"
                         if fig["restart_recovered"] else f"not within {LIMIT_LSB} LSB by then")
-        lines.append(f"| min_clock_{case} | {fig['ref_ua']:.2f} uA | {fig['ref_spread_lsb']:.4f} LSB | "
-                     f"{fig['lsb_ua']:.3f} uA | {worst_drift:+.3g} LSB | {restart} | {seconds(start, end):.0f} s "
-                     f"({start} to {end}) | {code} |")
-    lines += ["", "| period | worst drift (min_clock_slow) |", "|---|---|"]
-    for key, value in slow_fig.items():
-        if key.startswith("drift_"):
-            lines.append(f"| {key[6:-6]} ns | {value:+.2g} LSB |")
+        lines.append(f"| {run_name(*key)} | {fig['ref_ua']:.2f} uA | {fig['ref_spread_lsb']:.4f} LSB | "
+                     f"{fig['lsb_ua']:.3f} uA | {worst_drift:+.3g} LSB | {first} | {worst_restart} | {restart_peak} | "
+                     f"{restart} | {seconds(start, end):.0f} s ({start} to {end}) | {code} |")
+    for key in slows:
+        lines += ["", f"| period | worst drift ({run_name(*key)}) |", "|---|---|"]
+        for name, value in results[key].items():
+            if name.startswith("drift_"):
+                lines.append(f"| {name[6:-6]} ns | {value:+.2g} LSB |")
     lines += ["", END]
     return lines
 
@@ -269,27 +301,29 @@ def plot(waves, results, png):
     import matplotlib.pyplot as plt
     floor = 1e-6
     fig, (left, right) = plt.subplots(1, 2, figsize=(8.0, 3.2), dpi=100)
-    for case in ("high", "low"):
-        wave = waves[case]
+    for key in plan.RUNS:
+        case, corner = key
+        if case == "slow":
+            periods = [float(k[6:-6]) for k in results[key] if k.startswith("drift_")]
+            drifts = [abs(v) for k, v in results[key].items() if k.startswith("drift_")]
+            right.plot(periods, np.maximum(drifts, floor), "o-", label=f"slowed clock, 50% high, {corner}")
+            continue
+        wave = waves[key]
         _, segments, pins, lsb, ref, _ = setup(wave, case)
         _, first, last = segments[1]
         times, drift = readings(wave["time"], wave["ip"], pins[first], pins[last], ref, lsb)
-        left.plot((times - pins[first]) * 1e9, np.maximum(np.abs(drift), floor), label=f"clock stopped {case}")
+        left.plot((times - pins[first]) * 1e9, np.maximum(np.abs(drift), floor), label=f"stopped {case}, {corner}")
     left.set_xlabel("time since the clock stopped (ns)")
     left.set_ylabel("|reading - 200 MHz reading| (LSB)")
-    slow_fig = results["slow"]
-    periods = [float(k[6:-6]) for k in slow_fig if k.startswith("drift_")]
-    drifts = [abs(v) for k, v in slow_fig.items() if k.startswith("drift_")]
-    right.plot(periods, np.maximum(drifts, floor), "o-", label="slowed clock, 50% high")
     right.set_xlabel("clock period (ns)")
     right.set_ylabel("worst |reading - 200 MHz reading| (LSB)")
     for ax in (left, right):
         ax.axhline(LIMIT_LSB, color="k", linestyle="--", linewidth=0.8, label=f"{LIMIT_LSB} LSB")
         ax.set_xscale("log")
         ax.set_yscale("log")
-        ax.legend(fontsize=7)
+        ax.legend(fontsize=6)
         ax.grid(True, which="major", linewidth=0.3)
-    fig.suptitle("ff, 1.32 V, 100 C, test index 0 (schematic latches, extracted array)", fontsize=8)
+    fig.suptitle("test index 0, schematic latches, extracted array", fontsize=8)
     fig.tight_layout()
     fig.savefig(png)
     plt.close(fig)
@@ -301,12 +335,14 @@ def write_doc(runs, doc, png=None):
     if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
         raise MeasureError(f"{doc}: no single block between '{BEGIN}' and '{END}'")
     results, logs, waves = {}, {}, {}
-    for case in plan.CASES:
-        logs[case] = read_log(runs / f"min_clock_{case}.log")
-        if logs[case][2] != 0:
-            raise MeasureError(f"min_clock_{case} exited {logs[case][2]} (its log: {runs / f'min_clock_{case}.log'})")
-        waves[case] = read(find_wave(runs, case), COLUMNS)
-        results[case] = slow(waves[case]) if case == "slow" else stop(waves[case], case)
+    for key in plan.RUNS:
+        case, corner = key
+        log = runs / f"{run_name(case, corner)}.log"
+        logs[key] = read_log(log)
+        if logs[key][2] != 0:
+            raise MeasureError(f"{run_name(case, corner)} exited {logs[key][2]} (its log: {log})")
+        waves[key] = read(find_wave(runs, case, corner), COLUMNS)
+        results[key] = slow(waves[key]) if case == "slow" else stop(waves[key], case)
     head, tail = text.split(BEGIN)[0], text.split(END)[1]
     doc.write_text(head + "\n".join(block(results, logs)) + tail)
     if png:

@@ -232,12 +232,13 @@ def step(wave, codes):
             inside = (t >= edge) & (t <= edge + DROOP_WINDOW)
             worst = max(worst, before - float(wave[pin][inside].min()))
         out[name] = worst * 1e3
-    bounce = 0.0
     for pin in GROUNDS:
+        bounce = 0.0
         for edge in (up, down):
             inside = (t >= edge) & (t <= edge + DROOP_WINDOW)
             bounce = max(bounce, float(np.abs(wave[pin][inside]).max()))
-    out["ground_mv"] = bounce * 1e3
+        out[f"{pin[:-1]}_mv"] = bounce * 1e3
+    out["ground_mv"] = max(out[f"{pin[:-1]}_mv"] for pin in GROUNDS)
     return out
 
 

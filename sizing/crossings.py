@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Copy the corner crossings' figures (make crossings) into docs/design/crossings.md.
+"""Copy the figures of a set of corner cases (make crossings, make supply-sweep) into a design note.
 
     python3 sizing/crossings.py CONFIG RUNS DOC CASE/BENCH ...
 """
@@ -10,7 +10,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-BEGIN = "<!-- CROSSINGS: written by sizing/crossings.py (make crossings-doc) -->"
+BEGIN = "<!-- CROSSINGS: written by sizing/crossings.py -->"
 END = "<!-- /CROSSINGS -->"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLIST = {"schematic": "schematic", "layout": "extracted"}

@@ -20,6 +20,11 @@ Structure (names as in spice/dac_latch.sp):
                the output stage rises 1.5x slower than it falls: the gate that turns its switch
                on falls before the other one rises, so gp and gn cross low (both switches on,
                never both off).
+  keepers      XMP15..17 and XMN15..17: a weak inverter from the fixed inverter's output back onto
+               the flip-flop output (q_p, q_n), and a weak pull-up on stage 2's node from the
+               flip-flop output (p_y, n_y), so that the latch holds with the clock stopped at
+               either level; each is at most KEEP_SHARE of the stage it fights, and both sit
+               before the stages that scale with the weight.
 """
 import csv
 import functools
@@ -31,13 +36,12 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from sizing.gmid import Table  # noqa: E402
+from sizing import size_array  # noqa: E402
 from sizing.size import Device, rounded  # noqa: E402
 
 CORNER = "ss_1p08V_0C"
 L_DIG = 0.13          # um, kit minimum: every latch device
 W_MIN = 0.15          # um, kit minimum width
-I_UNIT = 23.53e-6     # A, one LSB
-SWITCH_GMID = 12.0    # the switch's gm/ID budget (docs/design/array.md)
 MILLER = 1.5          # switch gate charge over Cgg x swing: the drain (cs) moves while it switches
 C_WIRE_FF = 10.0      # fF per output, estimated latch-to-switch wire (also in the netlist)
 T_OUT_FALL_PS = 30.0  # output stage fall: load-dependent part of its delay at ss 0 C
@@ -49,6 +53,8 @@ T_FF_PS = 20.0        # flip-flop stages 1 and 3, load-dependent part of the del
 T_EVAL_PS = 10.0      # flip-flop stage 2 (evaluate): fast, so that a rising output lags little
 DIFFUSION = 1.5       # a flip-flop node's capacitance over the gate capacitance it drives
 N_STACK = 2           # devices in series in the clocked stacks of the flip-flop
+KEEP_SHARE = 0.1      # a keeper's on-current over that of the stage it fights (ss 0 C, |Vds| 0.6 V)
+VDS_ON = 0.6          # V, the tables' largest swept |Vds|: a node halfway through its swing
 
 
 @functools.lru_cache(maxsize=None)
@@ -91,16 +97,34 @@ def gate_cap_per_um(dev, corner=CORNER):
 
 
 def switch_load_ff(corner=CORNER):
-    """Gate load per unit of weight: a PMOS switch at gm/ID 12 carrying one LSB, its L the first
-    swept length whose |Vth| is within 30 mV of the 1 um value (above the reverse-short-channel
-    knee). MILLER covers the moving drain. spice/dac_switch.sp has the same gate area per unit
-    (3.5 um2); the design decks simulate dac_switch itself."""
-    t = Table("pmos", corner, vds=0.3, vsb=0.0)
-    vth_long = t.at(1.0, SWITCH_GMID)["vth"]
-    l_sw = next(l for l in t.lengths if t.at(l, SWITCH_GMID)["vth"] - vth_long <= 0.030)
-    p = t.at(l_sw, SWITCH_GMID)
-    w = I_UNIT / p["id_per_um"]
+    """Gate load per unit of weight: one dac_switch device as sizing/size_array.py sizes it (width,
+    length and gm/ID at its own sizing corner), its Cgg per um from the pmos table at that bias;
+    MILLER covers the moving drain. The design decks simulate dac_switch itself."""
+    w, l_sw, p = size_array._switch()
     return w * p["cgg_per_um"] * 1e15 * MILLER, w, l_sw
+
+
+def on_current(dev, w_um, l_um, corner=CORNER):
+    """Drain current (A) of a device fully on (|Vgs| = the corner's supply) at |Vds| = VDS_ON, from
+    the gm/ID table's sweep at that length."""
+    vdd = {"ss_1p08V_0C": 1.08, "ss_1p08V_100C": 1.08, "tt_1p20V_27C": 1.2, "ff_1p32V_0C": 1.32}[corner]
+    path = ROOT / "build" / "tables" / corner / f"{dev}.csv"
+    with open(path) as handle:
+        rows = [r for r in csv.DictReader(handle) if float(r["l_um"]) == l_um and float(r["vds"]) == VDS_ON
+                and float(r["vsb"]) == 0.0]
+    if not rows:
+        raise ValueError(f"no {dev} sweep at L={l_um} um, |Vds| {VDS_ON} V in {path}")
+    best = min(rows, key=lambda r: abs(float(r["vgs"]) - vdd))
+    return w_um * float(best["id_per_um"])
+
+
+def keeper_length(dev, fought_a, corner=CORNER):
+    """Shortest swept length at which a keeper of minimum width carries at most KEEP_SHARE of the
+    current `fought_a` of the stage that overrides it."""
+    for l_um in Table(dev, corner, vds=VDS_ON, vsb=0.0).lengths:
+        if on_current(dev, W_MIN, l_um, corner) <= KEEP_SHARE * fought_a:
+            return l_um
+    raise ValueError(f"no {dev} keeper of {W_MIN} um is within {KEEP_SHARE:g} of {fought_a * 1e6:.1f} uA at {corner}")
 
 
 def width(c_ff, t_ps, edge, stack=1):
@@ -152,6 +176,16 @@ def size():
     wp_ck = width(c_ck, T_FF_PS, "rise")
     wn_ck = width(c_ck, T_FF_PS, "fall", N_STACK)
     w_rst = W_MIN
+    # keepers: each fights the stage that overrides it at the launching edge
+    fought_q_fall = on_current("nmos", wn3, L_DIG) / N_STACK    # stage 3 pulls q down
+    fought_q_rise = on_current("pmos", wp3, L_DIG)              # stage 3 pulls q up
+    fought_y_fall = on_current("nmos", wn2, L_DIG) / N_STACK    # stage 2 evaluates y low
+    l_kq_p = keeper_length("pmos", fought_q_fall)
+    l_kq_n = keeper_length("nmos", fought_q_rise)
+    l_ky_p = keeper_length("pmos", fought_y_fall)
+    share = {name: on_current(dev, W_MIN, l) / fought for name, dev, l, fought in
+             (("q_p", "pmos", l_kq_p, fought_q_fall), ("q_n", "nmos", l_kq_n, fought_q_rise),
+              ("y_p", "pmos", l_ky_p, fought_y_fall))}
     rows = []
     rows += [Device(b, "XMC1", wp_ck, L_DIG, 1, 1, f"clock gate pull-up on clk: {c_ck:.1f} fF of clock load in {T_FF_PS:.0f} ps"),
              Device(b, "XMC2", w_rst, L_DIG, 1, 1, "clock gate: holds ck high in reset, static only"),
@@ -178,6 +212,13 @@ def size():
                  Device(b, f"XM{ff}13", wn3, L_DIG, 1, 1, f"{why} stage 3 pull-down (data)"),
                  Device(b, f"XM{ff}14", W_MIN, L_DIG, 1, 1,
                         f"{why} reset: stage {'3' if ff == 'P' else '2'} stack node high, static only")]
+        q, y, fix = ("q_p", "p_y", "a_1") if ff == "P" else ("q_n", "n_y", "b_1")
+        rows += [Device(b, f"XM{ff}15", W_MIN, l_kq_p, 1, 1,
+                        f"{why} keeper on {q} from {fix}, pull-up: {share['q_p'] * 100:.0f}% of stage 3's pull-down"),
+                 Device(b, f"XM{ff}16", W_MIN, l_kq_n, 1, 1,
+                        f"{why} keeper on {q} from {fix}, pull-down: {share['q_n'] * 100:.0f}% of stage 3's pull-up"),
+                 Device(b, f"XM{ff}17", W_MIN, l_ky_p, 1, 1,
+                        f"{why} keeper on {y} from {q}, pull-up only: {share['y_p'] * 100:.0f}% of stage 2's evaluate")]
     for chain, out in (("A", "gp"), ("B", "gn")):
         rows += inv(b, f"XM{chain}1", f"XM{chain}2", wn_fix, wp_fix, 1,
                     f"fixed inverter to {out}: weight 1..16 moves its delay by {SKEW_FIXED_PS:.0f} ps ({c_fix:.1f} fF)")
@@ -185,7 +226,7 @@ def size():
             rows += inv(b, f"XM{chain}{3 + 2 * k}", f"XM{chain}{4 + 2 * k}", wn, wp, "{wt}",
                         f"pre-driver {k + 1} to {out}: fanout {FANOUT:g} into {c_load:.1f} fF per weight, equal edges")
         rows += [Device(b, f"XM{chain}7", wn_out, L_DIG, 1, "{wt}",
-                        f"{out} pull-down: {c_out:.1f} fF per weight (switch gate {w_sw:.2f}/{l_sw:g} um from the table x{MILLER:g}, + wire) in {T_OUT_FALL_PS:.0f} ps"),
+                        f"{out} pull-down: {c_out:.1f} fF per weight (one dac_switch gate, {w_sw:g}/{l_sw:g} um ng {size_array.NG_SW}, x{MILLER:g}, + wire) in {T_OUT_FALL_PS:.0f} ps"),
                  Device(b, f"XM{chain}8", wp_out, L_DIG, 1, "{wt}",
                         f"{out} pull-up: rise {RISE_OVER_FALL:g}x slower than the fall, crossing low")]
     # data pin receiver: the least gate on the pin, whose charge returns through the package

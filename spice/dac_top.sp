@@ -9,6 +9,7 @@
 .include spice/dac_casbias.sp
 .include spice/dac_bias.sp
 .include spice/dac_din.sp
+.include spice/dac_decap.sp
 
 .subckt dac_top avdd avss dvdd dvss drvdd drvss vref clk rst_n d0 d1 d2 d3 d4 d5 d6 d7
 + test_en test_idx0 test_idx1 test_idx2 test_idx3 test_idx4 outp outn
@@ -36,7 +37,7 @@ Xdec clkb rstb d0i d1i d2i d3i d4i d5i d6i d7i test_en test_idx0 test_idx1 test_
 + bin0 bin1 bin2 bin3 dvdd dvss dac_decoder
 
 * SEGMENTS: latch and switch pair of weight 16 each, seg i on the i-th slot of the switching order
-* (sizing/order.py); the decks include spice/dac_slice.sp, or benches/slice_logic.inc in the ramp
+* (sizing/order.py); the decks include spice/dac_slice.sp
 Xsl_seg0 seg0 clkb rstb cs3 outp outn dvdd dvss drvdd drvss dac_slice wt=16 ; slot 2
 Xsl_seg1 seg1 clkb rstb cs4 outp outn dvdd dvss drvdd drvss dac_slice wt=16 ; slot 3
 Xsl_seg2 seg2 clkb rstb cs5 outp outn dvdd dvss drvdd drvss dac_slice wt=16 ; slot 4
@@ -71,23 +72,6 @@ XCwon outn avss cparasitic c=150f
 * two packages' inductance rang at 2 GHz with a Q near 30 when the two grounds met only on the board
 XRgt drvss avss avss rppd w=20u l=0.5u b=0      ; 10 ohm at tt, below the 14 ohm of that ring
 
-* DECOUPLING (kit MIM, 3.7 pF each, 50 x 50 um)
-* dvdd: clock buffer, latches' flip-flops and pre-drivers, decoder; four times as much moved neither
-* the clock-edge dip nor the step's droop by more than 8% (docs/notes/top-clock-feedthrough.md)
-XCdd1 dvdd dvss cap_cmim w=50u l=50u
-XCdd2 dvdd dvss cap_cmim w=50u l=50u
-XCdd3 dvdd dvss cap_cmim w=50u l=50u
-XCdd4 dvdd dvss cap_cmim w=50u l=50u
-* avdd
-XCda1 avdd avss cap_cmim w=50u l=50u
-XCda2 avdd avss cap_cmim w=50u l=50u
-* drvdd: the switch gates' charge, 255 x 42.2 fF x drvdd = 14.2 pC a full-scale step at 1.32 V
-XCdr1 drvdd drvss cap_cmim w=50u l=50u
-XCdr2 drvdd drvss cap_cmim w=50u l=50u
-XCdr3 drvdd drvss cap_cmim w=50u l=50u
-XCdr4 drvdd drvss cap_cmim w=50u l=50u
-XCdr5 drvdd drvss cap_cmim w=50u l=50u
-XCdr6 drvdd drvss cap_cmim w=50u l=50u
-XCdr7 drvdd drvss cap_cmim w=50u l=50u
-XCdr8 drvdd drvss cap_cmim w=50u l=50u
+* DECOUPLING
+Xdc avdd avss dvdd dvss drvdd drvss dac_decap
 .ends dac_top

@@ -29,10 +29,10 @@ def test_check_deck_copies_equal_the_bench(deck, swap):
         assert block in text, f"{deck}: a marked block differs from {bench}"
 
 
-def run(deck):
-    done = subprocess.run([sys.executable, "sizing/sim.py", deck, "--corner", "tt_1p20V_27C"], cwd=ROOT,
+def simulate(deck):
+    """Run a check deck at typical; its figures by case (a case's lines follow its "case N:" line)."""
+    done = subprocess.run([sys.executable, "sizing/sim.py", str(deck), "--corner", "tt_1p20V_27C"], cwd=ROOT,
                           capture_output=True, text=True, timeout=600)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     cases, current = {}, None
     for line in done.stdout.split("\n"):
         match = re.match(r"case (\d+):", line)
@@ -42,14 +42,16 @@ def run(deck):
         match = re.match(r"(\w+) = ([-+0-9.eE]+)\s*$", line.strip())
         if match and current is not None:
             cases[current][match[1]] = float(match[2])
+        match = re.match(r"startup: the worse order is (\d)", line)
+        if match and current is not None:
+            cases[current]["worse"] = int(match[1])
+    return done, cases
+
+
+def run(deck):
+    done, cases = simulate(deck)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     return cases
-
-
-def test_startup_settling_arithmetic_known_answers():
-    cases = run("sizing/design/bias_startup_check.sp")
-    assert cases[1]["settle_us"] == pytest.approx(3.9085, rel=2e-3)
-    assert cases[2]["late_settle_us"] == pytest.approx(3.9075, rel=2e-3)
-    assert cases[3] == {}, "a current still moving must print no figure"
 
 
 def test_tian_loop_arithmetic_known_answers():

@@ -252,7 +252,12 @@ def test_step_ground_bounce_takes_the_magnitude(pin, sign):
     down = synth.falling_edges(len(codes) + 1)[1:][stim.LEAD_IN + stim.STEP_HOLD]
     wave[pin] = wave[pin] + np.where((t > down + 1e-9) & (t < down + 1.3e-9), sign * 0.04, 0.0)
     wave["dvssg"] = wave["dvssg"] + np.where((t > down + 1e-9) & (t < down + 1.3e-9), 0.015, 0.0)
-    assert post.step(wave, codes)["ground_mv"] == pytest.approx(40.0, abs=0.1)
+    got = post.step(wave, codes)
+    assert got["ground_mv"] == pytest.approx(40.0, abs=0.1)
+    assert got[f"{pin[:-1]}_mv"] == pytest.approx(40.0, abs=0.1)
+    assert got["dvss_mv"] == pytest.approx(15.0, abs=0.1)
+    other = "drvss_mv" if pin == "avssg" else "avss_mv"
+    assert got[other] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_step_feedthrough_known_answer():

@@ -22,10 +22,19 @@ def pin_times(case):
     return np.array([t + plan.RAMP / 2 + SKEW for t, _ in plan.edges(case)])
 
 
+def time_grid(case):
+    """DT steps from 5 ns before to 10 ns after each source edge and through the first 1.5 us after
+    the 200 MHz part, 1 ns steps elsewhere (the rest of a long stop)."""
+    end = plan.stop_time(case)
+    fine = [np.arange(max(0.0, t - 5e-9), min(end, t + 10e-9), DT) for t, _ in plan.edges(case)]
+    fine.append(np.arange(0.0, min(end, plan.FAST_END + 1.5e-6), DT))
+    return np.unique(np.round(np.concatenate([np.arange(0.0, end, 1e-9), *fine]) / 1e-13) * 1e-13)
+
+
 def record(case, drift=None, units=16):
     """Waveform dict of a run of `case`: the plan's clock at the pin, ip at `units` units plus
     drift(t, pins) LSB, the total array current 256 units."""
-    t = np.arange(0.0, plan.stop_time(case), DT)
+    t = time_grid(case)
     points = plan.clock_points(case)
     clk = np.interp(t - SKEW, [p for p, _ in points], [0.0 if v == "0" else VDD for _, v in points])
     ip = np.full(t.shape, units * UNIT)
@@ -195,63 +204,153 @@ def test_edge_feedthrough_is_no_reading():
     assert high["stop_bounded"] == 0 and abs(high["stop_worst_lsb"]) < 1e-9
 
 
-# ---- the doc's figures: the worse of the two stop levels, in both orders
+# ---- the restart: its first readings and its peak against the 200 MHz part's
 
-def fake_results(high_ns, low_ns):
+@pytest.mark.parametrize("case", ["high", "low"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_restart_first_readings_known_answer(case, sign):
+    # after the restart the k-th launching edge's reading is off by sign x 0.25 / k LSB
+    edges = plan.edges(case)
+    _, _, last = plan.segments(case)[1]
+
+    def drift(t, pins):
+        out = np.zeros(t.shape)
+        launches = [pins[k] for k in range(last, len(edges)) if not edges[k][1]]
+        for n, at in enumerate(launches):
+            out = np.where((t >= at) & (t < at + plan.PERIOD), sign * 0.25 / (n + 1), out)
+        return out
+    out = mc.stop(record(case, drift), case)
+    assert out["restart_first_lsb"] == pytest.approx(sign * 0.25, rel=1e-6)
+    assert out["restart_worst_lsb"] == pytest.approx(sign * 0.25, rel=1e-6)
+    assert out["restart_drift_lsb"] == pytest.approx(sign * 0.25 / out["restart_readings"], rel=1e-6)
+    # the third reading (0.083 LSB) is the first within 0.1 LSB: two periods after the first launch
+    first_launch = 0.0 if case == "high" else plan.PERIOD / 2
+    assert out["restart_recovered_ns"] == pytest.approx((first_launch + 2 * plan.PERIOD + plan.READ_AFTER) * 1e9, abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["high", "low"])
+def test_restart_peak_against_the_200_mhz_peak(case):
+    # a 1 LSB pulse at every edge (feedthrough) and a 3 LSB one at the restarting edge alone
+    _, _, last = plan.segments(case)[1]
+
+    def drift(t, pins):
+        out = np.zeros(t.shape)
+        for k, p in enumerate(pins):
+            out = np.where((t >= p) & (t < p + 0.5e-9), 3.0 if k == last else 1.0, out)
+        return out
+    out = mc.stop(record(case, drift), case)
+    assert out["restart_peak_lsb"] == pytest.approx(3.0)
+    assert out["ref_peak_lsb"] == pytest.approx(1.0)
+    assert out["stop_bounded"] == 0 and out["restart_first_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_restart_peak_keeps_its_sign():
+    case = "high"
+    _, _, last = plan.segments(case)[1]
+
+    def drift(t, pins):
+        p = pins[last]
+        return np.where((t >= p) & (t < p + 0.5e-9), -2.0, 0.0) + np.where((t >= p + 1e-9) & (t < p + 1.5e-9), 1.5, 0.0)
+    assert mc.stop(record(case, drift), case)["restart_peak_lsb"] == pytest.approx(-2.0)
+
+
+# ---- the doc's figures: the shortest stop over levels and corners, in both orders
+
+STOPS = [key for key in plan.RUNS if key[0] != "slow"]
+
+
+def fake_results(stop_ns):
+    """stop_ns: {(case, corner): ns} for every stop of the plan."""
     slow = {"lsb_ua": 23.5, "ref_ua": 376.0, "ref_spread_lsb": 0.001, "drift_10ns_lsb": 0.01,
             "drift_20ns_lsb": 0.3, "longest_period_ns": 10.0, "min_clock_mhz": 100.0, "first_failing_period_ns": 20.0}
     stop = {"lsb_ua": 23.5, "ref_ua": 376.0, "ref_spread_lsb": 0.001, "stop_bounded": 1, "stop_worst_lsb": 5.0,
-            "stop_end_lsb": 5.0, "restart_drift_lsb": 0.0, "restart_readings": 40, "restart_recovered": 1,
-            "restart_recovered_ns": 255.0}
-    logs = {c: ("2026-12-23T23:30:00Z", "2026-12-23T23:40:00Z", 0) for c in plan.CASES}
-    return {"slow": slow, "high": dict(stop, stop_ns=high_ns), "low": dict(stop, stop_ns=low_ns)}, logs
+            "stop_end_lsb": 5.0, "restart_first_lsb": 0.02, "restart_worst_lsb": -0.04, "restart_drift_lsb": 0.0,
+            "restart_readings": 40, "restart_recovered": 1, "restart_recovered_ns": 255.0,
+            "restart_peak_lsb": 0.5, "ref_peak_lsb": 0.4}
+    logs = {key: ("2026-12-23T23:30:00Z", "2026-12-23T23:40:00Z", 0) for key in plan.RUNS}
+    results = {key: dict(slow) if key[0] == "slow" else dict(stop, stop_ns=stop_ns[key]) for key in plan.RUNS}
+    return results, logs
 
 
-@pytest.mark.parametrize("high,low,level", [(300.0, 800.0, "high"), (800.0, 300.0, "low")])
-def test_doc_takes_the_shorter_stop_in_both_orders(high, low, level):
-    lines = mc.block(*fake_results(high, low))
+def test_plan_runs_both_levels_at_both_corners():
+    assert set(STOPS) == {(c, k) for c in ("high", "low") for k in ("ff_1p32V_100C", "ss_1p08V_0C")}
+    assert [key for key in plan.RUNS if key[0] == "slow"] == [("slow", "ff_1p32V_100C")]
+
+
+@pytest.mark.parametrize("shortest", STOPS)
+@pytest.mark.parametrize("order", [1, -1])
+def test_doc_takes_the_shortest_stop_in_both_orders(shortest, order):
+    # unequal stops, in rising and in falling order over the plan, the shortest one anywhere
+    ranked = STOPS[::order]
+    stop_ns = {key: 400.0 + 100.0 * ranked.index(key) for key in STOPS}
+    stop_ns[shortest] = 300.0
+    lines = mc.block(*fake_results(stop_ns))
     either = [line for line in lines if line.startswith("| longest stop, either level")]
-    assert either == [f"| longest stop, either level | 300 ns (held {level}) | min_clock_high, min_clock_low |"]
+    case, corner = shortest
+    assert either == [f"| longest stop, either level, every corner run | {corner} | 300 ns (held {case}) | "
+                      f"{', '.join(mc.run_name(*key) for key in STOPS)} |"]
+    assert any(f"| longest stop, clock held {case}, every reading within 0.1 LSB | {corner} | 300 ns |" in line
+               for line in lines)
     assert any("| 10 ns (100 MHz), the next period of the plan (20 ns) fails |" in line for line in lines)
     assert any("600 s (2026-12-23T23:30:00Z to 2026-12-23T23:40:00Z)" in line for line in lines)
+    assert any("| +0.0200 LSB | -0.0400 LSB | +0.5 LSB (+0.4 LSB) |" in line for line in lines)
 
 
 def write_runs(folder, waves, codes=None):
+    """waves and codes keyed by (case, corner), written as the Makefile's runs are."""
     codes = codes or {}
-    for case, wave in waves.items():
-        run = folder / f"min_clock_{case}" / "spec" / f"min_clock_{case}"
+    for (case, corner), wave in waves.items():
+        name = mc.run_name(case, corner)
+        run = folder / name / "spec" / f"min_clock_{case}" / corner
         run.mkdir(parents=True)
         names = ["time", *mc.COLUMNS]
         data = np.column_stack([wave[n] for n in names])
         np.savetxt(run / f"min_clock_{case}.dat", data, header=" ".join(names), comments="")
-        (folder / f"min_clock_{case}.log").write_text(
-            f"start: 2026-12-23T23:30:00Z\nend: 2026-12-23T23:31:40Z exit {codes.get(case, 0)}\n")
+        (folder / f"{name}.log").write_text(
+            f"start: 2026-12-23T23:30:00Z\nend: 2026-12-23T23:31:40Z exit {codes.get((case, corner), 0)}\n")
+
+
+def plan_waves():
+    """slow: 0.1 LSB after 60 ns; the ff stops fail after 700 and 400 ns, the ss stops after 900 and 500 ns."""
+    rates = {("high", "ff_1p32V_100C"): 0.1 / 700, ("low", "ff_1p32V_100C"): -0.1 / 400,
+             ("high", "ss_1p08V_0C"): 0.1 / 900, ("low", "ss_1p08V_0C"): -0.1 / 500}
+    return {key: record("slow", phase_droop(0.1 / 60)) if key[0] == "slow" else
+            record(key[0], stop_droop(key[0], rates[key])) for key in plan.RUNS}
 
 
 def test_doc_writes_its_block_only(tmp_path):
-    waves = {"slow": record("slow", phase_droop(0.1 / 60)), "high": record("high", stop_droop("high", 0.1 / 700)),
-             "low": record("low", stop_droop("low", -0.1 / 400))}
-    write_runs(tmp_path, waves)
+    write_runs(tmp_path, plan_waves())
     doc = tmp_path / "min_clock.md"
     doc.write_text(f"# head\n\n{mc.BEGIN}\nold\n{mc.END}\n\ntail\n")
-    mc.write_doc(tmp_path, doc)
+    results = mc.write_doc(tmp_path, doc)
     text = doc.read_text()
     assert text.startswith("# head\n\n") and text.endswith("\n\ntail\n") and "old" not in text
-    assert "| longest stop, either level | 400 ns (held low) |" in text
+    assert "| longest stop, either level, every corner run | ff_1p32V_100C | 400 ns (held low) |" in text
+    assert "| longest stop, clock held high, every reading within 0.1 LSB | ss_1p08V_0C | 900 ns |" in text
     assert "| 100 ns (10 MHz), the next period of the plan (200 ns) fails |" in text
     assert "100 s (2026-12-23T23:30:00Z to 2026-12-23T23:31:40Z)" in text
+    assert results[("low", "ss_1p08V_0C")]["stop_ns"] == pytest.approx(500, abs=0.1)
 
 
 def test_doc_fails_on_a_failed_run_or_a_missing_wave(tmp_path):
-    waves = {c: record(c) for c in plan.CASES}
-    write_runs(tmp_path, waves, codes={"high": 1})
+    waves = {key: record(key[0]) for key in plan.RUNS}
+    write_runs(tmp_path, waves, codes={("high", "ss_1p08V_0C"): 1})
     doc = tmp_path / "min_clock.md"
     doc.write_text(f"{mc.BEGIN}\n{mc.END}\n")
-    with pytest.raises(MeasureError, match="exited 1"):
+    with pytest.raises(MeasureError, match="min_clock_high_ss_1p08V_0C exited 1"):
         mc.write_doc(tmp_path, doc)
-    (tmp_path / "min_clock_high.log").write_text("start: 2026-12-23T23:30:00Z\nend: 2026-12-23T23:31:40Z exit 0\n")
-    shutil.rmtree(tmp_path / "min_clock_low")
+    (tmp_path / "min_clock_high_ss_1p08V_0C.log").write_text("start: 2026-12-23T23:30:00Z\nend: 2026-12-23T23:31:40Z exit 0\n")
+    shutil.rmtree(tmp_path / "min_clock_low_ss_1p08V_0C")
     with pytest.raises(MeasureError, match="0 files"):
+        mc.write_doc(tmp_path, doc)
+
+
+def test_doc_fails_on_a_missing_log(tmp_path):
+    write_runs(tmp_path, {key: record(key[0]) for key in plan.RUNS})
+    (tmp_path / "min_clock_low_ff_1p32V_100C.log").unlink()
+    doc = tmp_path / "min_clock.md"
+    doc.write_text(f"{mc.BEGIN}\n{mc.END}\n")
+    with pytest.raises(MeasureError, match="missing"):
         mc.write_doc(tmp_path, doc)
 
 
@@ -353,10 +452,27 @@ def test_plan_selects_a_segment_in_test_mode():
 
 
 def test_doc_draws_its_plot(tmp_path):
-    waves = {"slow": record("slow", phase_droop(0.1 / 60)), "high": record("high", stop_droop("high", 0.1 / 700)),
-             "low": record("low", stop_droop("low", -0.1 / 400))}
-    write_runs(tmp_path, waves)
+    write_runs(tmp_path, plan_waves())
     doc = tmp_path / "min_clock.md"
     doc.write_text(f"{mc.BEGIN}\n{mc.END}\n")
     mc.write_doc(tmp_path, doc, png=tmp_path / "min_clock.png")
     assert (tmp_path / "min_clock.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# ---- the runs: the Makefile's list and the configuration's corners follow the plan
+
+def test_makefile_runs_the_plan():
+    text = (ROOT / "Makefile").read_text().replace("\\\n", " ")
+    line = next(l for l in text.splitlines() if l.startswith("MIN_CLOCK_RUNS :="))
+    runs = [tuple(item.split(":")) for item in line.split(":=", 1)[1].split()]
+    assert runs == [(f"min_clock_{case}", corner) for case, corner in plan.RUNS]
+
+
+def test_configuration_has_each_corner_and_the_locked_one_equal():
+    import tomllib
+    config = tomllib.loads((ROOT / "sizing" / "min_clock.toml").read_text())
+    locked = {c["name"]: c for c in tomllib.loads((ROOT / "signoff" / "dac.limits.toml").read_text())["corner"]}
+    corners = {c["name"]: c for c in config["corner"]}
+    assert {corner for _, corner in plan.RUNS} <= set(corners)
+    assert corners[plan.SLOW_KEEP] == locked[plan.SLOW_KEEP]
+    assert plan.FAST_LEAK not in locked

@@ -64,3 +64,13 @@ def test_wall_time_runs_from_first_file_to_last_and_leaves_links_out(tmp_path):
 
 def test_no_run_folders_give_no_wall_times(tmp_path):
     assert results.wall_times(tmp_path) == {}
+
+
+def test_model_figures_are_labelled_model_and_others_keep_their_netlist():
+    found = {"inl_model": [{"value": "0.2", "where": "tt", "netlist": "schematic"}],
+             "dnl": [{"value": "0.1", "where": "tt", "netlist": "schematic"}]}
+    lines = results.config_rows("dac", found, {})
+    inl = next(line for line in lines if line.startswith("| inl_model "))
+    dnl = next(line for line in lines if line.startswith("| dnl "))
+    assert "| model |" in inl and "schematic" not in inl
+    assert "| schematic |" in dnl

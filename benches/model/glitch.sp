@@ -1,29 +1,17 @@
 model_glitch: one segment's latch and switch (dac_slice, weight 16) on 16 units, switched to outp and back
-* SUPPLIES: each pair through the package, decoupled across the pair at its pins; the drivers'
+* SUPPLIES: each pair through the package, the core grid's decoupling across dvdd/dvss alone; the drivers'
 * pair at dvdd's level
 .include $ROOT/benches/supplies.inc
 vsa sa 0 {vdd}
 xpa sa avdd avss supply_pair
 vsd sd 0 {dvdd}
 xpd sd dvdd dvss supply_pair
+xgd dvdd dvss grid_decap
 vsr sr 0 {dvdd}
 xpr sr drvdd drvss supply_pair
 
-* THE MACRO'S DECOUPLING, as in dac_top (kit MIM, 3.7 pF each): avdd 2, dvdd 4, drvdd 8
-xcda1 avdd avss cap_cmim w=50u l=50u
-xcda2 avdd avss cap_cmim w=50u l=50u
-xcdd1 dvdd dvss cap_cmim w=50u l=50u
-xcdd2 dvdd dvss cap_cmim w=50u l=50u
-xcdd3 dvdd dvss cap_cmim w=50u l=50u
-xcdd4 dvdd dvss cap_cmim w=50u l=50u
-xcdr1 drvdd drvss cap_cmim w=50u l=50u
-xcdr2 drvdd drvss cap_cmim w=50u l=50u
-xcdr3 drvdd drvss cap_cmim w=50u l=50u
-xcdr4 drvdd drvss cap_cmim w=50u l=50u
-xcdr5 drvdd drvss cap_cmim w=50u l=50u
-xcdr6 drvdd drvss cap_cmim w=50u l=50u
-xcdr7 drvdd drvss cap_cmim w=50u l=50u
-xcdr8 drvdd drvss cap_cmim w=50u l=50u
+* THE MACRO'S DECOUPLING (dac_decap, as in dac_top)
+xdc avdd avss dvdd dvss drvdd drvss dac_decap
 
 * REFERENCE
 vrs vrs 0 0.5

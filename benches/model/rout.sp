@@ -1,10 +1,11 @@
 model_rout: one unit and its switch on, output at 150 mV, bias loop closed: Rout and the avdd drop's effect
-* SUPPLIES: each pair through the package, decoupled across the pair at its pins
+* SUPPLIES: each pair through the package, the core grid's decoupling across dvdd/dvss alone
 .include $ROOT/benches/supplies.inc
 vsa sa 0 {vdd}
 xpa sa avdd avss supply_pair
 vsd sd 0 {dvdd}
 xpd sd dvdd dvss supply_pair
+xgd dvdd dvss grid_decap
 
 * REFERENCE
 vrs vrs 0 0.5

@@ -1,11 +1,12 @@
 model_sigma: 256 separate dac_unit instances at the array's full-scale bias, one operating point
-* SUPPLIES: each pair through the package, decoupled across the pair at its pins; the switch
+* SUPPLIES: each pair through the package, the core grid's decoupling across dvdd/dvss alone; the switch
 * gates sit on dvdd and dvss here
 .include $ROOT/benches/supplies.inc
 vsa sa 0 {vdd}
 xpa sa avdd avss supply_pair
 vsd sd 0 {dvdd}
 xpd sd dvdd dvss supply_pair
+xgd dvdd dvss grid_decap
 
 * REFERENCE
 vrs vrs 0 0.5

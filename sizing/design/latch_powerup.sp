@@ -18,6 +18,7 @@ vsa sa 0 pwl(0 0 200n {vdd})
 xpa sa avdd avss supply_pair
 vsd sd 0 pwl(0 0 {tdv} 0 {tdv+200n} {dvdd})
 xpd sd dvdd dvss supply_pair
+xgd dvdd dvss grid_decap
 vsr sr 0 pwl(0 0 {tdrv} 0 {tdrv+200n} {dvdd})
 xpr sr drvdd drvss supply_pair
 vsoc soc 0 {dvdd}

@@ -35,12 +35,17 @@ The datasheet: [docs/datasheet.md](docs/datasheet.md).
   dac_bias:  dac_opamp (own rppd-referenced bias) + dac_ref (8 unit replicas into rppd Rset)
              + dac_casbias (high-swing cascode bias, mirrored from vbp) + MIM decoupling
                                                      outp, outn -> 25 ohm per side (system)
+  dac_decap: the macro's own decoupling: MIM on each pair; on avdd and drvdd, PMOS capacitors
+             through an rppd resistor that damps them against the package
 ```
 
 Ports of the macro (spice/dac_top.sp): avdd avss dvdd dvss drvdd drvss vref clk rst_n d0..d7
 test_en test_idx0..test_idx4 outp outn. drvdd/drvss, the switch drivers' own pair, sits at dvdd's
-level; each pair needs 2 nF + 0.2 ohm of the SoC grid's on-die decoupling across it beside the
-macro (the benches' supply model: package 0.5 ohm + 1 nH on supply and ground, benches/supplies.inc). d is sampled at clk rising and reaches the output after the
+level. Each pair comes through the package (0.5 ohm + 1 nH on supply and on ground); dvdd/dvss,
+the SoC's core grid, needs 2 nF + 0.2 ohm of the grid's decoupling across it beside the macro;
+avdd and drvdd need nothing beyond the package: the macro carries their decoupling
+(spice/dac_decap.sp, docs/design/supplies.md). That is the benches' supply model
+(benches/supplies.inc). d is sampled at clk rising and reaches the output after the
 next clk falling edge (the launching edge); test_en with a 5-bit index steers one segment
 (0..14) or one binary bit (15..18) to outp and the rest to outn.
 

@@ -47,10 +47,11 @@ vref across an rppd resistor; a high-swing cascode bias holds the cascodes.
 ## Electrical characteristics
 
 Every locked row of the specification with its limit and its figure at each corner. The
-whole-converter and bias rows simulate every block as transistors (the decoder as kit cells,
-except in the ramp, where it is its own RTL under d_cosim and the latches' flip-flops are
-XSPICE logic with transistor output stages: docs/notes/sim-cost-step.md) with the array as
-extracted from its layout (capacitance only).
+whole-converter and bias rows simulate every block as transistors, the 19 latches and their
+drivers included, with the array as extracted from its layout (capacitance only); the decoder is
+kit cells, except in the ramp (dnl and agreement), where it is its own RTL under d_cosim, a
+logic simulation of the same SystemVerilog (docs/notes/sim-cost-step.md). Every bench takes its
+supplies as the integration requirements below give them.
 
 <!-- CHARACTERISTICS: written by docs/datasheet.py -->
 | row | limit | tt_1p20V_27C | ss_1p08V_100C | ss_1p08V_0C | ff_1p32V_0C | from |
@@ -93,12 +94,24 @@ Untrimmed, the full scale follows the rppd sheet resistance across corners (5.39
 ## Integration requirements
 
 - **Supplies.** Three pairs, avdd/avss, dvdd/dvss and drvdd/drvss, each 1.08 to 1.32 V;
-  drvdd sits at dvdd's level. Each pair needs 2 nF with at most 0.2 ohm of the SoC grid's
-  on-die decoupling across it beside the macro; the benches put the package (0.5 ohm + 1 nH) on
-  supply and ground of every pair (benches/supplies.inc). An off-die capacitor does not qualify:
-  it brings its own inductance. The drivers' pair may rise before or after dvdd: both orders
-  come out of reset with every group on outn (sizing/design/latch_powerup.sp at tt,
-  docs/design/top.md).
+  drvdd sits at dvdd's level. What the benches model (benches/supplies.inc), and so what the
+  figures above assume:
+  - every supply pin and every ground pin reaches the board through at most 0.5 ohm + 1 nH of
+    package; with 2 nH on every pin the full-scale step settles in 3.70 ns at tt and 4.19 ns at
+    ff 1.32 V 0 C, over the 3 ns limit (make supply-sweep, 2026-12-24, schematic with the
+    extracted array, docs/design/supply_sweep.md);
+  - dvdd/dvss is the SoC's core grid and needs 2 nF with at most 0.2 ohm of its on-die
+    decoupling across it beside the macro; with 1 nF and 0.5 nF every figure of the sweep stays
+    met (dvdd's droop grows from 14.4 to 23.0 mV at tt);
+  - avdd/avss and drvdd/drvss need nothing beyond the package: the macro carries their
+    decoupling (spice/dac_decap.sp: 375 pF and 750 pF of PMOS capacitor, each through a
+    1.43 ohm rppd resistor that damps it against the package, with 7.4 and 29.6 pF of MIM; and
+    15 pF of MIM on dvdd). That decoupling takes 92,100 um2 of MOS capacitor with 35,000 um2
+    of MIM above it, about 0.092 mm2 of die (not drawn yet; docs/design/supplies.md), and the
+    PMOS capacitors leak 7.1 uA at tt (sizing/design/decap_cap.sp).
+  The drivers' pair may rise before or after dvdd: the start-up bench runs both orders with the
+  19 latches, their output stages on drvdd, and settles within 1% of the operating point's
+  current in both (the startup row).
 - **vref.** 0.5 V, from a source of about 1 kohm (the benches' source); the full scale follows
   vref in proportion.
 - **Clock.** 200 MHz, driven through 50 ohm with 50 ps edges in the benches; the clk pin is one
@@ -114,15 +127,15 @@ Untrimmed, the full scale follows the rppd sheet resistance across corners (5.39
   high (docs/notes/test-reading-tail.md); the benches hold codes 255 and 0 four cycles.
   The production test (prodtest/) takes the 19 readings, code 0 and code 255, corrects each
   reading to its code's output voltage with the unit's Rout and gives INL and DNL of outp.
-- **Minimum clock.** The latches are dynamic (TSPC): their storage nodes leak with the clock
-  slow or stopped. At ff, 1.32 V, 100 C, the fastest leakage (make min-clock, schematic latches
-  with the extracted array, 2026-12-23, docs/design/min_clock.md), every test-mode reading stays
-  within 0.1 LSB of its 200 MHz value with the clock slowed to a 5 us period (0.2 MHz, 50% duty;
-  at 6 us seg0 is lost), stopped low for at least 5 us (the whole run), and stopped high for up
-  to 2.8 us; past that every latch's low output floats up and the groups turn off on both sides,
-  and 200 ns of 200 MHz clock after the stop do not bring the readings back (the current loop
-  needs microseconds). Read with the clock running at 0.2 MHz or faster, never stopped high.
-  The locked corners and other duty cycles were not run.
+- **Minimum clock.** The latches' flip-flops are TSPC with keepers on their outputs
+  (spice/dac_latch.sp), so they hold with the clock slow or stopped. At ff, 1.32 V, 100 C (the
+  fastest leakage) and at ss, 1.08 V, 0 C (where a keeper fights hardest), every test-mode
+  reading stays within 0.0012 LSB of its 200 MHz value with the clock stopped high or low for
+  20 us, and at ff 1.32 V 100 C with the clock slowed to a 6 us period (0.167 MHz, 50% duty);
+  the readings after a stop equal those of the running clock from the first launching edge
+  (make min-clock, 2026-12-24, schematic latches with the extracted array,
+  docs/design/min_clock.md). 20 us and 6 us are the longest the runs tried, not limits found.
+  The other locked corners, other duty cycles and longer stops were not run.
 
 ## vref absent or late
 

@@ -43,7 +43,7 @@ within the solver's tolerance and shows only that the bias point was found) and 
 
 ## Figures
 
-<!-- CROSSINGS: written by sizing/crossings.py (make crossings-doc) -->
+<!-- CROSSINGS: written by sizing/crossings.py -->
 | case | bench | row | figure | value | limit | signoff's status | from | run |
 |---|---|---|---|---|---|---|---|---|
 | ss_1p08V_0C | loop | phase_margin | loop.pm_deg | 78.54 | >= 55 deg | met on the schematic | schematic | build/crossings/ss_1p08V_0C/loop, 2026-12-23T17:36:41Z to 2026-12-23T17:37:01Z |

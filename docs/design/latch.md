@@ -22,6 +22,14 @@
   switch on always falls first: gp and gn cross **low** (both switches on, never both off).
 - Driver: fixed inverter, two pre-drivers (fanout 4) and the output stage; the last three are
   m={wt}, so the flip-flop and the fixed inverter see nearly the same load at every weight.
+- Static hold (design review G2; docs/notes/latch-stopped-clock-hold.md): each flip-flop output
+  (q_p, q_n) has a weak inverter back from the fixed inverter's output (a_1, b_1: XMP15/16,
+  XMN15/16), and each stage-2 node (p_y, n_y) a weak pull-up from the flip-flop output
+  (XMP17, XMN17). With the clock stopped high (ck low) stage 3's pull-down is cut off and the
+  flip-flop output is held by its keeper; with it stopped low (ck high) stage 3 is a static
+  inverter of stage 2, whose high node is held by its pull-up and whose low node is driven
+  through the evaluate stack. The keepers sit before the stages that scale with m={wt}, so they
+  add a delay that is the same at every weight; with unchanged data no keeper switches.
 - Supplies: the output stages (XMA7/8, XMB7/8, and the gate wire estimates) sit on drvdd/drvss,
   a pair of their own at dvdd's level (design review D3, D8); the clock gate, the flip-flops, the
   fixed inverters and the pre-drivers on dvdd/dvss. The pre-driver swings dvss..dvdd into an output
@@ -34,24 +42,51 @@
 
 | stage | rule | source |
 |---|---|---|
-| output stage, per weight | load-dependent fall 30 ps into the switch gate x 1.5 + wire | switch gate from the pmos table: gm/ID 12, one LSB, L = first swept length within 30 mV of the 1 um abs(Vth) (0.35 um, 10.0 um wide, 21.5 fF); delay slope from the unit stage |
+| output stage, per weight | load-dependent fall 30 ps into the switch gate x 1.5 + wire: 39.4 fF | one dac_switch gate as sizing/size_array.py sizes it (11.6 / 0.3 um, ng 2, gm/ID 13.5 at ss 0 C): 1.69 fF/um from the pmos table, 19.6 fF, x 1.5 = 29.4 fF, + 10 fF of wire; delay slope from the unit stage |
 | pre-drivers, per weight | fanout 4, equal edges (PMOS/NMOS = ratio of the unit stage's slopes) | gm/ID tables (Cgg per um at abs(Vgs) = dvdd, L 0.13 um) |
 | fixed inverter | its delay moves by 8 ps from weight 1 to 16 | delay table slope |
 | flip-flop stages | 20 ps load-dependent (stage 2 evaluate: 10 ps), stacks 2x | delay table slope, node capacitance 1.5x its gates |
+| keepers | minimum width; the shortest swept L whose on-current is at most 10% of the stage that overrides it (stage 3's pull-down stack, its pull-up, stage 2's evaluate stack) | on-current at abs(Vgs) = dvdd, abs(Vds) 0.6 V from the gm/ID tables at ss 0 C: 0.15 / 0.13 um PMOS (9%), 0.15 / 2 um NMOS (8%), 0.15 / 0.18 um PMOS (8%) |
 
-The switch gate estimate (21.5 fF x 1.5 per unit) is below the plan's 30 pF per full-scale step
-(about 59 fF per unit gate): the table gives the smaller figure, and the table wins. The
-dac_switch now in the project (11.6 um / 0.3 um per unit, ng 2) has the same gate area as the
-table estimate (3.5 um2); the design decks simulate the real dac_switch.
+The first cut sized the output stage for a switch estimated from the table (gm/ID 12, 10.02 /
+0.35 um, 21.5 fF x 1.5 + wire = 42.2 fF per weight). The rule now reads the dac_switch that
+sizing/size_array.py sizes (11.6 / 0.3 um, ng 2, at its own gm/ID of 13.5): 39.4 fF per weight,
+and every width of the latch follows from it through the chain above, 7 to 11% narrower than
+the first cut (output stage 3.55 / 4.58 um per weight, fixed inverter 1.96 / 3.80 um, clock gate
+1.80 / 1.85 um). Both are below the plan's 30 pF per full-scale step (about 59 fF per unit gate):
+the table gives the smaller figure, and the table wins. The design decks simulate the real
+dac_switch.
 
 ## Measured (design decks; all at dvdd of the corner)
 
-The decks below tie drvdd/drvss to dvdd/dvss (one pair); their figures predate the split.
+The decks below tie drvdd/drvss to dvdd/dvss (one pair).
 
 `sizing/design/latch_tran.sp`: five latches (wt 1, 2, 4, 8, 16) on one clock net from a kit
 sg13g2_buf_4, each driving its dac_switch; cs fed by wt x 23.53 uA with 15 fF per unit; outputs
 at 0.1 V. Times from the latch clk pin falling 50%. Six launching edges: four transitions, two
 with unchanged data.
+
+Runs of 2026-12-24, `python3 sizing/sim.py sizing/design/latch_tran.sp --corner NAME`, schematic,
+before the keepers (the first cut's sizes) and after (keepers and the sizes from the dac_switch
+gate):
+
+| corner | latch | gp/gn crossing after clk (wt 1 .. 16) | skew across weights | crossing voltage | on-going gate at dvdd/2 | off-going gate at dvdd/2 | cs lift | unchanged data, gp/gn peak-to-peak | five latches from dvdd |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1p20V_27C | first cut | 309 .. 341 ps | 29 ps | 15 .. 28 mV | 276 .. 308 ps | 338 .. 368 ps | 31 mV | < 2 uV | 0.267 mA |
+| tt_1p20V_27C | keepers | 332 .. 362 ps | 29 ps | 12 .. 17 mV | 293 .. 326 ps | 364 .. 391 ps | 33 mV | < 2 uV | 0.255 mA |
+| ss_1p08V_0C | first cut | 492 .. 540 ps | 45 ps | 10 .. 19 mV | 441 .. 490 ps | 532 .. 576 ps | 39 mV | < 2 uV | 0.236 mA |
+| ss_1p08V_0C | keepers | 528 .. 573 ps | 45 ps | 8 .. 12 mV | 467 .. 518 ps | 572 .. 611 ps | 42 mV | < 2 uV | 0.224 mA |
+
+The keepers add 22 ps at tt and 34 ps at ss 0 C to every weight alike (skew 29.0 and 44.6 ps,
+against 29.2 and 44.6 before); the gates still cross low (both switches on), rising and falling
+data differ by at most 1 ps (4 ps before), and unchanged data moves no gate. A run with the
+keepers on the first cut's sizes (a copy of the netlist, not kept) gave 326 .. 356 ps at tt and
+517 .. 563 ps at ss 0 C with the same skew: the keepers make about 15 and 23 ps of it, the
+narrower sizes the rest (the fixed wire and keeper loads weigh more on them). Latch and clock
+buffer at tt: 89 + 362 = 451 ps, within the 0.5 ns budget.
+
+The first cut at all four corners (the same deck, before the drivers' supply split; the tt and
+ss 0 C rows rerun on 2026-12-24 gave the same figures):
 
 | corner | gp/gn crossing after clk (wt 1 .. 16) | skew across weights | crossing voltage | on-going gate at dvdd/2 | off-going gate at dvdd/2 | cs lift | unchanged data, gp/gn peak-to-peak |
 |---|---|---|---|---|---|---|---|
@@ -60,17 +95,30 @@ with unchanged data.
 | ss_1p08V_100C | 489 .. 538 ps | 44 ps | 15 .. 32 mV | 442 .. 490 ps | 531 .. 576 ps | 38 mV | < 2 uV |
 | ff_1p32V_0C | 209 .. 232 ps | 21 ps | 25 .. 48 mV | 188 .. 210 ps | 229 .. 251 ps | 23 mV | < 3 uV |
 
-Limits met in these decks: skew <= 80 ps at every corner; cs lift <= 100 mV at ss_1p08V_0C (R3)
-and at the other corners; no output movement on unchanged data. Rising and falling data
-differ by at most 4 ps.
+Limits met in these decks: skew <= 80 ps at every corner run; cs lift <= 100 mV at ss_1p08V_0C (R3)
+and at the other corners; no output movement on unchanged data. The latch with keepers was not
+run in this deck at ss_1p08V_100C and ff_1p32V_0C.
+
+`sizing/design/latch_hold.sp`: six latches of weight 1 with the clock stopped for 20 us, high
+(d held at 0 and at 1, and d changed after the rising edge that stops the clock, both ways) and
+low (d held at 0 and at 1), then 4 cycles at 200 MHz. Runs of 2026-12-24 with the keepers:
+
+| corner | gp/gn at the stop's end | unchanged data after the restart, gp/gn peak-to-peak | changed data | run time |
+|---|---|---|---|---|
+| ss_1p08V_0C | every one within 3 nV of its rail (hold_wrong = 0) | < 3 uV | held through the stop, new state launched on the first falling edge (new_wrong = 0) | 119 s |
+| ss_1p08V_100C | every one within 0.2 uV of its rail (hold_wrong = 0) | < 3 uV | as at ss 0 C (new_wrong = 0) | 102 s |
+
+The corner of the fastest leakage, ff 1.32 V 100 C, is not a locked corner and sizing/sim.py does
+not run it; the converter's own runs there are in docs/design/min_clock.md.
 
 `sizing/design/latch_op.sp`: eight latches (wt 1 and 16, d and clk at 0 and at dvdd) with rst_n
-low: `op_midrail = 0`, `op_wrong = 0` at all four corners; every node of every latch is within
-1 mV of its rail (the clock gate's stack node, left to leakage in an earlier cut, sat at up to
+low: `op_midrail = 0`, `op_wrong = 0` at all four corners (with the keepers: runs of 2026-12-24,
+every node within 3 uV of its rail); every node of every latch is within 1 mV of its rail (the clock gate's stack node, left to leakage in an earlier cut, sat at up to
 4.8% of dvdd at ss_1p08V_100C and now has its own reset device, XMC5).
 
-Power, tt (latch_tran.sp, and a copy of it with d held at 0, run once and not kept, before the
-clock gate's reset device XMC5 was added): the five latches draw 24.5 uA from
+Power of the first cut, tt (latch_tran.sp, and a copy of it with d held at 0, run once and not kept, before the
+clock gate's reset device XMC5 was added; with the keepers and the narrower sizes the deck's five
+latches draw 0.255 mA, against 0.267 mA): the five latches draw 24.5 uA from
 dvdd with the clock alone (5.9 uW a latch) and 0.267 mA with two transitions of 31 units in
 20 ns, i.e. 94 fJ per unit of weight switched (driver, switch gates and wire). Pseudo-random
 codes switch about 93 units a cycle (5.3 segments of 16 and half the binary weight), so at
@@ -82,7 +130,8 @@ five-latch deck, not a run of the converter.
 
 `sizing/delay.py` writes `build/tables/<corner>/delay.csv` (kit sg13g2_inv_1..16 and
 sg13g2_buf_1..16, and the 1 um unit drive stage, against 2 to 500 fF, each driven by a kit
-inverter). Clock load estimate: 19 latch clk inputs at 2.2 fF (the clock gate's two devices),
+inverter). Clock load estimate (first cut): 19 latch clk inputs at 2.2 fF (the clock gate's two devices; 1.9 fF with
+the sizes from the dac_switch gate),
 19 decoder flip-flops sg13g2_dfrbpq_1 at 2.8 fF (typical Liberty), about 400 um of clock wire
 at 0.2 fF/um: about 175 fF, taken as 200 fF.
 
@@ -92,10 +141,10 @@ flip-flops. From the table at 200 fF, clk pin to latch clk (falling, the launchi
 
 | corner | sg13g2_buf_16 at 200 fF | + latch to crossing (wt 1 .. 16) | total |
 |---|---|---|---|
-| tt_1p20V_27C | 89 ps | 309 .. 341 ps | 398 .. 430 ps |
-| ss_1p08V_0C | 144 ps | 492 .. 540 ps | 636 .. 684 ps |
-| ss_1p08V_100C | 145 ps | 489 .. 538 ps | 634 .. 683 ps |
-| ff_1p32V_0C | 59 ps | 209 .. 232 ps | 268 .. 291 ps |
+| tt_1p20V_27C | 89 ps | 332 .. 362 ps (first cut 309 .. 341) | 421 .. 451 ps |
+| ss_1p08V_0C | 144 ps | 528 .. 573 ps (first cut 492 .. 540) | 672 .. 717 ps |
+| ss_1p08V_100C | 145 ps | first cut 489 .. 538 ps | 634 .. 683 ps (first cut) |
+| ff_1p32V_0C | 59 ps | first cut 209 .. 232 ps | 268 .. 291 ps (first cut) |
 
 Within the 0.5 ns budget (clock buffer + latch + driver) at typical. A sg13g2_buf_8 would add
 about 30 ps at tt (116 ps at 200 fF). The decoder samples on clk rising and the latches on clk
@@ -103,7 +152,8 @@ falling, so the decoder's clock-to-output delay has half a cycle (2.5 ns) to the
 
 ## Not done yet
 
-- The 20 ns after reset release and the slow-clock leakage (R8) are not simulated here.
+- The 20 ns after reset release is not simulated here; the slow and stopped clock (R8, G2) is,
+  on the whole converter, in docs/design/min_clock.md.
 - The wire estimate (10 fF) and the decoder branch of the clock net are estimates, not
   extraction. The clock net itself was not simulated with the buf_16 at full load: the table
   figures above are the cell at a lumped 200 fF.

@@ -10,8 +10,8 @@ pre-layout junction areas, estimated wire loads), from `signoff sim` runs named 
 - The decoder (kit cells, `build/decoder/dac_decoder.sp`) registers d on clk rising; 19
   dac_latch launch its outputs on clk falling: 15 segments of weight 16 and 4 binary bits of
   weight 1, 2, 4, 8 (the latch's driver and the switch scale with the parameter wt). Each latch
-  and its switch are one dac_slice (spice/dac_slice.sp); the ramp alone includes
-  benches/slice_logic.inc in its place (docs/notes/sim-cost-step.md).
+  and its switch are one dac_slice (spice/dac_slice.sp), in every bench, the ramp included (its
+  flip-flops were XSPICE logic there until design review G3: docs/notes/sim-cost-step.md).
 - The clk pin drives one sg13g2_buf_2 (1.6 um of gate), which drives one sg13g2_buf_16 onto one
   clock net to the 19 latches and the decoder's 19 flip-flops (~175 fF with wire; 89 ps at
   200 fF in the delay table at tt). Each data pin drives one dac_din (spice/dac_din.sp: a
@@ -34,8 +34,9 @@ pre-layout junction areas, estimated wire loads), from `signoff sim` runs named 
   is tied to avss by a 10 ohm rppd (XRgt), as the substrate would tie them: without it the switch
   gates' capacitance to cs and avdd and the two packages' inductance rang at ~2 GHz after every
   full-scale step (docs/notes/top-chip-ring.md). drvss has no tie to dvss.
-- Decoupling (kit MIM, 3.7 pF each): 15 pF on dvdd, 7.4 pF on avdd, 29.6 pF on drvdd, beside
-  dac_bias's 20 pF on vbp and on vbc.
+- Decoupling: spice/dac_decap.sp (docs/design/supplies.md): dvdd 15 pF of MIM; avdd 7.4 pF of
+  MIM and 375 pF of PMOS through 1.43 ohm; drvdd 29.6 pF of MIM and 750 pF of PMOS through
+  1.43 ohm; beside dac_bias's 20 pF on vbp and on vbc.
 
 ## Harness (benches/harness.inc)
 
@@ -43,11 +44,11 @@ benches/harness.inc is benches/board.inc (supplies, reference, data and reset bu
 the 200 MHz clock and the macro, test pins low; the minimum-clock benches put their own clock and
 test pins on the same board (benches/min_clock.inc, docs/design/min_clock.md).
 
-Every supply pair (avdd/avss, dvdd/dvss, drvdd/drvss) alike (benches/supplies.inc, also used by
-the rout, loop, startup and array benches): supply and ground each through 0.5 ohm + 1 nH of
-package, and 2 nF + 0.2 ohm across the pair at the pins, which stands for the SoC grid's on-die
-decoupling beside the macro and which the datasheet states as the integration requirement
-(design review D2, D7). The loads, clock, data and vref return to the board ground (node 0).
+Every supply pair (avdd/avss, dvdd/dvss, drvdd/drvss) through the package (benches/supplies.inc,
+also used by the rout, loop, startup and array benches and the model's block decks): supply and
+ground each through 0.5 ohm + 1 nH; across dvdd/dvss alone 2 nF + 0.2 ohm at the pins, the SoC's
+core grid; avdd and drvdd have the macro's own decoupling alone (design review D2, D7, G1;
+docs/design/supplies.md). The datasheet states this as the integration requirement. The loads, clock, data and vref return to the board ground (node 0).
 clk from 50 ohm with 50 ps edges; d and rst_n
 through kit sg13g2_buf_2 on the system's own logic supply, changing at clk falling; vref 0.5 V
 through 1 kohm; outputs through 0 V ammeters into 25 ohm (the step bench adds 2 pF per side).
@@ -80,7 +81,11 @@ no measured code launches within 20 ns of the release.
 - power: the mean of v x i of the avdd, dvdd and vref sources over the 200 ns of seeded
   pseudo-random codes (ngspice meas in the deck).
 
-## Supplies, held-code feedthrough and settling (schematic)
+## Supplies, held-code feedthrough and settling (schematic, earlier supply model)
+
+The runs of this section had 2 nF + 0.2 ohm of ideal decoupling across every pair at the pins
+and the MIM-only decoupling; with the present supply model and dac_decap.sp see
+docs/design/supplies.md, docs/design/supply_sweep.md and the CI run in README.md.
 
 `signoff sim signoff/dac.toml step --corner C -j 1 --samples 0 --out build/supplies/step_C`, one
 corner at a time, with the supply model above, the drivers' pair and the input cells; schematic

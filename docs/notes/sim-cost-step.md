@@ -77,6 +77,12 @@ its edges, its supply current and its part in settle, glitch, power and convert 
 KLU (`option klu` in every transient deck) solves the same matrix: the readings at the read
 times moved by 1 nA (0.00002 LSB) against SPARSE on the same deck.
 
+**Since withdrawn (design review G3).** On the same seeds at tt the transistor latches gave the
+ramp's DNL 0.049 and 0.065 LSB against 0.082 and 0.056 with the XSPICE stand-in: the stand-in
+moved the headline figure by up to 0.033 LSB. benches/slice_logic.inc is gone; the ramp includes
+spice/dac_slice.sp like every other bench, with the decoder still as d_cosim of its own RTL, at
+about twice the XSPICE ramp's cost (README.md, simulation cost).
+
 Not kept: the decoder's outputs wired to the slices as digital nodes, without bridges (85.2 s
 against 84.2 s); a 1 ns maximum step (83.1 s; 1.6% of the steps reach 500 ps); the logic
 bridges' edges at 60 ps for 30 ps (64.1 s). About 34 time points a simulated ns sit at the clock
