@@ -13,7 +13,7 @@ save clk outp outn vmp#branch vmn#branch
 option method=gear
 set xtrtol=7
 option klu
-option reltol=2e-3
+option reltol=1e-3
 tran 50p $&tstop 0 500p
 let clkpin = v(clk)
 let ip = i(vmp)

@@ -1,8 +1,8 @@
 Design review table
 ===================
 
-Each finding of the plan's review (R1 to R13), of its second reading (C1 to C3) and of the review
-of the first circuit (D1 to D11), with its failing case, its severity, the fix or the reason for
+Each finding of the plan's review (R1 to R13), of its second reading (C1 to C3), of the review
+of the first circuit (D1 to D11) and of the review of the signed 8-bit (G1 to G7), with its failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. Figures name their run and whether they come from the
 schematic, an extracted layout or the model; open items stand in signoff/pending.
 
@@ -54,7 +54,7 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
      - leakage garbles slow-clock test readings
      - medium
      - met
-     - make min-clock (benches/min_clock_*.sp, measure/min_clock.py, tests/test_min_clock.py) at ff, 1.32 V, 100 C, 2026-12-23, schematic latches with the extracted array: every test-mode reading within 0.1 LSB with the clock slowed to a 5 us period (min_clock_mhz 0.2), stopped low for the whole 5 us run, stopped high for 2,797 ns (docs/design/min_clock.md); the datasheet states it
+     - make min-clock (benches/min_clock_*.sp, measure/min_clock.py, tests/test_min_clock.py), 2026-12-24, schematic latches with the extracted array: with the latch's keepers (G2) every test-mode reading within 0.0012 LSB with the clock slowed to a 6 us period at ff, 1.32 V, 100 C and stopped high or low for 20 us there and at ss, 1.08 V, 0 C (docs/design/min_clock.md; the first cut held a high stop 2,797 ns); the datasheet states it
    * - R9
      - test readings and full scale at different output voltages
      - medium
@@ -84,7 +84,7 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
      - minimum clock found at the slow corner, where dynamic latches leak least
      - medium
      - fixed
-     - the minimum-clock bench runs at ff, 1.32 V, 100 C, both data values (test index 0: one latch holds 1, eighteen hold 0), clock slowed and stopped high and low (make min-clock, docs/design/min_clock.md; see R8)
+     - the minimum-clock bench runs at ff, 1.32 V, 100 C (and its stops at ss, 1.08 V, 0 C), both data values (test index 0: one latch holds 1, eighteen hold 0), clock slowed and stopped high and low (make min-clock, docs/design/min_clock.md; see R8)
    * - C2
      - step bench too short to see a bias kick
      - medium
@@ -150,3 +150,38 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
      - medium
      - the ramp reads the 19 test-mode readings, code 0 and code 255 (each held four cycles) before its codes; its post builds the model's INL from them with the switching order and weights read from spice/dac_top.sp and spice/dac_array.sp and the unit Rout of the model's block deck at the run's corner and seed (measure/agreement.py), and prints beside it the production test's INL and DNL of outp and the spread of the 15 segment readings against the block deck's unit sigma / 4; the model bench takes its own sigma, Rout and glitch from block decks at the corner and seed
      - tests/test_agreement.py (a segment and a bit error seen alike by readings and ramp agree; swapped readings do not; the Rout correction; a ramp without its readings fails); signoff sim ramp at tt, three seeds, extracted array, 2026-12-24: inl_diff_lsb 0.0190 / 0.0194 / 0.0188 (limit 0.15), segment spread 0.195 / 0.154 / 0.118% against 0.146 / 0.146 / 0.152% from the block deck; CI run of 64ac4c1 (README.md): 0.017 to 0.023 LSB at all nine ramp runs
+   * - G1
+     - The supply plan needs decoupling that no SoC gives: with the package and the macro's MIM alone on avdd and drvdd, the step settled in 11 to 12 ns
+     - high
+     - benches/supplies.inc: every pair through the package (0.5 ohm + 1 nH on supply and ground), 2 nF + 0.2 ohm across dvdd/dvss alone (the core grid); spice/dac_decap.sp: avdd 375 pF and drvdd 750 pF of PMOS capacitor, each through a 1.43 ohm rppd that damps it against the package, beside 7.4 / 29.6 / 15 pF of MIM (0.092 mm2; sizing/size_decap.py, sizing/design/decap_cap.sp); the step bench prints the droop across each pair and each ground's motion against the board; the datasheet states the requirements as the benches model them. Gate swing and the cs wiring's avdd coupling left as they are (settle met)
+     - step bench with the MIM alone: 12.38 ns at tt; trials A to G and the final deck at four corners (docs/design/supplies.md); make supply-sweep, 2026-12-24 (docs/design/supply_sweep.md): settle 2.13 to 2.51 ns with the core grid at 0.5, 1 and 2 nF at tt and ff 0 C, 3.70 / 4.19 ns with 2 nH of package (the datasheet requires at most 1 nH); CI run (README.md): @@G1CI@@; droop and ground motion stay open (signoff/pending supply-droop, ground-step)
+   * - G2
+     - The latches lose their state when the clock stops high (2.8 us at ff 1.32 V 100 C)
+     - high
+     - keepers on each flip-flop output (a weak inverter back from the fixed inverter) and a weak pull-up on each stage-2 node, before the stages that scale with the weight, each at most 10% of the stage it fights (sizing/size_latch.py); docs/notes/latch-stopped-clock-hold.md
+     - make min-clock, 2026-12-24, schematic latches with the extracted array (docs/design/min_clock.md): at ff 1.32 V 100 C and ss 1.08 V 0 C, stopped high and low for 20 us, every reading within 0.0012 LSB, readings after the stop as with the running clock from the first launching edge; slowed clock held to a 6 us period; sizing/design/latch_tran.sp at four corners: the keepers add the same delay at every weight (skew 20 to 45 ps, unchanged), sizing/design/latch_hold.sp at ss 0 C and 100 C; tests/test_min_clock.py; glitch and settle met in the CI run (README.md)
+   * - G3
+     - The headline DNL is not on transistors: the XSPICE stand-in moved it by up to 0.033 LSB
+     - high
+     - the ramp includes spice/dac_slice.sp (transistor latches and drivers), the decoder still as d_cosim of its RTL; benches/slice_logic.inc removed; the agreement shares the dnl row's eight runs (lock)
+     - signoff sim ramp at tt, two seeds, 2026-12-24: dnl 0.034 / 0.070 LSB, agreement 0.011 / 0.012 LSB, 27 minutes each (two runs, seven others beside them for half of it); CI run (README.md): @@G3CI@@
+   * - G4
+     - The decoder's timing rows use the wrong edges
+     - high
+     - not built yet: the flow's constraints against clk falling come with the decoder parameterised for the 10-bit version
+     - open (signoff/pending g4-decoder-edges)
+   * - G5
+     - Start-up is judged against wherever the loop ends; drvdd before dvdd never runs
+     - high
+     - benches/startup.sp carries the 19 latches and switches with their output stages on drvdd, rst_n from the board and the clock stopped, solves the operating point (reset, vref present) and fails unless outp + outn ends within 1% of it, in both power-up orders (drvdd before and after dvdd; settle_us is the worse); it prints the current with vref absent before vref arrives, and the operating point with vref absent; docs/notes/startup-vref-absent.md
+     - sizing/design/bias_startup_check.sp with tests/test_startup_check.py (known answers for the settling, the worse order, 2% off the operating point gives no figure, a missing ammeter fails); CI run (README.md): @@G5CI@@
+   * - G6
+     - Labels: inl_model and sfdr named "schematic"; dac_latch names a 10.02/0.35 um switch gate
+     - low
+     - docs/results.py names the model bench's figures "model"; dac_latch's output stages are sized from the dac_switch that sizing/size_array.py sizes (11.6/0.3 um, ng 2) and say so; dac_din's fan-out comment corrected
+     - tests/test_results.py (a model figure is labelled model); sizing/size.py --check in tests/test_generated.py (every netlist size equals its sizing script's)
+   * - G7
+     - CI's size: the sign-off pinned to 2 cores took 96 minutes
+     - medium
+     - CI planned for 8 cores, at most 75 minutes there; the README gives the sum of run times, the wall time and the 2-core projection; long characterisation (make min-clock, make supply-sweep, make crossings, make mismatch) outside CI with recorded results
+     - CI run (README.md): @@G7CI@@; ci-time stays pending while over 30 minutes

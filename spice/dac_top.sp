@@ -21,7 +21,7 @@ Xbrst rstb rst_n dvdd dvss sg13g2_buf_2    ; reset fan-out to 19 latches and the
 XCwclk clkb dvss cparasitic c=60f          ; estimate: ~300 um of clock wire at 0.2 fF/um
 XCwrst rstb dvss cparasitic c=60f          ; estimate: ~300 um of reset wire at 0.2 fF/um
 
-* DATA INPUTS: 0.45 um of gate on each pin (dac_din), not the decoder's fan-out of up to 8 cells, for the same reason
+* DATA INPUTS: 0.45 um of gate on each pin (dac_din), not the decoder's fan-out of up to 7 cells, for the same reason
 Xbd0 d0i d0 dvdd dvss dac_din
 Xbd1 d1i d1 dvdd dvss dac_din
 Xbd2 d2i d2 dvdd dvss dac_din

@@ -141,8 +141,9 @@ $PYTHON_EXE, Magic, signoff) and works with an empty HOME. `make check` draws th
 (`make check-layout`), then `signoff run` on each configuration in signoff/, then prints
 signoff/pending. Outside CI: `make mismatch` (array bench, 30 seeds at tt and ss 0 C,
 docs/design/mismatch.md), `make crossings` (each block's shortest bench at the crossing
-corners, docs/design/crossings.md) and `make min-clock` (test-mode readings with the clock
-slowed and stopped, docs/design/min_clock.md); while working, `make logic`, `make model` and
+corners, docs/design/crossings.md), `make min-clock` (test-mode readings with the clock
+slowed and stopped, docs/design/min_clock.md) and `make supply-sweep` (step and glitch with the
+core grid's decoupling and the package varied, docs/design/supply_sweep.md); while working, `make logic`, `make model` and
 `make decoder-flow` run one bench each.
 
 ## Sign-off

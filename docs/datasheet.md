@@ -80,14 +80,14 @@ Run: bash .ci/run on a clean clone of 64ac4c1, 2026-12-24 (README.md). Each cell
 <!-- /CHARACTERISTICS -->
 
 Further figures of the same run (step bench, schematic with the extracted array): held-code
-clock feedthrough 0.068 / 0.049 / 0.054 / 0.089 LSB at tt / ss 100 C / ss 0 C / ff 0 C; the
-data pins' kick on a held code 0.150 / 0.097 / 0.107 / 0.221 LSB; droop across each supply pair
-at its pins after a full-scale step, dvdd 15.7 / 10.1 / 10.2 / 23.6 mV, avdd 6.3 / 5.8 / 6.3 /
-6.7 mV, drvdd 21.2 / 10.5 / 10.0 / 38.7 mV; the ground pins move up to 0.46 V from the board
-ground for under one cycle after a full-scale step (signoff/pending `ground-step`). From the
-ramp bench's test-mode readings at its nine runs: the model's INL from them against the ramp's
-INL within 0.017 to 0.023 LSB (the agreement row), and the production test's INL of outp beside
-the ramp's own. Full scale with mismatch, 30 seeds (make mismatch, extracted array,
+clock feedthrough 0.067 / 0.048 / 0.052 / 0.084 LSB at tt / ss 100 C / ss 0 C / ff 0 C; the
+data pins' kick on a held code 0.144 / 0.095 / 0.104 / 0.208 LSB; droop across each supply pair
+at its pins after a full-scale step, dvdd 14.4 / 9.3 / 9.4 / 21.4 mV, avdd 38.2 / 34.4 / 37.4 /
+36.7 mV, drvdd 80.7 / 49.7 / 48.1 / 131.0 mV (signoff/pending `supply-droop`); the ground pins
+move up to 0.48 V from the board ground for under one cycle after a full-scale step
+(signoff/pending `ground-step`). From the ramp bench's test-mode readings at its eight runs: the
+model's INL from them against the ramp's INL within @@AGR@@ LSB (the agreement row), and the
+production test's INL of outp beside the ramp's own. Full scale with mismatch, 30 seeds (make mismatch, extracted array,
 docs/design/mismatch.md): tt mean 5.992 mA, 3 sigma 5.921 to 6.063 mA; ss 0 C 5.471 mA.
 Untrimmed, the full scale follows the rppd sheet resistance across corners (5.39 to 6.70 mA).
 
@@ -137,15 +137,18 @@ Untrimmed, the full scale follows the rppd sheet resistance across corners (5.39
   docs/design/min_clock.md). 20 us and 6 us are the longest the runs tried, not limits found.
   The other locked corners, other duty cycles and longer stops were not run.
 
-## vref absent or late
+## Start-up, vref absent or late
 
-Start-up bench (benches/startup.sp: supplies from 0 in 1 us, every node at 0, schematic blocks
-with the extracted array, the CI run named in the table above): the array current settles to 1% in 1.96 / 3.41 / 2.93
-/ 1.54 us at tt / ss 100 C / ss 0 C / ff 0 C with vref rising with the supplies, and in 2.81 /
-4.45 / 3.24 / 2.11 us counted from vref's start when vref comes 5 us late. With vref absent the
-loop does not turn the array off: the op-amp's input pair works only once its feedback node has
-risen about one Vgs, so the array carries part of full scale (2.05 mA at tt with the first-cut
-sizes, docs/design/bias.md; not measured again with the present sizes).
+Start-up bench (benches/startup.sp: every pair from 0 in 1 us through the package, every node at
+0, the 19 latches with rst_n low until 1 us after the last pair, the clock stopped; schematic
+blocks with the extracted array; the CI run named in the table above; docs/design/bias.md): the
+array current (outp + outn) enters and stays within 1% of the same circuit's operating point in
+2.24 / 3.42 / 3.00 / 2.07 us at tt / ss 100 C / ss 0 C / ff 0 C with drvdd rising before dvdd,
+and in 1.90 / 3.41 / 3.00 / 1.54 us with drvdd after dvdd; in 2.81 / 4.45 / 3.24 / 2.11 us
+counted from vref's start when vref comes 5 us late. With vref absent the loop does not turn the
+array off at once: 5 us after the supplies it still carries 1.96 / 1.75 / 2.28 / 1.89 mA
+(outp + outn, every group on outn in reset), falling by 0.12 to 0.21 mA a microsecond, towards
+the operating point with vref at 0, 0.057 / 0.051 / 0.085 / 0.077 mA.
 
 ## Output noise (estimate)
 

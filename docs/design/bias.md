@@ -165,26 +165,49 @@ known gain (run at tt): DC 100 with poles at 1 kHz, 200 kHz and 2 MHz gives ugf 
 the same loop at a DC gain of 0.5 prints no ugf_mhz or pm_deg; with the sign swapped (positive
 feedback) it prints no figure. The copy must be kept equal to the bench's.
 
-## Start-up (benches/startup.sp: supplies from 0 in 1 us, every node at 0, package model)
+## Start-up (benches/startup.sp: every pair from 0 in 1 us through the package, every node at 0)
 
-`signoff sim signoff/dac.toml startup --corner NAME`, schematic:
+The deck (design review G5) carries the bias chain, the array, the 19 latches with their
+switches (dac_slice, output stages on drvdd) and the spare, the clock and reset buffers of
+dac_top, the macro's decoupling (dac_decap) and 25 ohm per side; rst_n comes from a 50 ohm
+source on the board, low through the ramps and released 1 us after the last pair is up; the
+clock pin is held low, and the decoder's outputs (as in reset) are low. It first solves the
+operating point with every source at its final value (reset, vref present) and refuses a figure
+unless the op-amp's input sits within 5 mV of vref there. Then three transients:
 
-| corner | settle_us (vref with the supplies) | late_settle_us (vref from 5 us, counted from its start) |
-|---|---|---|
-| tt_1p20V_27C | 2.01 | 2.81 |
-| ss_1p08V_100C | 3.42 | 4.45 |
-| ss_1p08V_0C | 2.95 | 3.24 |
-| ff_1p32V_0C | 1.54 | 2.11 |
+1. avdd and drvdd ramp from 0 to 1 us, dvdd from 1 to 2 us (drvdd before dvdd: the output
+   stages drive high with the pre-drivers down, every switch off);
+2. avdd and dvdd first, drvdd from 1 to 2 us;
+3. vref from 5 us, in the worse of the two orders.
 
-Limit: settle within 10 us (first cut: 1.87 to 4.59 us). `sizing/design/bias_startup_check.sp`
-runs a copy of the bench's settling arithmetic on an RC waveform of known answer (3.909 us
-against 3.9085 us, and 3.908 against 3.9075 us for the late case) and on a current still moving
-at the end (no figure). There is no zero-current state: the op-amp's bias comes from its own
-rppd (R6), so with fb at 0 it pulls vbp down; the casbias branch follows vbp. With vref absent
-the loop does not turn the array off: with both inputs near 0 V the input pair works only once
-fb has risen to about one Vgs plus the tail's headroom, so the loop settles with part of full
-scale in the array (2.05 mA at tt with the first cut; not measured again with these sizes). The
-datasheet states this.
+settle_us is the later of the two orders' last exits from 1% of the operating point's
+outp + outn; a run whose current ends outside that band prints no figure, and so fails the row.
+vref_absent_ma is the current 0.1 us before a late vref arrives; vref_absent_dc_ma the operating
+point of the same circuit with vref at 0 (docs/notes/startup-vref-absent.md: the current decays
+towards it over tens of microseconds).
+
+`signoff sim signoff/dac.toml startup --corner NAME` inside `signoff run` (the CI run in
+README.md), schematic blocks with the extracted array:
+
+| corner | operating point | settle, drvdd first | settle, drvdd last | late_settle_us | vref_absent_ma (change over the us before) | vref_absent_dc_ma |
+|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 6.025 mA | 2.24 us | 1.90 us | 2.81 us | 1.96 mA (-0.20) | 0.057 mA |
+| ss_1p08V_100C | 5.403 mA | 3.42 us | 3.41 us | 4.45 us | 1.75 mA (-0.21) | 0.051 mA |
+| ss_1p08V_0C | 5.502 mA | 3.00 us | 3.00 us | 3.24 us | 2.28 mA (-0.12) | 0.085 mA |
+| ff_1p32V_0C | 6.718 mA | 2.07 us | 1.54 us | 2.11 us | 1.89 mA (-0.19) | 0.077 mA |
+
+Limit: settle within 10 us. Both orders end within 1% of the operating point's current
+(final_op_ratio 1.000 at every corner); drvdd first is the worse order at every corner.
+`sizing/design/bias_startup_check.sp` runs a copy of the bench's settling, order and late-vref
+arithmetic on waveforms of known answer (tests/test_startup_check.py): an RC settling of known
+time in each order, the worse picked both ways, a current ending 2% high or low (no figure),
+0.5% off (a figure), one order without a figure (no settle_us), and a deck without the outn
+ammeter (fails). There is no zero-current state: the op-amp's bias comes from its own rppd (R6),
+so with fb at 0 it pulls vbp down; the casbias branch follows vbp. With vref absent the loop
+does not turn the array off at once: with both inputs near 0 V the input pair runs out of
+headroom and the first stage's pull weakens as fb falls, so the current falls slowly, from
+about a third of full scale 5 us after the supplies towards the operating point's 0.05 to
+0.09 mA. The datasheet states both.
 
 ## Output resistance (benches/rout.sp: the bias chain with its loop closed, one unit, its switch on, outp at 150 mV)
 

@@ -76,6 +76,8 @@ gate):
 | tt_1p20V_27C | keepers | 332 .. 362 ps | 29 ps | 12 .. 17 mV | 293 .. 326 ps | 364 .. 391 ps | 33 mV | < 2 uV | 0.255 mA |
 | ss_1p08V_0C | first cut | 492 .. 540 ps | 45 ps | 10 .. 19 mV | 441 .. 490 ps | 532 .. 576 ps | 39 mV | < 2 uV | 0.236 mA |
 | ss_1p08V_0C | keepers | 528 .. 573 ps | 45 ps | 8 .. 12 mV | 467 .. 518 ps | 572 .. 611 ps | 42 mV | < 2 uV | 0.224 mA |
+| ss_1p08V_100C | keepers | 524 .. 569 ps | 44 ps | 12 .. 20 mV | 467 .. 517 ps | 570 .. 610 ps | 41 mV | < 2 uV | 0.226 mA |
+| ff_1p32V_0C | keepers | 226 .. 246 ps | 20 ps | 21 .. 31 mV | 200 .. 222 ps | 248 .. 267 ps | 25 mV | < 3 uV | 0.292 mA |
 
 The keepers add 22 ps at tt and 34 ps at ss 0 C to every weight alike (skew 29.0 and 44.6 ps,
 against 29.2 and 44.6 before); the gates still cross low (both switches on), rising and falling
@@ -96,8 +98,9 @@ ss 0 C rows rerun on 2026-12-24 gave the same figures):
 | ff_1p32V_0C | 209 .. 232 ps | 21 ps | 25 .. 48 mV | 188 .. 210 ps | 229 .. 251 ps | 23 mV | < 3 uV |
 
 Limits met in these decks: skew <= 80 ps at every corner run; cs lift <= 100 mV at ss_1p08V_0C (R3)
-and at the other corners; no output movement on unchanged data. The latch with keepers was not
-run in this deck at ss_1p08V_100C and ff_1p32V_0C.
+and at the other corners; no output movement on unchanged data. The keepers' rows at
+ss_1p08V_100C and ff_1p32V_0C are runs of 2026-12-24 (the same command), beside the first cut's
+figures in the table below (35 and 17 ps later, skew 44 and 20 ps).
 
 `sizing/design/latch_hold.sp`: six latches of weight 1 with the clock stopped for 20 us, high
 (d held at 0 and at 1, and d changed after the rising edge that stops the clock, both ways) and
@@ -143,8 +146,8 @@ flip-flops. From the table at 200 fF, clk pin to latch clk (falling, the launchi
 |---|---|---|---|
 | tt_1p20V_27C | 89 ps | 332 .. 362 ps (first cut 309 .. 341) | 421 .. 451 ps |
 | ss_1p08V_0C | 144 ps | 528 .. 573 ps (first cut 492 .. 540) | 672 .. 717 ps |
-| ss_1p08V_100C | 145 ps | first cut 489 .. 538 ps | 634 .. 683 ps (first cut) |
-| ff_1p32V_0C | 59 ps | first cut 209 .. 232 ps | 268 .. 291 ps (first cut) |
+| ss_1p08V_100C | 145 ps | 524 .. 569 ps (first cut 489 .. 538) | 669 .. 714 ps |
+| ff_1p32V_0C | 59 ps | 226 .. 246 ps (first cut 209 .. 232) | 285 .. 305 ps |
 
 Within the 0.5 ns budget (clock buffer + latch + driver) at typical. A sg13g2_buf_8 would add
 about 30 ps at tt (116 ps at 200 fF). The decoder samples on clk rising and the latches on clk
