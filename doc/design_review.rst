@@ -33,8 +33,8 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
    * - R4
      - switch gate charge rings the supply into the outputs
      - high
-     - open: held-code feedthrough met (0.049 to 0.089 LSB) with the drivers' own supply pair; droop across each pair over its plan budget at some corners: avdd 5.85 to 6.69 mV (plan 5 mV), drvdd 21.2 mV at tt (plan 20 mV) and 38.7 mV at ff 0 C (signoff/pending supply-droop)
-     - step bench in the CI run of 64ac4c1 (extracted array, README.md): droop_mv (dvdd) 15.7 / 10.1 / 10.2 / 23.6 mV, avdd_droop_mv 6.34 / 5.85 / 6.25 / 6.69 mV, drv_droop_mv 21.2 / 10.5 / 10.0 / 38.7 mV at tt / ss 100 C / ss 0 C / ff 0 C; settle met at every corner
+     - open: held-code feedthrough met (0.048 to 0.084 LSB) with the drivers' own supply pair and the macro's damped decoupling (G1); droop across each pair over its plan budget: avdd 34 to 38 mV (plan 5 mV), drvdd 48 to 131 mV (plan 20 mV), dvdd 21.4 mV at ff 0 C (signoff/pending supply-droop)
+     - step bench in the CI run in README.md (extracted array, the supply model of G1): droop_mv (dvdd) 14.4 / 9.3 / 9.4 / 21.4 mV, avdd_droop_mv 38.2 / 34.4 / 37.4 / 36.7 mV, drv_droop_mv 80.7 / 49.7 / 48.1 / 131.0 mV at tt / ss 100 C / ss 0 C / ff 0 C; settle met at every corner
    * - R5
      - loop factor and gate-line capacitance under-counted
      - high
@@ -44,7 +44,7 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
      - op-amp had no bias of its own (zero-current state)
      - high
      - met
-     - startup bench (signoff sim startup, schematic): settle_us 1.73 / 4.59 / 4.23 / 1.93 at tt / ss 100 C / ss 0 C / ff 0 C; with vref late (after avdd): 3.56 / 5.94 / 4.93 / 2.44 us from vref's ramp; the op-amp's bias is an rppd into an NMOS diode (spice/dac_opamp.sp)
+     - startup bench (signoff run, the CI run in README.md, schematic with the extracted array, judged against the operating point since G5): settle_us 2.24 / 3.42 / 3.00 / 2.07 at tt / ss 100 C / ss 0 C / ff 0 C (the worse power-up order); with vref 5 us late: 2.81 / 4.45 / 3.24 / 2.11 us from vref's start; the op-amp's bias is an rppd into an NMOS diode (spice/dac_opamp.sp)
    * - R7
      - dynamic latches undefined at the operating point
      - high
@@ -98,7 +98,7 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
    * - D1
      - Sign-off costs four times what CI can carry (394 core-minutes)
      - high
-     - maximum step 500 ps (gear for convert, ramp and power; trapezoidal for the step; the glitch keeps its 20 ps reference step, since 500 ps and 100 ps moved it by 0.027 and 0.021), one operating point a run, the decoder as d_cosim of the same RTL in the ramp and the latches' logic as XSPICE there (benches/slice_logic.inc: transistor output stages and switches), KLU in every transient deck, reltol 2e-3 in convert, ramp and power (readings within 0.0025 LSB of the previous deck at every seed), the agreement a figure of the ramp (lock)
+     - maximum step 500 ps (gear for convert, ramp and power; trapezoidal for the step; the glitch keeps its 20 ps reference step, since 500 ps and 100 ps moved it by 0.027 and 0.021), one operating point a run, the decoder as d_cosim of the same RTL in the ramp (its latches' logic was XSPICE there until G3), KLU in every transient deck, reltol 2e-3 in convert and power (readings within 0.0025 LSB of the previous deck at every seed) and 1e-3 in the ramp (at 2e-3 one seed stopped with 'timestep too small': docs/notes/ramp-timestep-stop.md), the agreement a figure of the ramp (lock)
      - docs/notes/sim-cost-step.md (20 ps reference comparison at tt); README.md simulation cost (sum of the CI run's run times, 2-core projection); signoff/pending ci-time
    * - D2
      - Benches' grounds ideal: on-switch gates never bounce
@@ -128,17 +128,17 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
    * - D7
      - Pin decoupling without inductance
      - medium
-     - the 2 nF + 0.2 ohm stands for the SoC grid's on-die decoupling beside the macro (integration requirement for the datasheet); the macro's own MIM on each pair
-     - droop across each pair in the step bench (docs/design/top.md; CI run of 64ac4c1, signoff/pending supply-droop); docs/datasheet.md states the decoupling as an integration requirement
+     - superseded by G1: the package (0.5 ohm + 1 nH) on every supply and ground pin, 2 nF + 0.2 ohm on dvdd/dvss alone (the SoC's core grid), the macro's own damped decoupling on avdd and drvdd (spice/dac_decap.sp)
+     - droop across each pair and the grounds' motion in the step bench (CI run in README.md, signoff/pending supply-droop, ground-step); make supply-sweep (docs/design/supply_sweep.md); docs/datasheet.md states the supply model as the integration requirements
    * - D8
      - Only an own supply pair takes the clock off the switch gates; the pair has gaps of its own
      - high
      - drvdd/drvss pins, level dvdd's at every corner; power-up in both orders; crossings with the pair 0.24 V away both ways
-     - sizing/design/latch_powerup.sp at tt (both orders come out of reset with every group on outn; docs/design/top.md); crossings with the pair at the opposite supply end (make crossings, docs/design/crossings.md); droop across the pair in the step bench
+     - benches/startup.sp in both power-up orders at every corner, with the 19 latches and their output stages on drvdd (G5; CI run in README.md); sizing/design/latch_powerup.sp at tt (both orders come out of reset with every group on outn; docs/design/top.md); crossings with the pair at the opposite supply end (make crossings, docs/design/crossings.md); droop across the pair in the step bench
    * - D9
      - The cost levers do not reach half
      - high
-     - budget on recorded rates; gear with the 500 ps step where it keeps the figures, the decoder as d_cosim and the latches' logic as XSPICE in the ramp (2.7 times less transient time with KLU on a 102.5 ns piece), reltol 2e-3 where the time points crowd the clock edges (30% less ramp time), one operating point a run, the array's fingers merged
+     - budget on recorded rates; gear with the 500 ps step where it keeps the figures, the decoder as d_cosim in the ramp (the latches' logic as XSPICE there, 2.7 times less transient time with KLU on a 102.5 ns piece, withdrawn by G3), reltol 2e-3 where the time points crowd the clock edges (30% less ramp time; the ramp back at 1e-3 since G3), one operating point a run, the array's fingers merged
      - README.md simulation cost (CI run) and docs/notes/sim-cost-step.md; ci-time stays pending while CI takes over 30 minutes
    * - D10
      - Nothing checks the array's technique: a swapped half-row or a missing dummy passes LVS, DRC and array_dnl
@@ -154,7 +154,7 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
      - The supply plan needs decoupling that no SoC gives: with the package and the macro's MIM alone on avdd and drvdd, the step settled in 11 to 12 ns
      - high
      - benches/supplies.inc: every pair through the package (0.5 ohm + 1 nH on supply and ground), 2 nF + 0.2 ohm across dvdd/dvss alone (the core grid); spice/dac_decap.sp: avdd 375 pF and drvdd 750 pF of PMOS capacitor, each through a 1.43 ohm rppd that damps it against the package, beside 7.4 / 29.6 / 15 pF of MIM (0.092 mm2; sizing/size_decap.py, sizing/design/decap_cap.sp); the step bench prints the droop across each pair and each ground's motion against the board; the datasheet states the requirements as the benches model them. Gate swing and the cs wiring's avdd coupling left as they are (settle met)
-     - step bench with the MIM alone: 12.38 ns at tt; trials A to G and the final deck at four corners (docs/design/supplies.md); make supply-sweep, 2026-12-24 (docs/design/supply_sweep.md): settle 2.13 to 2.51 ns with the core grid at 0.5, 1 and 2 nF at tt and ff 0 C, 3.70 / 4.19 ns with 2 nH of package (the datasheet requires at most 1 nH); CI run (README.md): @@G1CI@@; droop and ground motion stay open (signoff/pending supply-droop, ground-step)
+     - step bench with the MIM alone: 12.38 ns at tt; trials A to G and the final deck at four corners (docs/design/supplies.md); make supply-sweep, 2026-12-24 (docs/design/supply_sweep.md): settle 2.13 to 2.51 ns with the core grid at 0.5, 1 and 2 nF at tt and ff 0 C, 3.70 / 4.19 ns with 2 nH of package (the datasheet requires at most 1 nH); CI run (README.md): settle 2.22 / 2.55 / 2.37 / 2.51 ns, feedthrough 0.067 / 0.048 / 0.052 / 0.084 LSB, glitch 0.495 / 0.665 / 0.653 / 0.421 LSB*ns at tt / ss 100 C / ss 0 C / ff 0 C, every transistor row met; droop and ground motion stay open (signoff/pending supply-droop, ground-step)
    * - G2
      - The latches lose their state when the clock stops high (2.8 us at ff 1.32 V 100 C)
      - high
@@ -164,7 +164,7 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
      - The headline DNL is not on transistors: the XSPICE stand-in moved it by up to 0.033 LSB
      - high
      - the ramp includes spice/dac_slice.sp (transistor latches and drivers), the decoder still as d_cosim of its RTL; benches/slice_logic.inc removed; the agreement shares the dnl row's eight runs (lock)
-     - signoff sim ramp at tt, two seeds, 2026-12-24: dnl 0.034 / 0.070 LSB, agreement 0.011 / 0.012 LSB, 27 minutes each (two runs, seven others beside them for half of it); CI run (README.md): @@G3CI@@
+     - signoff sim ramp at tt, two seeds, reltol 2e-3, 2026-12-24: dnl 0.034 / 0.070 LSB, agreement 0.011 / 0.012 LSB, 27 minutes each; CI run (README.md, reltol 1e-3 since one seed stopped at 2e-3): dnl 0.032 to 0.072 LSB and agreement 0.008 to 0.011 LSB at the eight runs (four corners x two seeds), 1,759 to 1,979 s each, in one wave
    * - G4
      - The decoder's timing rows use the wrong edges
      - high
@@ -174,7 +174,7 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
      - Start-up is judged against wherever the loop ends; drvdd before dvdd never runs
      - high
      - benches/startup.sp carries the 19 latches and switches with their output stages on drvdd, rst_n from the board and the clock stopped, solves the operating point (reset, vref present) and fails unless outp + outn ends within 1% of it, in both power-up orders (drvdd before and after dvdd; settle_us is the worse); it prints the current with vref absent before vref arrives, and the operating point with vref absent; docs/notes/startup-vref-absent.md
-     - sizing/design/bias_startup_check.sp with tests/test_startup_check.py (known answers for the settling, the worse order, 2% off the operating point gives no figure, a missing ammeter fails); CI run (README.md): @@G5CI@@
+     - sizing/design/bias_startup_check.sp with tests/test_startup_check.py (known answers for the settling, the worse order, 2% off the operating point gives no figure, a missing ammeter fails); CI run (README.md): settle_us 2.24 / 3.42 / 3.00 / 2.07 (drvdd first, the worse order at every corner) and 1.90 / 3.41 / 3.00 / 1.54 (drvdd last) at tt / ss 100 C / ss 0 C / ff 0 C, each ending within 1% of its operating point (6.03 / 5.40 / 5.50 / 6.72 mA); vref_absent_ma 1.96 / 1.75 / 2.28 / 1.89 mA, still falling, towards vref_absent_dc_ma 0.057 / 0.051 / 0.085 / 0.077 mA; the datasheet states them
    * - G6
      - Labels: inl_model and sfdr named "schematic"; dac_latch names a 10.02/0.35 um switch gate
      - low
@@ -184,4 +184,4 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
      - CI's size: the sign-off pinned to 2 cores took 96 minutes
      - medium
      - CI planned for 8 cores, at most 75 minutes there; the README gives the sum of run times, the wall time and the 2-core projection; long characterisation (make min-clock, make supply-sweep, make crossings, make mismatch) outside CI with recorded results
-     - CI run (README.md): @@G7CI@@; ci-time stays pending while over 30 minutes
+     - CI run (README.md): 51 minutes on 8 cores, the runs 331 core-minutes (166 minutes on 2 cores, over a 2-core machine's 120); ci-time stays pending while over 30 minutes

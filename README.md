@@ -54,20 +54,20 @@ next clk falling edge (the launching edge); test_en with a 5-bit index steers on
 <!-- RESULTS: written by docs/results.py -->
 | row | limit | figure | from | where | status |
 |---|---|---|---|---|---|
-| convert_tt | <= 0.5 LSB | 0.09501 LSB | schematic | tt_1p20V_27C | met |
-| convert | <= 0.5 LSB | 0.1127 LSB | schematic | ff_1p32V_0C | met |
-| fullscale_tt | >= 5.88 and <= 6.12 mA | 6.006 mA | schematic | tt_1p20V_27C | met |
-| fullscale | >= 5.1 and <= 6.9 mA | 6.698 mA | schematic | ff_1p32V_0C | met |
-| dnl | <= 0.5 LSB | 0.09072 LSB | schematic | ss_1p08V_0C sample 1 | met |
-| inl_model | <= 0.75 LSB | 0.1906 LSB | schematic | ss_1p08V_0C sample 1 | met |
-| agreement | <= 0.15 LSB | 0.01939 LSB | schematic | tt_1p20V_27C sample 2 | met |
-| sfdr | >= 50 dBc | 60.69 dBc | schematic | ss_1p08V_0C sample 1 | met, stretch |
-| settle | <= 3 ns | 2.232 ns | schematic | ss_1p08V_0C | met |
-| glitch | <= 2.5 LSB*ns | 0.6574 LSB*ns | schematic | ss_1p08V_100C | met |
+| convert_tt | <= 0.5 LSB | 0.0867 LSB | schematic | tt_1p20V_27C | met |
+| convert | <= 0.5 LSB | 0.1035 LSB | schematic | ff_1p32V_0C | met |
+| fullscale_tt | >= 5.88 and <= 6.12 mA | 5.997 mA | schematic | tt_1p20V_27C | met |
+| fullscale | >= 5.1 and <= 6.9 mA | 6.686 mA | schematic | ff_1p32V_0C | met |
+| dnl | <= 0.5 LSB | 0.07171 LSB | schematic | ss_1p08V_0C sample 1 | met |
+| inl_model | <= 0.75 LSB | 0.1906 LSB | model | ss_1p08V_0C sample 1 | met |
+| agreement | <= 0.15 LSB | 0.01082 LSB | schematic | ss_1p08V_100C sample 2 | met |
+| sfdr | >= 50 dBc | 62.31 dBc | model | ss_1p08V_0C sample 2 | met, stretch |
+| settle | <= 3 ns | 2.548 ns | schematic | ss_1p08V_100C | met |
+| glitch | <= 2.5 LSB*ns | 0.6648 LSB*ns | schematic | ss_1p08V_100C | met |
 | rout | >= 2 MOhm | 403.5 MOhm | schematic | ss_1p08V_100C | met |
-| phase_margin | >= 55 deg | 77.72 deg | schematic | ff_1p32V_0C | met |
-| startup | <= 10 us | 3.409 us | schematic | ss_1p08V_100C | met |
-| power | <= 20 mW | 9.93 mW | schematic | tt_1p20V_27C | met |
+| phase_margin | >= 55 deg | 77.71 deg | schematic | ff_1p32V_0C | met |
+| startup | <= 10 us | 3.419 us | schematic | ss_1p08V_100C | met |
+| power | <= 20 mW | 9.823 mW | schematic | tt_1p20V_27C | met |
 | logic_bench | <= 0 failures | 0 failures | configured | tt_1p20V_27C | met |
 | logic_reset | <= 0 outputs | 0 outputs | configured | tt_1p20V_27C | met |
 | flow_setup | >= 0 ns | 2.811 ns | configured | tt_1p20V_27C | met |
@@ -75,55 +75,59 @@ next clk falling edge (the launching edge); test_en with a 5-bit index steers on
 | flow_route | <= 0 violations | 0 violations | configured | tt_1p20V_27C | met |
 | array_dnl | <= 0.5 LSB | 0.1249 LSB | layout | ss_1p08V_0C sample 5 | met |
 
-Run: bash .ci/run on a clean clone of 64ac4c1 with an empty HOME, 8 cores, 2026-12-24 (38 minutes in all; the spec check of signoff/dac.toml 1,786 s): signoff run ended SIGNOFF PASS on signoff/dac.toml (18 of 18 rows, 3 planted faults caught) and on signoff/dac_array.toml (DRC zero, LVS match, array_dnl at 4 corners x 8 seeds, the layout fault caught). The whole-converter and bias rows ran on the extracted array (build/extracted/dac_array_sim.spice, C only) with every other block schematic, which signoff's netlist column names 'schematic'; array_dnl's 'layout' is the extracted array alone; inl_model and sfdr come from the model (model/) with block figures from schematic decks at each corner and seed; logic_bench and logic_reset from Icarus; the flow rows from the kit's stock OpenROAD flow. Every figure is the worst over the row's corners and mismatch samples; 'from' says whether it comes from the schematic, an extracted layout or the model.
+Run: bash .ci/run on a clean clone of 823028c with an empty HOME, 8 cores, 2026-12-24 (51 minutes in all; the spec check of signoff/dac.toml 2,648 s): signoff run ended SIGNOFF PASS on signoff/dac.toml (18 of 18 rows, 3 planted faults caught) and on signoff/dac_array.toml (DRC zero, LVS match, array_dnl at 4 corners x 8 seeds, the layout fault caught). The whole-converter and bias rows ran on the extracted array (build/extracted/dac_array_sim.spice, C only) with every other block schematic, the 19 latches as transistors in every bench, the ramp included, which signoff's netlist column names 'schematic'; array_dnl's 'layout' is the extracted array alone; inl_model and sfdr come from the model (model/) with block figures from schematic decks at each corner and seed; logic_bench and logic_reset from Icarus; the flow rows from the kit's stock OpenROAD flow. Every figure is the worst over the row's corners and mismatch samples; 'from' says whether it comes from the schematic, an extracted layout or the model.
 
 Wall time of each bench's runs (seconds, one per corner and sample, side by side):
 
 | bench | runs | longest s | each run, s |
 |---|---|---|---|
-| dac: convert | 4 | 260 | ff_1p32V_0C 260, ss_1p08V_0C 257, ss_1p08V_100C 236, tt_1p20V_27C 242 |
-| dac: flow | 1 | 68 | tt_1p20V_27C 68 |
-| dac: glitch | 4 | 286 | ff_1p32V_0C 280, ss_1p08V_0C 286, ss_1p08V_100C 281, tt_1p20V_27C 277 |
+| dac: convert | 4 | 231 | ff_1p32V_0C 231, ss_1p08V_0C 225, ss_1p08V_100C 203, tt_1p20V_27C 206 |
+| dac: flow | 1 | 70 | tt_1p20V_27C 70 |
+| dac: glitch | 4 | 262 | ff_1p32V_0C 262, ss_1p08V_0C 262, ss_1p08V_100C 252, tt_1p20V_27C 249 |
 | dac: logic | 1 | 0 | tt_1p20V_27C 0 |
-| dac: loop | 4 | 14 | ff_1p32V_0C 14, ss_1p08V_0C 11, ss_1p08V_100C 13, tt_1p20V_27C 11 |
-| dac: model | 8 | 30 | ff_1p32V_0C s1 30, ff_1p32V_0C s2 29, ss_1p08V_0C s1 25, ss_1p08V_0C s2 28, ss_1p08V_100C s1 24, ss_1p08V_100C s2 23, tt_1p20V_27C s1 24, tt_1p20V_27C s2 24 |
-| dac: power | 1 | 378 | tt_1p20V_27C 378 |
-| dac: ramp | 9 | 965 | ff_1p32V_0C s1 887, ff_1p32V_0C s2 912, ss_1p08V_0C s1 929, ss_1p08V_0C s2 929, ss_1p08V_100C s1 884, ss_1p08V_100C s2 965, tt_1p20V_27C s1 864, tt_1p20V_27C s2 864, tt_1p20V_27C s3 794 |
-| dac: rout | 1 | 1 | ss_1p08V_100C 1 |
-| dac: startup | 4 | 31 | ff_1p32V_0C 29, ss_1p08V_0C 25, ss_1p08V_100C 27, tt_1p20V_27C 31 |
-| dac: step | 4 | 389 | ff_1p32V_0C 388, ss_1p08V_0C 345, ss_1p08V_100C 335, tt_1p20V_27C 389 |
-| dac_array: array | 32 | 12 | ff_1p32V_0C s1 9, ff_1p32V_0C s2 9, ff_1p32V_0C s3 9, ff_1p32V_0C s4 9, ff_1p32V_0C s5 9, ff_1p32V_0C s6 9, ff_1p32V_0C s7 11, ff_1p32V_0C s8 9, ss_1p08V_0C s1 10, ss_1p08V_0C s2 9, ss_1p08V_0C s3 10, ss_1p08V_0C s4 9, ss_1p08V_0C s5 8, ss_1p08V_0C s6 9, ss_1p08V_0C s7 9, ss_1p08V_0C s8 4, ss_1p08V_100C s1 7, ss_1p08V_100C s2 6, ss_1p08V_100C s3 7, ss_1p08V_100C s4 8, ss_1p08V_100C s5 7, ss_1p08V_100C s6 8, ss_1p08V_100C s7 7, ss_1p08V_100C s8 7, tt_1p20V_27C s1 7, tt_1p20V_27C s2 9, tt_1p20V_27C s3 7, tt_1p20V_27C s4 8, tt_1p20V_27C s5 7, tt_1p20V_27C s6 9, tt_1p20V_27C s7 12, tt_1p20V_27C s8 9 |
+| dac: loop | 4 | 9 | ff_1p32V_0C 9, ss_1p08V_0C 9, ss_1p08V_100C 7, tt_1p20V_27C 7 |
+| dac: model | 8 | 29 | ff_1p32V_0C s1 24, ff_1p32V_0C s2 29, ss_1p08V_0C s1 28, ss_1p08V_0C s2 25, ss_1p08V_100C s1 25, ss_1p08V_100C s2 28, tt_1p20V_27C s1 25, tt_1p20V_27C s2 25 |
+| dac: power | 1 | 368 | tt_1p20V_27C 368 |
+| dac: ramp | 8 | 1979 | ff_1p32V_0C s1 1795, ff_1p32V_0C s2 1815, ss_1p08V_0C s1 1979, ss_1p08V_0C s2 1966, ss_1p08V_100C s1 1837, ss_1p08V_100C s2 1759, tt_1p20V_27C s1 1822, tt_1p20V_27C s2 1864 |
+| dac: rout | 1 | 0 | ss_1p08V_100C 0 |
+| dac: startup | 4 | 220 | ff_1p32V_0C 209, ss_1p08V_0C 215, ss_1p08V_100C 207, tt_1p20V_27C 220 |
+| dac: step | 4 | 358 | ff_1p32V_0C 315, ss_1p08V_0C 337, ss_1p08V_100C 321, tt_1p20V_27C 358 |
+| dac_array: array | 32 | 11 | ff_1p32V_0C s1 9, ff_1p32V_0C s2 9, ff_1p32V_0C s3 10, ff_1p32V_0C s4 8, ff_1p32V_0C s5 8, ff_1p32V_0C s6 8, ff_1p32V_0C s7 8, ff_1p32V_0C s8 7, ss_1p08V_0C s1 8, ss_1p08V_0C s2 9, ss_1p08V_0C s3 9, ss_1p08V_0C s4 8, ss_1p08V_0C s5 8, ss_1p08V_0C s6 9, ss_1p08V_0C s7 9, ss_1p08V_0C s8 4, ss_1p08V_100C s1 6, ss_1p08V_100C s2 6, ss_1p08V_100C s3 6, ss_1p08V_100C s4 7, ss_1p08V_100C s5 7, ss_1p08V_100C s6 8, ss_1p08V_100C s7 6, ss_1p08V_100C s8 6, tt_1p20V_27C s1 7, tt_1p20V_27C s2 7, tt_1p20V_27C s3 8, tt_1p20V_27C s4 11, tt_1p20V_27C s5 8, tt_1p20V_27C s6 7, tt_1p20V_27C s7 5, tt_1p20V_27C s8 8 |
 
-Sum of the runs: 211 core-minutes.
+Sum of the runs: 331 core-minutes.
 
 <!-- /RESULTS -->
 
 ## Simulation cost
 
 Recorded in the CI run above (8 cores, nothing else running): the runs of `signoff run` on both
-configurations add up to 211 core-minutes (the ramp's nine runs 134 of them; the flow bench is
-counted as one run of 68 s, though it ran OpenROAD on up to 4 threads, about 100 s of processor
-time), within the 250 core-minutes that a 2-core CI machine can carry in its 120 minutes, and
-over the 200 of the machine's own budget (signoff/pending `ci-time`). On 2 cores the same run
-times give 106 minutes of simulation; runs that do not crowd each other go faster (the first
-102.5 ns of the ramp took 63 s of transient with one other run beside it and 118 s with five),
-so 106 minutes is an upper estimate. The ramp at typical took 864 s for its 1,447.5 ns (its
-test-mode readings, then codes 0 to 255) with eight runs side by side, 0.60 s per simulated ns,
-and 794 s (0.55 s/ns) for the third seed, which ran with fewer beside it. The whole CI run took
-38 minutes on 8 cores, over its 30-minute aim: the ramp's nine runs need two waves.
+configurations add up to 331 core-minutes, the ramp's eight runs 247 of them (the flow bench is
+counted as one run of 70 s, though it runs OpenROAD on up to 4 threads). The whole CI run took
+51 minutes on 8 cores, within the 75 minutes that CI is planned for there and over its 30-minute
+aim (signoff/pending `ci-time`); the spec check of signoff/dac.toml took 2,648 s of it, one wave
+of the eight ramps (1,759 to 1,979 s each, side by side with each other and the shorter benches)
+and the other benches around it. On a 2-core machine the same run times give 166 minutes of
+simulation, over its 120: an upper estimate, since runs that do not crowd each other go faster,
+but the 2-core machine cannot carry this sign-off; CI is planned for 8 cores (design review G7).
+The ramp at typical took 1,822 and 1,864 s for its 1,447.5 ns (its test-mode readings, then codes
+0 to 255), 1.26 to 1.29 s per simulated ns, against 864 s (0.60 s/ns) in the CI run of 64ac4c1
+with the latches' flip-flops as XSPICE logic, reltol 2e-3 and the earlier supply model: the
+transistor latches cost about 2.0 times (design review G3), reltol 1e-3 about 1.3 times more
+(docs/notes/ramp-timestep-stop.md). The startup bench, now with the 19 latches and three
+transients, took 207 to 220 s a corner (31 s before).
 
 Reductions applied (docs/notes/sim-cost-step.md, each against a 20 ps reference at typical or
 against the previous deck at every seed): a 500 ps maximum step with gear for convert, ramp and
 power, trapezoidal with 500 ps for the step (settle within 0.018 ns), the glitch kept at its
 20 ps step (a coarser step moved it by 0.021 to 0.087 LSB*ns); one operating point a run; the
-decoder as d_cosim of the same RTL in the ramp only (benches/decoder_cosim.inc) and, in the ramp
-only, the latches' flip-flops as XSPICE logic with their output stages and switches as
-transistors (benches/slice_logic.inc; the other benches keep the kit-cell decoder and the
-transistor latches, and so their edge current); KLU in every transient deck; reltol 2e-3 in
-convert, ramp and power (readings within 0.0025 LSB of the previous deck at every seed); the
-extracted array's fingers merged and its shorted dummies left out (layout/merge_fingers.py:
-512 devices, not 1,296). From the CI run of 827ac86 to d3c098d: 463 to 196 core-minutes; the
-model, logic and flow benches and the ramp's test-mode readings since then: 211.
+decoder as d_cosim of the same RTL in the ramp only (benches/decoder_cosim.inc; every other bench
+has its kit-cell netlist); KLU in every transient deck; reltol 2e-3 in convert and power
+(readings within 0.0025 LSB of the previous deck at every seed); the extracted array's fingers
+merged and its shorted dummies left out (layout/merge_fingers.py: 512 devices, not 1,296). Two
+were withdrawn: the latches' flip-flops as XSPICE logic in the ramp (design review G3: the
+stand-in moved the DNL by up to 0.033 LSB; the ramp now simulates every latch as transistors),
+and reltol 2e-3 in the ramp (one seed stopped with 'timestep too small'; the ramp runs at 1e-3,
+docs/notes/ramp-timestep-stop.md).
 
 ## Two commands
 
