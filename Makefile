@@ -128,8 +128,9 @@ mismatch:
 
 # ---- CORNER CROSSINGS (outside make check): each block's shortest bench once at each case of
 # sizing/crossings.toml, two runs at once, each in build/crossings/CASE/BENCH with its log beside
-# it; sizing/crossings.py collects the figures into docs/design/crossings.md. The bias and array
-# benches take seconds a case; glitch and step take minutes a run.
+# it; sizing/crossings.py collects the figures into docs/design/crossings.md. The loop, rout and
+# array benches take seconds a case, startup (the whole top) about ten minutes; glitch and step take
+# minutes a run.
 CROSS_CONFIG := sizing/crossings.toml
 CROSS_CASES := ss_1p08V_0C ff_1p08V_100C ss_1p32V_100C ss_bcs_1p08V_100C ss_bcs_1p08V_0C \
   ff_wcs_1p32V_0C ff_wcs_1p32V_100C tt_1p08V_drv1p32V_27C tt_1p32V_drv1p08V_27C
@@ -146,7 +147,7 @@ CROSS_RUN = $(call CASE_RUN,2,$(CROSS_CONFIG),build/crossings)
 crossings: crossings-bias crossings-converter
 	$(MAKE) crossings-doc
 
-crossings-bias: extracted
+crossings-bias: decoder extracted
 	@printf '%s\n' $(CROSS_BIAS_RUNS) | $(CROSS_RUN)
 
 crossings-converter: decoder extracted
@@ -176,16 +177,17 @@ min-clock: decoder extracted
 min-clock-doc:
 	$(PYTHON) -m measure.min_clock doc build/min_clock docs/design/min_clock.md --png docs/min_clock.png
 
-# ---- SUPPLY SWEEP (outside make check): the step and glitch benches at typical and ff 1.32 V 0 C with the
-# core grid's decoupling at 0.5, 1 and 2 nF and with the package inductance doubled (sizing/supply_sweep.toml),
-# four runs at once, each in build/supply_sweep/CASE/BENCH with its log beside it; sizing/crossings.py
-# collects the figures into docs/design/supply_sweep.md
+# ---- SUPPLY SWEEP (outside make check): the step and glitch benches at the corners of the package window
+# (0 and 0.5 ohm, 0.5 and 1 nH a pin) at typical, ss 1.08 V 100 C and ff 1.32 V 0 C, and at typical with
+# 2 nH (sizing/supply_sweep.toml), six runs at once, each in build/supply_sweep/CASE/BENCH with its log
+# beside it; sizing/crossings.py collects the figures into docs/design/supply_sweep.md
 SWEEP_CONFIG := sizing/supply_sweep.toml
-SWEEP_CASES := $(foreach c,tt_1p20V_27C ff_1p32V_0C,$(foreach g,grid0p5n grid1n grid2n pkg2nH,$(c)_$(g)))
+SWEEP_CASES := $(foreach c,tt_1p20V_27C ss_1p08V_100C ff_1p32V_0C,$(foreach r,r0 r0p5,$(foreach l,l0p5n l1n,$(c)_$(r)_$(l)))) \
+  tt_1p20V_27C_r0p5_l2n
 SWEEP_RUNS := $(foreach c,$(SWEEP_CASES),$(c)/step $(c)/glitch)
 .PHONY: supply-sweep supply-sweep-doc
 supply-sweep: decoder extracted
-	@printf '%s\n' $(SWEEP_RUNS) | $(call CASE_RUN,4,$(SWEEP_CONFIG),build/supply_sweep)
+	@printf '%s\n' $(SWEEP_RUNS) | $(call CASE_RUN,6,$(SWEEP_CONFIG),build/supply_sweep)
 	$(MAKE) supply-sweep-doc
 
 supply-sweep-doc:

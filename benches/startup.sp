@@ -1,21 +1,14 @@
-* startup: the bias chain, the array and the 19 latches with their switches from a supply ramp, every node at 0 (uic), in both power-up orders
-.include spice/dac_unit.sp
-.include spice/dac_array.sp
-.include spice/dac_switch.sp
-.include spice/dac_latch.sp
+* startup: dac_top from a supply ramp with every node at 0 (uic), the decoder in reset and the clock stopped, in three power-up orders
+.include spice/dac_top.sp
+.include build/decoder/dac_decoder.sp
 .include spice/dac_slice.sp
-.include spice/dac_opamp.sp
-.include spice/dac_ref.sp
-.include spice/dac_casbias.sp
-.include spice/dac_bias.sp
-.include spice/dac_decap.sp
 .include benches/supplies.inc
 
 * SUPPLIES: each pair through the package, the core grid's decoupling across dvdd/dvss alone. Each
-* ramps from 0 in 1 us; avdd with the first pair, the second pair from 1 us. up = 1 holds every
-* source at its final value from t = 0 (the operating point).
-.param up=0 tdv=1u tdr=0 tvr=0 trel=3u
-vsa sa 0 pwl(0 {up*vdd} 1u {vdd})
+* ramps from 0 in 1 us, the order's late pair from 1 us. up = 1 holds every source at its final
+* value from t = 0 (the operating point).
+.param up=0 tda=0 tdv=1u tdr=0 tvr=0 trel=3u
+vsa sa 0 pwl(0 {up*vdd} 1u {vdd}) td={tda}
 xpa sa avdd avss supply_pair
 vsd sd 0 pwl(0 {up*dvdd} 1u {dvdd}) td={tdv}
 xpd sd dvdd dvss supply_pair
@@ -29,67 +22,53 @@ xpr sr drvdd drvss supply_pair
 vrs vrs 0 pwl(0 {up*vr} 1u {vr}) td={tvr}
 rrs vrs vref 1k
 
-* SYSTEM: rst_n from a 50 ohm source on the board, low through the ramps and released at trel
-* (1 us after the last supply is up); the clock stopped low at its 50 ohm source
+* SYSTEM: rst_n from a 50 ohm source, low through the ramps and released at trel (1 us after the
+* last pair is up); the clock stopped low at its 50 ohm source; data and test pins held low
 vrst rst_src 0 pwl(0 0 {trel} 0 {trel+50p} {dvdd})
 rrst rst_src rst_n 50
 rclk clk 0 50
+rd0 d0 0 50
+rd1 d1 0 50
+rd2 d2 0 50
+rd3 d3 0 50
+rd4 d4 0 50
+rd5 d5 0 50
+rd6 d6 0 50
+rd7 d7 0 50
+rte test_en 0 50
+rti0 test_idx0 0 50
+rti1 test_idx1 0 50
+rti2 test_idx2 0 50
+rti3 test_idx3 0 50
+rti4 test_idx4 0 50
 
-* CLOCK AND RESET BUFFERS, as in dac_top
-xbclk0 clki clk dvdd dvss sg13g2_buf_2
-xbclk clkb clki dvdd dvss sg13g2_buf_16
-xbrst rstb rst_n dvdd dvss sg13g2_buf_2
-xcwclk clkb dvss cparasitic c=60f
-xcwrst rstb dvss cparasitic c=60f
-* the decoder's outputs in reset: low from a cell on dvdd
-xdlo dlo dvss dvdd dvss sg13g2_buf_2
+* MACRO
+xdut avdd avss dvdd dvss drvdd drvss vref clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 test_en test_idx0 test_idx1
++ test_idx2 test_idx3 test_idx4 outp outn dac_top
 
-* SLICES on dac_top's slots: 15 segments of weight 16, the binary bits, the spare to outn
-xsl_seg0 dlo clkb rstb cs3 outp outn dvdd dvss drvdd drvss dac_slice wt=16
-xsl_seg1 dlo clkb rstb cs4 outp outn dvdd dvss drvdd drvss dac_slice wt=16
-xsl_seg2 dlo clkb rstb cs5 outp outn dvdd dvss drvdd drvss dac_slice wt=16
-xsl_seg3 dlo clkb rstb cs2 outp outn dvdd dvss drvdd drvss dac_slice wt=16
-xsl_seg4 dlo clkb rstb cs6 outp outn dvdd dvss drvdd drvss dac_slice wt=16
-xsl_seg5 dlo clkb rstb cs12 outp outn dvdd dvss drvdd drvss dac_slice wt=16
-xsl_seg6 dlo clkb rstb cs13 outp outn dvdd dvss drvdd drvss dac_slice wt=16
-xsl_seg7 dlo clkb rstb cs7 outp outn dvdd dvss drvdd drvss dac_slice wt=16
-xsl_seg8 dlo clkb rstb cs1 outp outn dvdd dvss drvdd drvss dac_slice wt=16
-xsl_seg9 dlo clkb rstb cs8 outp outn dvdd dvss drvdd drvss dac_slice wt=16
-xsl_seg10 dlo clkb rstb cs11 outp outn dvdd dvss drvdd drvss dac_slice wt=16
-xsl_seg11 dlo clkb rstb cs14 outp outn dvdd dvss drvdd drvss dac_slice wt=16
-xsl_seg12 dlo clkb rstb cs9 outp outn dvdd dvss drvdd drvss dac_slice wt=16
-xsl_seg13 dlo clkb rstb cs15 outp outn dvdd dvss drvdd drvss dac_slice wt=16
-xsl_seg14 dlo clkb rstb cs10 outp outn dvdd dvss drvdd drvss dac_slice wt=16
-xsl_bin0 dlo clkb rstb cs16 outp outn dvdd dvss drvdd drvss dac_slice wt=1
-xsl_bin1 dlo clkb rstb cs17 outp outn dvdd dvss drvdd drvss dac_slice wt=2
-xsl_bin2 dlo clkb rstb cs18 outp outn dvdd dvss drvdd drvss dac_slice wt=4
-xsl_bin3 dlo clkb rstb cs19 outp outn dvdd dvss drvdd drvss dac_slice wt=8
-xs_spare cs20 dvdd dvss outp outn dac_switch wt=1
-
-* ARRAY AND CURRENT LOOP (vdrv and vbp one net, as in dac_top)
-xarr avdd vbp vbc cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 cs16 cs17 cs18 cs19 cs20
-+ dac_array
-xbias avdd avss vref vbp vbp vbc dac_bias
-
-* OUTPUT WIRING, GROUND TIE AND DECOUPLING, as in dac_top
-xcwop outp avss cparasitic c=150f
-xcwon outn avss cparasitic c=150f
-xrgt drvss avss avss rppd w=20u l=0.5u b=0
-xdc avdd avss dvdd dvss drvdd drvss dac_decap
-
-* AMMETERS AND LOADS
+* LOADS: ammeters (current into the load) and 25 ohm to the board ground
 vmp outp outpr 0
 vmn outn outnr 0
 rlp outpr 0 25
 rln outnr 0 25
 
+* OPERATING POINT GUESS: the reset state's logic levels; without them KLU's operating point failed at
+* ss 1.08 V 0 C after gmin and source stepping (SPARSE, or KLU with these, gave the same 5.502 mA)
+.nodeset v(xdut.rstb)=0 v(xdut.clki)=0 v(xdut.clkb)=0
+.nodeset v(xdut.seg0)=0 v(xdut.seg1)=0 v(xdut.seg2)=0 v(xdut.seg3)=0 v(xdut.seg4)=0 v(xdut.seg5)=0 v(xdut.seg6)=0
+.nodeset v(xdut.seg7)=0 v(xdut.seg8)=0 v(xdut.seg9)=0 v(xdut.seg10)=0 v(xdut.seg11)=0 v(xdut.seg12)=0
+.nodeset v(xdut.seg13)=0 v(xdut.seg14)=0 v(xdut.bin0)=0 v(xdut.bin1)=0 v(xdut.bin2)=0 v(xdut.bin3)=0
+
 * MEASUREMENT: the total array current (outp + outn) against the same circuit's operating point
-* (supplies up, vref present, in reset). Cases 1 and 2: vref with the supplies, drvdd before dvdd
-* and after; settle_us is the worse. Case 3: vref from 5 us in the worse order, counted from there.
-* 5 ns maximum step: 1 ns moved settle_us by 0.3 and 3.5 ns of its 2.24 and 1.89 us at tt, at 4 x the time per us.
-.option method=gear klu
+* (supplies up, vref present, in reset). Orders 1 to 3, vref with the supplies: drvdd before dvdd,
+* drvdd after dvdd, avdd after both; settle_us is the worst. Order 4: vref from 5 us in the worst
+* order, counted from there. Each runs 13 us from its start, 3 us past the 10 us limit, and has a
+* figure only if the current stays in the band through its last 3 us.
+* 20 ns maximum step, reltol 1e-4: against 5 ns (reltol 1e-4) and 10 ns (1e-3) at tt the figures moved by at
+* most 6 ns; other steps stopped with 'timestep too small' as dvdd passed 0.5 V (docs/notes/startup-maxstep.md).
+.option method=gear klu reltol=1e-4
 .control
-save vmp#branch vmn#branch xbias.fb vref
+save vmp#branch vmn#branch xdut.xbias.fb vref
 * results live in the constant plot: reset removes the analyses' plots
 let iref = 0
 let tz = 0
@@ -97,9 +76,11 @@ let ts = -1
 let ratio = 0
 let st1 = -1
 let st2 = -1
+let st3 = -1
 let rt1 = 0
 let rt2 = 0
-let worse = 0
+let rt3 = 0
+let worst = 0
 let iabs = -1
 let offs = 1
 let k = 1
@@ -107,7 +88,7 @@ alterparam up = 1
 reset
 op
 let iref = i(vmp) + i(vmn)
-let offs = v(xbias.fb) - v(vref)
+let offs = v(xdut.xbias.fb) - v(vref)
 let iop_ma = iref * 1e3
 let offs_mv = offs * 1e3
 echo "startup: operating point: outp + outn $&iop_ma mA, fb - vref $&offs_mv mV"
@@ -121,60 +102,78 @@ alterparam vr = 0
 reset
 op
 let iabs_dc = (i(vmp) + i(vmn)) * 1e3
-let fb_mv = v(xbias.fb) * 1e3
+let fb_mv = v(xdut.xbias.fb) * 1e3
 echo "vref_absent_dc_ma = $&iabs_dc"
 echo "startup: operating point with vref absent: fb $&fb_mv mV"
 alterparam vr = 0.5
-while k le 3
+alterparam up = 0
+while k le 4
   let tz = 0
-  if k eq 1
-    set label = "drvdd before dvdd"
-    alterparam up = 0
-    alterparam tdv = 1u
-    alterparam tdr = 0
-  end
-  if k eq 2
-    set label = "drvdd after dvdd"
-    alterparam tdv = 0
-    alterparam tdr = 1u
-  end
-  if k eq 3
+  let kord = k
+  if k eq 4
     set label = "vref from 5 us"
     let tz = 5e-6
     alterparam tvr = 5u
-    if worse eq 1
-      alterparam tdv = 1u
-      alterparam tdr = 0
-    end
+    let kord = worst
+  end
+  if k eq 1
+    set label = "drvdd before dvdd"
+  end
+  if k eq 2
+    set label = "drvdd after dvdd"
+  end
+  if k eq 3
+    set label = "avdd after dvdd and drvdd"
+  end
+  if kord eq 1
+    alterparam tda = 0
+    alterparam tdv = 1u
+    alterparam tdr = 0
+  end
+  if kord eq 2
+    alterparam tda = 0
+    alterparam tdv = 0
+    alterparam tdr = 1u
+  end
+  if kord eq 3
+    alterparam tda = 1u
+    alterparam tdv = 0
+    alterparam tdr = 0
   end
   reset
-  if k eq 3
-    tran 10n 12u 0 5n uic
+  if k eq 4
+    tran 10n 18u 0 20n uic
   else
-    tran 10n 10u 0 5n uic
+    tran 10n 13u 0 20n uic
   end
   let itot = i(vmp) + i(vmn)
-* SETTLING (sizing/design/bias_startup_check.sp runs a copy of this and of the next two sections: keep them equal)
+* SETTLING (tests/cases/startup_check.sp runs a copy of this and of the next two sections: keep them equal)
   let tt = time
   let n = length(itot)
   let ts = -1
   let ratio = itot[n-1] / iref
   let err = abs(itot / iref - 1) - 0.01
   let out = err gt 0
-  if err[n-1] gt 0
-    echo "startup: $label: the current ends at $&ratio of the operating point's, outside 1%: no figure"
+  let span = (tt[n-1] - tz) / 1e-6
+  let held = out * (tt ge (tt[n-1] - 3e-6))
+  if span lt 12.999
+    echo "startup: $label: the run ends $&span us from its start, under 3 us past the 10 us limit: no figure"
   else
-    if vecmax(out) eq 0
-      echo "startup: $label: the current never left 1% of the operating point's: no figure"
+    if vecmax(held) gt 0
+      echo "startup: $label: the current is outside 1% of the operating point's within the last 3 us: no figure"
     else
-      let idx = vector(n)
-      let kl = vecmax(out * idx)
-      let fr = err[kl] / (err[kl] - err[kl+1])
-      let ts = (tt[kl] + fr * (tt[kl+1] - tt[kl]) - tz) / 1e-6
+      if vecmax(out) eq 0
+        echo "startup: $label: the current never left 1% of the operating point's: no figure"
+      else
+        let idx = vector(n)
+        let kl = vecmax(out * idx)
+        let fr = err[kl] / (err[kl] - err[kl+1])
+        let ts = (tt[kl] + fr * (tt[kl+1] - tt[kl]) - tz) / 1e-6
+      end
     end
   end
   echo "startup: $label: final current / operating point's $&ratio"
-* ORDERS AND THE WORSE: a missing figure is the worse
+* ORDERS AND THE WORST: a missing figure is the worst
   if k eq 1
     let st1 = ts
     let rt1 = ratio
@@ -188,14 +187,39 @@ while k le 3
     if ts ge 0
       echo "settle_drvdd_last_us = $&ts"
     end
-    let worse = 2
-    if st1 lt 0
-      let worse = 1
+  end
+  if k eq 3
+    let st3 = ts
+    let rt3 = ratio
+    if ts ge 0
+      echo "settle_avdd_last_us = $&ts"
     end
-    if st2 ge 0
-      if st1 gt st2
-        let worse = 1
+    let worst = 1
+    let sw = st1
+    let rw = rt1
+    if sw ge 0
+      if st2 lt 0
+        let worst = 2
       end
+      if st2 gt sw
+        let worst = 2
+      end
+    end
+    if worst eq 2
+      let sw = st2
+      let rw = rt2
+    end
+    if sw ge 0
+      if st3 lt 0
+        let worst = 3
+      end
+      if st3 gt sw
+        let worst = 3
+      end
+    end
+    if worst eq 3
+      let sw = st3
+      let rw = rt3
     end
     if st1 lt 0
       echo "startup: drvdd before dvdd gave no figure: settle_us not printed"
@@ -203,29 +227,32 @@ while k le 3
     if st2 lt 0
       echo "startup: drvdd after dvdd gave no figure: settle_us not printed"
     end
+    if st3 lt 0
+      echo "startup: avdd after dvdd and drvdd gave no figure: settle_us not printed"
+    end
     if st1 ge 0
       if st2 ge 0
-        let sw = st1
-        let rw = rt1
-        if worse eq 2
-          let sw = st2
-          let rw = rt2
+        if st3 ge 0
+          echo "settle_us = $&sw"
+          echo "final_op_ratio = $&rw"
         end
-        echo "settle_us = $&sw"
-        echo "final_op_ratio = $&rw"
       end
     end
-    echo "startup: the worse order is $&worse (1 drvdd before dvdd, 2 after)"
+    echo "startup: the worst order is $&worst (1 drvdd before dvdd, 2 drvdd after dvdd, 3 avdd last)"
   end
 * VREF LATE: the current with vref absent just before it comes, the settling counted from its start
-  if k eq 3
-    let idx = vector(n)
-    let j = vecmax((tt lt 4.9e-6) * idx) + 1
-    let i0 = vecmax((tt lt 3.9e-6) * idx) + 1
-    let iabs = itot[j] * 1e3
-    let dabs = (itot[j] - itot[i0]) * 1e3
-    echo "vref_absent_ma = $&iabs"
-    echo "startup: with vref absent the current moved $&dabs mA from 3.9 to 4.9 us"
+  if k eq 4
+    if tt[n-1] lt 4.9e-6
+      echo "startup: $label: the run ends before 4.9 us: no reading with vref absent"
+    else
+      let idx = vector(n)
+      let j = vecmax((tt lt 4.9e-6) * idx) + 1
+      let i0 = vecmax((tt lt 3.9e-6) * idx) + 1
+      let iabs = itot[j] * 1e3
+      let dabs = (itot[j] - itot[i0]) * 1e3
+      echo "vref_absent_ma = $&iabs"
+      echo "startup: with vref absent the current moved $&dabs mA from 3.9 to 4.9 us"
+    end
     if ts ge 0
       echo "late_settle_us = $&ts"
     end

@@ -2,7 +2,8 @@ Design review table
 ===================
 
 Each finding of the plan's review (R1 to R13), of its second reading (C1 to C3), of the review
-of the first circuit (D1 to D11) and of the review of the signed 8-bit (G1 to G7), with its failing case, its severity, the fix or the reason for
+of the first circuit (D1 to D11), of the review of the signed 8-bit (G1 to G7) and of the review of
+the 8-bit on an SoC's supplies (H1 to H6), with its failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. Figures name their run and whether they come from the
 schematic, an extracted layout or the model; open items stand in signoff/pending.
 
@@ -153,13 +154,13 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
    * - G1
      - The supply plan needs decoupling that no SoC gives: with the package and the macro's MIM alone on avdd and drvdd, the step settled in 11 to 12 ns
      - high
-     - benches/supplies.inc: every pair through the package (0.5 ohm + 1 nH on supply and ground), 2 nF + 0.2 ohm across dvdd/dvss alone (the core grid); spice/dac_decap.sp: avdd 375 pF and drvdd 750 pF of PMOS capacitor, each through a 1.43 ohm rppd that damps it against the package, beside 7.4 / 29.6 / 15 pF of MIM (0.092 mm2; sizing/size_decap.py, sizing/design/decap_cap.sp); the step bench prints the droop across each pair and each ground's motion against the board; the datasheet states the requirements as the benches model them. Gate swing and the cs wiring's avdd coupling left as they are (settle met)
-     - step bench with the MIM alone: 12.38 ns at tt; trials A to G and the final deck at four corners (docs/design/supplies.md); make supply-sweep, 2026-12-24 (docs/design/supply_sweep.md): settle 2.13 to 2.51 ns with the core grid at 0.5, 1 and 2 nF at tt and ff 0 C, 3.70 / 4.19 ns with 2 nH of package (the datasheet requires at most 1 nH); CI run (README.md): settle 2.22 / 2.55 / 2.37 / 2.51 ns, feedthrough 0.067 / 0.048 / 0.052 / 0.084 LSB, glitch 0.495 / 0.665 / 0.653 / 0.421 LSB*ns at tt / ss 100 C / ss 0 C / ff 0 C, every transistor row met; droop and ground motion stay open (signoff/pending supply-droop, ground-step)
+     - benches/supplies.inc: every pair through the package (0.5 ohm + 1 nH on supply and ground), 2 nF + 0.2 ohm across dvdd/dvss alone (the core grid); spice/dac_decap.sp: avdd 375 pF and drvdd 750 pF of PMOS capacitor, each through a 1.43 ohm rppd that damps it against the package, beside 7.4 / 29.6 / 15 pF of MIM (0.092 mm2 of gate; sizing/size_decap.py, sizing/design/decap_cap.sp), since rebuilt under H4 and H5; the step bench prints the droop across each pair and each ground's motion against the board; the datasheet states the requirements as the benches model them. Gate swing and the cs wiring's avdd coupling left as they are (settle met)
+     - step bench with the MIM alone: 12.38 ns at tt; trials A to G and the final deck at four corners (docs/design/supplies.md); make supply-sweep, 2026-12-24 (docs/design/supply_sweep.md): settle 2.13 to 2.51 ns with the core grid at 0.5, 1 and 2 nF at tt and ff 0 C, 3.70 / 4.19 ns with 2 nH of package (the datasheet requires at most 1 nH); CI run of 823028c: settle 2.22 / 2.55 / 2.37 / 2.51 ns, feedthrough 0.067 / 0.048 / 0.052 / 0.084 LSB, glitch 0.495 / 0.665 / 0.653 / 0.421 LSB*ns at tt / ss 100 C / ss 0 C / ff 0 C, every transistor row met; droop and ground motion stay open (signoff/pending supply-droop, ground-step)
    * - G2
      - The latches lose their state when the clock stops high (2.8 us at ff 1.32 V 100 C)
      - high
      - keepers on each flip-flop output (a weak inverter back from the fixed inverter) and a weak pull-up on each stage-2 node, before the stages that scale with the weight, each at most 10% of the stage it fights (sizing/size_latch.py); docs/notes/latch-stopped-clock-hold.md
-     - make min-clock, 2026-12-24, schematic latches with the extracted array (docs/design/min_clock.md): at ff 1.32 V 100 C and ss 1.08 V 0 C, stopped high and low for 20 us, every reading within 0.0012 LSB, readings after the stop as with the running clock from the first launching edge; slowed clock held to a 6 us period; sizing/design/latch_tran.sp at four corners: the keepers add the same delay at every weight (skew 20 to 45 ps, unchanged), sizing/design/latch_hold.sp at ss 0 C and 100 C; tests/test_min_clock.py; glitch and settle met in the CI run (README.md)
+     - make min-clock, 2026-12-24, schematic latches with the extracted array (docs/design/min_clock.md): at ff 1.32 V 100 C and ss 1.08 V 0 C, stopped high and low for 20 us, every reading within 0.0012 LSB, readings after the stop as with the running clock from the first launching edge; slowed clock held to a 6 us period; sizing/design/latch_tran.sp at four corners: the keepers add the same delay at every weight (skew 20 to 45 ps, unchanged), sizing/design/latch_hold.sp at ss 0 C and 100 C; tests/test_min_clock.py; glitch and settle met in the CI run of 823028c
    * - G3
      - The headline DNL is not on transistors: the XSPICE stand-in moved it by up to 0.033 LSB
      - high
@@ -174,7 +175,7 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
      - Start-up is judged against wherever the loop ends; drvdd before dvdd never runs
      - high
      - benches/startup.sp carries the 19 latches and switches with their output stages on drvdd, rst_n from the board and the clock stopped, solves the operating point (reset, vref present) and fails unless outp + outn ends within 1% of it, in both power-up orders (drvdd before and after dvdd; settle_us is the worse); it prints the current with vref absent before vref arrives, and the operating point with vref absent; docs/notes/startup-vref-absent.md
-     - sizing/design/bias_startup_check.sp with tests/test_startup_check.py (known answers for the settling, the worse order, 2% off the operating point gives no figure, a missing ammeter fails); CI run (README.md): settle_us 2.24 / 3.42 / 3.00 / 2.07 (drvdd first, the worse order at every corner) and 1.90 / 3.41 / 3.00 / 1.54 (drvdd last) at tt / ss 100 C / ss 0 C / ff 0 C, each ending within 1% of its operating point (6.03 / 5.40 / 5.50 / 6.72 mA); vref_absent_ma 1.96 / 1.75 / 2.28 / 1.89 mA, still falling, towards vref_absent_dc_ma 0.057 / 0.051 / 0.085 / 0.077 mA; the datasheet states them
+     - sizing/design/bias_startup_check.sp (since replaced by tests/cases/startup_check.sp, H3 and H6) with tests/test_startup_check.py (known answers for the settling, the worse order, 2% off the operating point gives no figure, a missing ammeter fails); CI run of 823028c: settle_us 2.24 / 3.42 / 3.00 / 2.07 (drvdd first, the worse order at every corner) and 1.90 / 3.41 / 3.00 / 1.54 (drvdd last) at tt / ss 100 C / ss 0 C / ff 0 C, each ending within 1% of its operating point (6.03 / 5.40 / 5.50 / 6.72 mA); vref_absent_ma 1.96 / 1.75 / 2.28 / 1.89 mA, still falling, towards vref_absent_dc_ma 0.057 / 0.051 / 0.085 / 0.077 mA; the datasheet states them
    * - G6
      - Labels: inl_model and sfdr named "schematic"; dac_latch names a 10.02/0.35 um switch gate
      - low
@@ -184,4 +185,4 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
      - CI's size: the sign-off pinned to 2 cores took 96 minutes
      - medium
      - CI planned for 8 cores, at most 75 minutes there; the README gives the sum of run times, the wall time and the 2-core projection; long characterisation (make min-clock, make supply-sweep, make crossings, make mismatch) outside CI with recorded results
-     - CI run (README.md): 51 minutes on 8 cores, the runs 331 core-minutes (166 minutes on 2 cores, over a 2-core machine's 120); ci-time stays pending while over 30 minutes
+     - CI run of 823028c: 51 minutes on 8 cores, the runs 331 core-minutes (166 minutes on 2 cores, over a 2-core machine's 120); ci-time stays pending while over 30 minutes

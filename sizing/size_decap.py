@@ -1,5 +1,5 @@
 """dac_decap's MOS capacitors: the bulk that the step bench's trials chose (docs/design/supplies.md),
-in units of one 10 x 10 um sg13_lv_pmos in inversion."""
+in tiles of one sg13_lv_pmos of 10 fingers of 10 x 1 um in inversion."""
 import sys
 from pathlib import Path
 
@@ -9,15 +9,18 @@ if str(ROOT) not in sys.path:
 
 from sizing.size import Device  # noqa: E402
 
-C_DRV = 750e-12      # F on drvdd: trial G, the least bulk whose full-scale step left no tail at 3 ns
-C_A = C_DRV / 2      # F on avdd: half of drvdd's, as in every trial
-W_UNIT = L_UNIT = 10.0   # um: a square unit of 100 um2 that tiles under the MIM
-C_UNIT = 1.222e-12   # F, one unit at tt, drain and source at 1.2 V and gate at 0 (sizing/design/decap_cap.sp)
+C_DRV = 1.5e-9       # F on drvdd: the least of the trials that left the step's tail within 0.25 LSB with no package resistance
+C_A = 375e-12        # F on avdd: an ideal avdd did not move the step (trials); kept from the first cut
+W_TILE = 100.0       # um: 10 fingers of 10 um
+L_TILE = 1.0         # um: the channel's series resistance goes with L squared (sizing/design/decap_nqs.sp)
+NG_TILE = 10
+C_TILE = 1.231e-12   # F, one tile at tt, drain and source at 1.2 V and gate at 0 (sizing/design/decap_cap.sp)
 
 
 def size():
-    m_a = round(C_A / C_UNIT)
-    return [Device("dac_decap", "XMda", W_UNIT, L_UNIT, 1, m_a,
-                   f"avdd bulk {m_a * C_UNIT * 1e12:.0f} pF through the damping resistor"),
-            Device("dac_decap", "XMdr", W_UNIT, L_UNIT, 1, 2 * m_a,
-                   f"drvdd bulk {2 * m_a * C_UNIT * 1e12:.0f} pF through the damping resistor")]
+    m_a = round(C_A / C_TILE / 100) * 100     # whole rows of 100 tiles
+    m_d = round(C_DRV / C_TILE / 100) * 100
+    return [Device("dac_decap", "XMda", W_TILE, L_TILE, NG_TILE, m_a,
+                   f"avdd bulk {m_a * C_TILE * 1e12:.0f} pF through the damping resistor"),
+            Device("dac_decap", "XMdr", W_TILE, L_TILE, NG_TILE, m_d,
+                   f"drvdd bulk {m_d * C_TILE * 1e12:.0f} pF through the damping resistor")]

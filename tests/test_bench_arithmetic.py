@@ -1,7 +1,7 @@
 """The bias-chain benches compute their figures in ngspice's control language (benches/loop.sp:
 Tian probe, ugf, phase and gain margin; benches/startup.sp: settling into a 1% band). The
-design decks sizing/design/bias_*_check.sp run a copy of that arithmetic on circuits of known
-answer. These tests check that each copy equals the bench's code, then run the check decks."""
+decks sizing/design/bias_tian_check.sp and tests/cases/startup_check.sp run a copy of that
+arithmetic on circuits of known answer. These tests check that each copy equals the bench's code, then run the check decks."""
 import re
 import subprocess
 import sys
@@ -17,7 +17,7 @@ def copies(deck):
     return COPY.findall((ROOT / deck).read_text())
 
 
-@pytest.mark.parametrize("deck,swap", [("sizing/design/bias_startup_check.sp", {}),
+@pytest.mark.parametrize("deck,swap", [("tests/cases/startup_check.sp", {}),
                                        ("sizing/design/bias_tian_check.sp", {"v(c)": "v(vdrv)"})])
 def test_check_deck_copies_equal_the_bench(deck, swap):
     found = copies(deck)
@@ -42,9 +42,9 @@ def simulate(deck):
         match = re.match(r"(\w+) = ([-+0-9.eE]+)\s*$", line.strip())
         if match and current is not None:
             cases[current][match[1]] = float(match[2])
-        match = re.match(r"startup: the worse order is (\d)", line)
+        match = re.match(r"startup: the worst order is (\d)", line)
         if match and current is not None:
-            cases[current]["worse"] = int(match[1])
+            cases[current]["worst"] = int(match[1])
     return done, cases
 
 

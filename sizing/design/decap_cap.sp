@@ -1,13 +1,14 @@
 * decap_cap: capacitance and leakage of one dac_decap bulk capacitor, and of each pair's bulk with its damping resistor
 * Run: python3 sizing/sim.py sizing/design/decap_cap.sp --corner tt_1p20V_27C   (and the other corners)
-* One sg13_lv_pmos of 10 x 10 um wired as in spice/dac_decap.sp (drain, source and nwell on the
-* supply side, gate on ground) at the corner's supply, with a 1 V ac source in series: the
+* One tile of the bulk, sg13_lv_pmos of 10 fingers of 10 x 1 um, wired as in spice/dac_decap.sp
+* (drain, source and nwell on the supply side, gate on ground) at the corner's supply, quasi-static,
+* with a 1 V ac source in series: the
 * imaginary part of its current at 1 MHz reads the capacitance, its dc current the leakage. Then
-* dac_decap itself: the impedance of avdd/avss and of drvdd/drvss across 10 MHz to 1 GHz, and
-* each pair's leakage.
+* dac_decap itself: the impedance of avdd/avss and of drvdd/drvss across 1 MHz to 1 GHz (at 1 GHz the
+* damping resistor and the bulk's channel), and each pair's leakage.
 .include spice/dac_decap.sp
 Vs top 0 dc {vdd} ac 1
-XMc top 0 top top sg13_lv_pmos w=10u l=10u ng=1 m=1
+XMc top 0 top top sg13_lv_pmos w=100u l=1u ng=10 m=1
 Va av 0 dc {vdd} ac 0
 Vd dv 0 dc {dvdd} ac 0
 Vr rv 0 dc {dvdd} ac 0

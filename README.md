@@ -36,16 +36,18 @@ The datasheet: [docs/datasheet.md](docs/datasheet.md).
              + dac_casbias (high-swing cascode bias, mirrored from vbp) + MIM decoupling
                                                      outp, outn -> 25 ohm per side (system)
   dac_decap: the macro's own decoupling: MIM on each pair; on avdd and drvdd, PMOS capacitors
-             through an rppd resistor that damps them against the package
+             of 1 um channels through an rppd resistor that damps them against any package
+             of the window (0 to 0.5 ohm, 0.5 to 1 nH a pin)
 ```
 
 Ports of the macro (spice/dac_top.sp): avdd avss dvdd dvss drvdd drvss vref clk rst_n d0..d7
 test_en test_idx0..test_idx4 outp outn. drvdd/drvss, the switch drivers' own pair, sits at dvdd's
-level. Each pair comes through the package (0.5 ohm + 1 nH on supply and on ground); dvdd/dvss,
-the SoC's core grid, needs 2 nF + 0.2 ohm of the grid's decoupling across it beside the macro;
-avdd and drvdd need nothing beyond the package: the macro carries their decoupling
-(spice/dac_decap.sp, docs/design/supplies.md). That is the benches' supply model
-(benches/supplies.inc). d is sampled at clk rising and reaches the output after the
+level. Each pair comes through the package, 0 to 0.5 ohm and 0.5 to 1 nH on every supply and
+ground pin (the benches: 0.5 ohm + 1 nH; `make supply-sweep` runs the window's corners);
+dvdd/dvss, the SoC's core grid, needs 2 nF + 0.2 ohm of the grid's decoupling across it beside
+the macro; avdd and drvdd need nothing beyond the package: the macro carries their decoupling,
+damped inside the macro (spice/dac_decap.sp, docs/design/supplies.md). That is the benches'
+supply model (benches/supplies.inc). rst_n is held low through power-up. d is sampled at clk rising and reaches the output after the
 next clk falling edge (the launching edge); test_en with a 5-bit index steers one segment
 (0..14) or one binary bit (15..18) to outp and the rest to outn.
 
@@ -146,8 +148,8 @@ $PYTHON_EXE, Magic, signoff) and works with an empty HOME. `make check` draws th
 signoff/pending. Outside CI: `make mismatch` (array bench, 30 seeds at tt and ss 0 C,
 docs/design/mismatch.md), `make crossings` (each block's shortest bench at the crossing
 corners, docs/design/crossings.md), `make min-clock` (test-mode readings with the clock
-slowed and stopped, docs/design/min_clock.md) and `make supply-sweep` (step and glitch with the
-core grid's decoupling and the package varied, docs/design/supply_sweep.md); while working, `make logic`, `make model` and
+slowed and stopped, docs/design/min_clock.md) and `make supply-sweep` (step and glitch at the
+corners of the package window at tt, ss 100 C and ff 0 C, docs/design/supply_sweep.md); while working, `make logic`, `make model` and
 `make decoder-flow` run one bench each.
 
 ## Sign-off

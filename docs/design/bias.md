@@ -165,49 +165,85 @@ known gain (run at tt): DC 100 with poles at 1 kHz, 200 kHz and 2 MHz gives ugf 
 the same loop at a DC gain of 0.5 prints no ugf_mhz or pm_deg; with the sign swapped (positive
 feedback) it prints no figure. The copy must be kept equal to the bench's.
 
-## Start-up (benches/startup.sp: every pair from 0 in 1 us through the package, every node at 0)
+## Start-up (benches/startup.sp: dac_top from every pair at 0 through the package, every node at 0)
 
-The deck (design review G5) carries the bias chain, the array, the 19 latches with their
-switches (dac_slice, output stages on drvdd) and the spare, the clock and reset buffers of
-dac_top, the macro's decoupling (dac_decap) and 25 ohm per side; rst_n comes from a 50 ohm
-source on the board, low through the ramps and released 1 us after the last pair is up; the
-clock pin is held low, and the decoder's outputs (as in reset) are low. It first solves the
-operating point with every source at its final value (reset, vref present) and refuses a figure
-unless the op-amp's input sits within 5 mV of vref there. Then three transients:
+The deck instances dac_top itself (spice/dac_top.sp and its blocks, the kit-cell decoder
+build/decoder/dac_decoder.sp, spice/dac_slice.sp), so a change of the slots, buffers or
+decoupling in dac_top reaches it. Around the macro: each pair through benches/supplies.inc's
+supply_pair, the core grid's grid_decap across dvdd/dvss, vref from 1 kohm, 25 ohm per side;
+rst_n from a 50 ohm source, low through the ramps and released at 3 us, 1 us after the last
+pair is up; the clock pin stopped low at its 50 ohm source; data and test pins held low through
+50 ohm. The decoder's flip-flops come up as the kit cells do and are held by rst_n. The deck
+first solves the operating point with every source at its final value (reset, vref present; the
+reset state's logic levels as nodesets, docs/notes/startup-op-klu.md) and refuses a figure
+unless the op-amp's input sits within 5 mV of vref there. Then four transients:
 
 1. avdd and drvdd ramp from 0 to 1 us, dvdd from 1 to 2 us (drvdd before dvdd: the output
    stages drive high with the pre-drivers down, every switch off);
 2. avdd and dvdd first, drvdd from 1 to 2 us;
-3. vref from 5 us, in the worse of the two orders.
+3. dvdd and drvdd first, avdd from 1 to 2 us (avdd last: the loop starts after the logic);
+4. vref from 5 us, in the worst of the three orders.
 
-settle_us is the later of the two orders' last exits from 1% of the operating point's
-outp + outn; a run whose current ends outside that band prints no figure, and so fails the row.
-vref_absent_ma is the current 0.1 us before a late vref arrives; vref_absent_dc_ma the operating
-point of the same circuit with vref at 0 (docs/notes/startup-vref-absent.md: the current decays
-towards it over tens of microseconds).
+Each order runs 13 us, the late case 18 us (13 us from vref's start): 3 us past the 10 us limit.
+An order's figure is the last exit from 1% of the operating point's outp + outn, printed only
+when the run reached 13 us from its start and the current stayed in the band through its last
+3 us; settle_us is the worst of the three orders, printed only when all three have a figure, so
+a current that drifts into the band near the end, or an order without a figure, fails the row.
+vref_absent_ma is the current 0.1 us before a late vref arrives (none if that run stopped
+before); vref_absent_dc_ma the operating point of the same circuit with vref at 0
+(docs/notes/startup-vref-absent.md: the current decays towards it over tens of microseconds).
+Gear, reltol 1e-4, 20 ns maximum step (docs/notes/startup-maxstep.md: against 5 and 10 ns at tt
+the figures moved by at most 6 ns; other steps stopped with 'timestep too small' as dvdd passed
+0.5 V). The decoder is the kit-cell netlist: one 13 us order at tt took 79.8 s of analysis with
+it, 76.0 s with the d_cosim decoder of benches/decoder_cosim.inc (more time points at its
+events) and 47.7 s with the decoder replaced by one low cell (`signoff sim` at tt_1p20V_27C,
+2026-12-24, build/startup_work/cost_*, the first two side by side, no other runs); d_cosim
+cannot serve here, since it does not survive the deck's `reset`
+(docs/notes/startup-cosim-reset.md).
 
-`signoff sim signoff/dac.toml startup --corner NAME` inside `signoff run` (the CI run in
-README.md), schematic blocks with the extracted array:
+`signoff sim signoff/dac.toml startup --corner NAME -j 1 --out build/startup_work/NAME`,
+2026-12-24, schematic blocks with the extracted array; one core's seconds with other runs on the
+machine beside them (up to eight at ss 0 C, one at tt):
 
-| corner | operating point | settle, drvdd first | settle, drvdd last | late_settle_us | vref_absent_ma (change over the us before) | vref_absent_dc_ma |
-|---|---|---|---|---|---|---|
-| tt_1p20V_27C | 6.025 mA | 2.24 us | 1.90 us | 2.81 us | 1.96 mA (-0.20) | 0.057 mA |
-| ss_1p08V_100C | 5.403 mA | 3.42 us | 3.41 us | 4.45 us | 1.75 mA (-0.21) | 0.051 mA |
-| ss_1p08V_0C | 5.502 mA | 3.00 us | 3.00 us | 3.24 us | 2.28 mA (-0.12) | 0.085 mA |
-| ff_1p32V_0C | 6.718 mA | 2.07 us | 1.54 us | 2.11 us | 1.89 mA (-0.19) | 0.077 mA |
+| corner | operating point | drvdd first | drvdd last | avdd last | settle_us | late_settle_us | vref_absent_ma (change over the us before) | vref_absent_dc_ma | one core |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 6.025 mA | 2.235 us | 1.905 us | 3.000 us | 3.000 us | 2.727 us | 2.151 mA (-0.328) | 0.057 mA | 513 s |
+| ss_1p08V_100C | 5.403 mA | 3.419 us | 3.407 us | 4.364 us | 4.364 us | 4.281 us | 1.960 mA (-0.317) | 0.051 mA | 627 s |
+| ss_1p08V_0C | 5.502 mA | 3.000 us | 3.000 us | 3.891 us | 3.891 us | 3.165 us | 2.396 mA (-0.171) | 0.085 mA | 797 s |
+| ff_1p32V_0C | 6.718 mA | 2.072 us | 1.542 us | 2.600 us | 2.600 us | 2.059 us | 2.064 mA (-0.313) | 0.077 mA | 525 s |
 
-Limit: settle within 10 us. Both orders end within 1% of the operating point's current
-(final_op_ratio 1.000 at every corner); drvdd first is the worse order at every corner.
-`sizing/design/bias_startup_check.sp` runs a copy of the bench's settling, order and late-vref
+Limit: settle within 10 us. Every order ends within 1% of the operating point's current
+(final_op_ratio 1.000 at every corner); avdd last is the worst order at every corner, and the
+late case runs in it.
+
+**The figures at 3.000 us are a kick at reset release, not the loop.** A copy of the deck that
+writes the waveforms (`signoff sim` at ss_1p08V_0C, build/startup_work/explore_ss0, 2026-12-24)
+shows, in both drvdd orders: the current enters the band at 2.929 us and sits at -0.78% of the
+operating point's at 3.000 us, still rising (-0.52% at 3.1 us, -0.12% at 3.5 us, -0.02% at
+4 us). rst_n's 50 ps edge first lifts it to -0.38%, then at the edge's end pulls it to -1.42%
+(3.000056 us): out of the band from 3.0000509 to 3.0000734 us, 22 ps, back at -0.86% by
+3.000086 us; vbp, vbc and fb move by 0.4 mV with it, and dvdd by less than 0.05 mV. The last
+exit is the kick's, 3.00008 us; the loop's own would be 2.929 us. With avdd last the current is
+still at -7.96% at the release; the same kick rides on it and the loop enters the band at
+3.891 us. At tt (build/startup_work/explore_tt) the kick swings the settled current of the drvdd
+orders from -0.04% to +0.38% and -0.76% (3.000058 us), inside the band; with avdd last the
+current sits at -0.60% at the release, the kick takes it to -1.32%, out of the band for 17 ps
+(3.0000535 to 3.0000706 us), and that is the 3.00007 us printed: the loop's own entry was at
+2.651 us. The kick moves the current by about 0.7% of full scale for tens of picoseconds, a
+charge near 1 fC; the row counts it, as its words say.
+
+`tests/cases/startup_check.sp` runs a copy of the bench's settling, order and late-vref
 arithmetic on waveforms of known answer (tests/test_startup_check.py): an RC settling of known
-time in each order, the worse picked both ways, a current ending 2% high or low (no figure),
-0.5% off (a figure), one order without a figure (no settle_us), and a deck without the outn
-ammeter (fails). There is no zero-current state: the op-amp's bias comes from its own rppd (R6),
-so with fb at 0 it pulls vbp down; the casbias branch follows vbp. With vref absent the loop
-does not turn the array off at once: with both inputs near 0 V the input pair runs out of
-headroom and the first stage's pull weakens as fb falls, so the current falls slowly, from
-about a third of full scale 5 us after the supplies towards the operating point's 0.05 to
-0.09 mA. The datasheet states both.
+time in each order, the worst of three picked at each place and with three unequal figures
+rising and falling, a current ending 2% high or low (no figure), 0.5% off (a figure), one order
+without a figure (no settle_us: the second or the third), a current entering the band 2.89 us
+before the end (no figure) and 3.09 us before it (its figure), runs of 12.9 us (no figure), a
+late case stopped before 4.9 us (no reading), and a deck without the outn ammeter (fails).
+There is no zero-current state: the op-amp's bias comes from its own rppd (R6), so with fb at 0
+it pulls vbp down; the casbias branch follows vbp. With vref absent the loop does not turn the
+array off at once: with both inputs near 0 V the input pair runs out of headroom and the first
+stage's pull weakens as fb falls, so the current falls slowly, from about a third of full scale
+5 us after the supplies towards the operating point's 0.05 to 0.09 mA. The datasheet states both.
 
 ## Output resistance (benches/rout.sp: the bias chain with its loop closed, one unit, its switch on, outp at 150 mV)
 

@@ -35,14 +35,18 @@ pre-layout junction areas, estimated wire loads), from `signoff sim` runs named 
   gates' capacitance to cs and avdd and the two packages' inductance rang at ~2 GHz after every
   full-scale step (docs/notes/top-chip-ring.md). drvss has no tie to dvss.
 - Decoupling: spice/dac_decap.sp (docs/design/supplies.md): dvdd 15 pF of MIM; avdd 7.4 pF of
-  MIM and 375 pF of PMOS through 1.43 ohm; drvdd 29.6 pF of MIM and 750 pF of PMOS through
-  1.43 ohm; beside dac_bias's 20 pF on vbp and on vbc.
+  MIM and 369 pF of PMOS (1 um channels) through 2.5 ohm; drvdd 29.6 pF of MIM and 1.48 nF of
+  PMOS through 1.25 ohm; beside dac_bias's 20 pF on vbp and on vbc.
 
 ## Harness (benches/harness.inc)
 
 benches/harness.inc is benches/board.inc (supplies, reference, data and reset buffers, loads) with
 the 200 MHz clock and the macro, test pins low; the minimum-clock benches put their own clock and
-test pins on the same board (benches/min_clock.inc, docs/design/min_clock.md).
+test pins on the same board (benches/min_clock.inc, docs/design/min_clock.md). The start-up bench
+(benches/startup.sp) instances the same dac_top with the kit-cell decoder on a board of its own:
+the pairs ramp from 0 through the same supply_pair and grid_decap in three orders, rst_n is low
+from a 50 ohm source until 1 us after the last pair, the clock is stopped low at its 50 ohm
+source and the data and test pins are held low (docs/design/bias.md).
 
 Every supply pair (avdd/avss, dvdd/dvss, drvdd/drvss) through the package (benches/supplies.inc,
 also used by the rout, loop, startup and array benches and the model's block decks): supply and
@@ -148,3 +152,6 @@ avdd and drvdd ramp in 0 to 200 ns, dvdd in 400 to 600 ns; order 2: dvdd before 
 - Not shown by this deck: the bias loop had not started in the 300 to 390 ns window (the array
   current was ~0 in both orders; startup takes ~4.6 us), so the split of the current in order 2
   and cs in order 1 with the loop running were not simulated. Only tt was run.
+- The whole top from 1 us ramps with the loop running, in three orders (drvdd before dvdd, drvdd
+  after dvdd, avdd after both) at the four locked corners, is the start-up bench's
+  (benches/startup.sp, docs/design/bias.md); it reads the array current, not gp, gn or cs.

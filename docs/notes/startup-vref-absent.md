@@ -17,3 +17,9 @@ plateau within a run of reasonable length. A single reading is where the decay h
 **Fix.** The bench prints the reading before vref arrives (vref_absent_ma) with its change over
 the microsecond before it, and the end point from an operating point of the same circuit with vref
 absent (vref_absent_dc_ma); docs/design/bias.md states both, with the decay above.
+
+**Since** the start-up deck instances dac_top (2026-12-24, docs/design/bias.md), the late case
+runs in the worst of three power-up orders, avdd last at every corner, so the loop starts 1 us
+later: the reading 0.1 us before vref is 2.151 mA at tt, falling by 0.17 to 0.33 mA over the
+microsecond before it at the four corners (the deck before read 1.96 mA at tt, drvdd first).
+The operating point with vref at 0 is unchanged (0.057 mA at tt).
