@@ -186,3 +186,33 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
      - medium
      - CI planned for 8 cores, at most 75 minutes there; the README gives the sum of run times, the wall time and the 2-core projection; long characterisation (make min-clock, make supply-sweep, make crossings, make mismatch) outside CI with recorded results
      - CI run of 823028c: 51 minutes on 8 cores, the runs 331 core-minutes (166 minutes on 2 cores, over a 2-core machine's 120); ci-time stays pending while over 30 minutes
+   * - H1
+     - The 8-bit alone fills most of CI's time before the 10-bit comes: 62 minutes on a clean clone, the ramp's eight runs 247 of 331 core-minutes at 1.27 s per simulated ns
+     - high
+     - not built yet: what sets the ramp's time step, and the cuts that move no figure
+     - open (signoff/pending h1-h2-review, ci-time)
+   * - H2
+     - The supply network stops the simulator: the step deck with codes alternating 0 and 255 at ss 1.08 V 0 C stops with 'timestep too small' at the avdd package node; the ramp did at reltol 2e-3
+     - high
+     - not built yet; the start-up deck on the whole top meets the same stop at avdd's package node with a 5 or 10 ns maximum step (docs/notes/startup-maxstep.md) and runs at 20 ns with reltol 1e-4
+     - open (signoff/pending h1-h2-review)
+   * - H3
+     - The start-up deck is a second copy of the top: a change of spice/dac_top.sp's slots or decoupling does not reach the start-up row
+     - high
+     - benches/startup.sp instances dac_top itself with the kit-cell decoder (build/decoder/dac_decoder.sp) held in reset by rst_n, the clock stopped and the data and test pins low through 50 ohm; no block is written out in the deck. The d_cosim decoder cannot serve: Icarus cannot be run again after ngspice's reset (docs/notes/startup-cosim-reset.md); the whole top's operating point needs nodesets at the reset state's logic levels under KLU (docs/notes/startup-op-klu.md)
+     - signoff sim startup at four corners, 2026-12-24 (build/startup_work/, schematic with the extracted array, the rebuilt decoupling): op 6.025 / 5.403 / 5.502 / 6.718 mA at tt / ss 100 C / ss 0 C / ff 0 C; kit-cell decoder 79.8 s against d_cosim 76.0 s for one 13 us order at tt; CI run named in README.md: the startup row on this deck at every corner
+   * - H4
+     - The MOS decoupling's channel resistance is in no simulation: the kit's PSP runs quasi-static unless rfmode = 1
+     - high
+     - measured first (sizing/design/decap_nqs.sp: a 375 pF bank of 10 x 10 um reads 2.93 ohm at 100 MHz at tt and 3.53 ohm at ss 100 C with the rf card, 0.0002 ohm quasi-static, and loses a quarter of its capacitance by 100 MHz); the bulk rebuilt from tiles of 10 fingers of 10 x 1 um (0.11 ohm for avdd's 300 tiles, with gate and well), its instances on the rf card (rfmode = 1) in every bench, the damping resistors sized with it (docs/design/supplies.md, docs/notes/decap-channel-resistance.md); area with the PCell's outline and nwell, 0.234 mm2, not gate area alone
+     - python3 sizing/sim.py sizing/design/decap_nqs.sp at tt and ss 1.08 V 100 C and sizing/design/decap_cap.sp at tt, 2026-12-24 (schematic); sizing/size.py --check in tests/test_generated.py (tile counts equal sizing/size_decap.py's); CI run named in README.md: every bench with the rebuilt bulk on its rf cards
+   * - H5
+     - The damping leans on the package's resistance, which the datasheet lets fall: with none, the first cut's decoupling settled in 5.30 ns at ff 1.32 V 0 C
+     - high
+     - the damping inside the macro for a package of 0 to 0.5 ohm and 0.5 to 1 nH a pin, the window the datasheet states: drvdd 1.5 nF behind 1.25 ohm (zeta 0.55 to 1.4 over the window), avdd 375 pF behind 2.5 ohm (0.55 to 1.1); drvdd's bulk doubled because its late return of the gates' charge, not the damping, held the output (one pair ideal at a time: only an ideal drvdd cleared it); trials in docs/design/supplies.md, docs/notes/decap-damping-window.md
+     - make supply-sweep, 2026-12-24 (docs/design/supply_sweep.md, schematic with the extracted array): the window's four corners at tt, ss 1.08 V 100 C and ff 1.32 V 0 C, settle 1.87 to 2.57 ns, glitch 0.40 to 0.67 LSB*ns, feedthrough 0.034 to 0.093 LSB; 2 nH at tt, outside the window, 3.89 ns (signoff/pending package-2nh); CI run named in README.md: the settle row with the benches' 0.5 ohm + 1 nH at every corner
+   * - H6
+     - The start-up row cannot fail a current that drifts into the band at the end; the ss 0 C figure equals the reset release
+     - high
+     - each order runs 13 us, 3 us past the 10 us limit, and prints its figure only if outp + outn stays in the 1% band for its last 3 us; three orders (drvdd before dvdd, drvdd after dvdd, avdd last), settle_us the worst and only with all three; the vref-late case runs 13 us from vref's start in the worst order. The ss 0 C 3.00 us was a kick at reset release (out of the band for 22 ps at -1.42%; the loop itself entered at 2.929 us, build/startup_work/explore_ss0); the datasheet asks the integrator to hold rst_n low through power-up (docs/notes/startup-band-at-end.md)
+     - tests/cases/startup_check.sp with tests/test_startup_check.py (a current entering the band 2.89 us before the end gives no figure, 3.09 us before gives 16.908; the worst of three at each position, in rising and falling orders; a 12.9 us run gives no figure); signoff sim startup, 2026-12-24: settle_us 3.000 / 4.364 / 3.891 / 2.600 at tt / ss 100 C / ss 0 C / ff 0 C, avdd last the worst order at every corner; CI run named in README.md: the startup row at every corner

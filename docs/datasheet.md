@@ -96,22 +96,26 @@ Untrimmed, the full scale follows the rppd sheet resistance across corners (5.39
 - **Supplies.** Three pairs, avdd/avss, dvdd/dvss and drvdd/drvss, each 1.08 to 1.32 V;
   drvdd sits at dvdd's level. What the benches model (benches/supplies.inc), and so what the
   figures above assume:
-  - every supply pin and every ground pin reaches the board through at most 0.5 ohm + 1 nH of
-    package; with 2 nH on every pin the full-scale step settles in 3.70 ns at tt and 4.19 ns at
-    ff 1.32 V 0 C, over the 3 ns limit (make supply-sweep, 2026-12-24, schematic with the
-    extracted array, docs/design/supply_sweep.md);
+  - every supply pin and every ground pin reaches the board through a package inside the window
+    0 to 0.5 ohm and 0.5 to 1 nH a pin (the benches: 0.5 ohm + 1 nH). At the window's four
+    corners the full-scale step settles in 1.87 to 2.57 ns and the glitch stays within 0.40 to
+    0.67 LSB*ns at tt, ss 1.08 V 100 C and ff 1.32 V 0 C; with 2 nH a pin it settles in 3.89 ns
+    at tt, over the 3 ns limit (make supply-sweep, 2026-12-24, schematic with the extracted
+    array, docs/design/supply_sweep.md);
   - dvdd/dvss is the SoC's core grid and needs 2 nF with at most 0.2 ohm of its on-die
-    decoupling across it beside the macro; with 1 nF and 0.5 nF every figure of the sweep stays
-    met (dvdd's droop grows from 14.4 to 23.0 mV at tt);
+    decoupling across it beside the macro (1 nF and 0.5 nF moved only dvdd's droop with the
+    first cut's decoupling: docs/design/supply_sweep.md's history);
   - avdd/avss and drvdd/drvss need nothing beyond the package: the macro carries their
-    decoupling (spice/dac_decap.sp: 375 pF and 750 pF of PMOS capacitor, each through a
-    1.43 ohm rppd resistor that damps it against the package, with 7.4 and 29.6 pF of MIM; and
-    15 pF of MIM on dvdd). That decoupling takes 92,100 um2 of MOS capacitor with 35,000 um2
-    of MIM above it, about 0.092 mm2 of die (not drawn yet; docs/design/supplies.md), and the
-    PMOS capacitors leak 7.1 uA at tt (sizing/design/decap_cap.sp).
-  The drivers' pair may rise before or after dvdd: the start-up bench runs both orders with the
-  19 latches, their output stages on drvdd, and settles within 1% of the operating point's
-  current in both (the startup row).
+    decoupling and its damping (spice/dac_decap.sp: 369 pF and 1.48 nF of PMOS capacitor of
+    1 um channels, behind 2.5 and 1.25 ohm of rppd, with 7.4 and 29.6 pF of MIM; and 15 pF of
+    MIM on dvdd), so that no package inside the window leaves a supply under-damped. The MOS
+    capacitors take 1,500 tiles of 14.72 x 10.62 um (the kit PCell's outline with its nwell),
+    0.234 mm2 before their nwell ties, with the 35,000 um2 of MIM above them (not drawn yet;
+    docs/design/supplies.md), and leak 12.4 uA at tt (sizing/design/decap_cap.sp).
+  Any pair may rise first or last: the start-up bench runs drvdd before and after dvdd and avdd
+  after both, with the whole macro, and settles within 1% of the operating point's current in
+  each (the startup row). Hold rst_n low until every pair is up: the start-up row is run so,
+  and releasing it earlier was not simulated.
 - **vref.** 0.5 V, from a source of about 1 kohm (the benches' source); the full scale follows
   vref in proportion.
 - **Clock.** 200 MHz, driven through 50 ohm with 50 ps edges in the benches; the clk pin is one
@@ -139,16 +143,22 @@ Untrimmed, the full scale follows the rppd sheet resistance across corners (5.39
 
 ## Start-up, vref absent or late
 
-Start-up bench (benches/startup.sp: every pair from 0 in 1 us through the package, every node at
-0, the 19 latches with rst_n low until 1 us after the last pair, the clock stopped; schematic
-blocks with the extracted array; the CI run named in the table above; docs/design/bias.md): the
-array current (outp + outn) enters and stays within 1% of the same circuit's operating point in
-2.24 / 3.42 / 3.00 / 2.07 us at tt / ss 100 C / ss 0 C / ff 0 C with drvdd rising before dvdd,
-and in 1.90 / 3.41 / 3.00 / 1.54 us with drvdd after dvdd; in 2.81 / 4.45 / 3.24 / 2.11 us
-counted from vref's start when vref comes 5 us late. With vref absent the loop does not turn the
-array off at once: 5 us after the supplies it still carries 1.96 / 1.75 / 2.28 / 1.89 mA
-(outp + outn, every group on outn in reset), falling by 0.12 to 0.21 mA a microsecond, towards
-the operating point with vref at 0, 0.057 / 0.051 / 0.085 / 0.077 mA.
+Start-up bench (benches/startup.sp: the whole macro, spice/dac_top.sp with its kit-cell decoder,
+every pair from 0 in 1 us through the package, every node at 0, rst_n low until 1 us after the
+last pair, the clock stopped and the data pins low; schematic blocks with the extracted array; the
+CI run named in the table above; docs/design/bias.md): the array current (outp + outn) enters and
+stays within 1% of the same circuit's operating point, judged over runs of 13 us that must end
+3 us inside the band, in 2.24 / 3.42 / 3.00 / 2.07 us at tt / ss 100 C / ss 0 C / ff 0 C with
+drvdd rising before dvdd, 1.91 / 3.41 / 3.00 / 1.54 us with drvdd after dvdd, and
+3.00 / 4.36 / 3.89 / 2.60 us with avdd rising after both, the slowest order at every corner; in
+2.73 / 4.28 / 3.17 / 2.06 us counted from vref's start when vref comes 5 us late (avdd last).
+The 3.00 us figures are the reset release: the rst_n edge kicks the current out of the band for
+tens of picoseconds (at ss 0 C to -1.42% for 22 ps; the loop itself was in the band from
+2.93 us; docs/notes/startup-band-at-end.md). The row depends on rst_n staying low through
+power-up. With vref absent the loop does not turn the array off at once: 5 us after the
+supplies (avdd last) it still carries 2.15 / 1.96 / 2.40 / 2.06 mA (outp + outn, every group on
+outn in reset), falling by 0.17 to 0.33 mA a microsecond, towards the operating point with vref
+at 0, 0.057 / 0.051 / 0.085 / 0.077 mA.
 
 ## Output noise (estimate)
 
