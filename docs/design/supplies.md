@@ -47,8 +47,14 @@ The first cut's 10 um channels held 2.9 to 3.5 ohm on avdd's bank (about 1.5 to 
 drvdd's), two to three times its 1.43 ohm damping resistor, and lost a quarter of their
 capacitance by 100 MHz. The bulk is now built from tiles of 10 fingers of 10 x 1 um (the rf card
 adds the gate's resistance across ten fingers: 0.11 ohm for avdd's 300 tiles, so about 0.03 ohm
-for drvdd's 1200), and its instances carry `rfmode = 1`, so every bench simulates that resistance in series
-with the damping resistor. The rf cards add 8% of fringe capacitance to the quasi-static value.
+for drvdd's 1200). The trials and the supply sweep below ran the bulk on the rf cards (`rfmode = 1`).
+In the CI run of the commit before the present one every ramp then took 52 to 59 minutes or more
+(30 to 33 before; ff 0 C sample 2 past 75); the present netlist runs the bulk on the quasi-static
+cards with a plain resistor in series of the rf cards' reading, 0.11 ohm on avdd and 0.03 ohm on
+drvdd (flat from 10 MHz to 3 GHz for 1 um channels, so a lumped resistor stands for it): each
+pair's impedance then reads 2.573 / 1.224 ohm at 1 GHz against 2.573 / 1.223 ohm on the rf cards.
+The rf cards add 3% of fringe capacitance to the quasi-static value. Whether the rf cards set the
+ramp's cost was not measured.
 
 ## The macro's decoupling (spice/dac_decap.sp)
 
@@ -71,8 +77,9 @@ it: docs/notes/decap-damping-window.md).
 
 `python3 sizing/sim.py sizing/design/decap_cap.sp --corner tt_1p20V_27C` (2026-12-24, schematic):
 one tile 1.231 pF (12.3 fF per um2 of gate) and 8.25 nA of leakage; dac_decap's avdd pair 388 pF
-at 1 MHz (bulk with its rf card and MIM) and 4.84 / 2.57 ohm at 100 MHz / 1 GHz, 2.48 uA of
-leakage; its drvdd pair 1.55 nF, 1.62 / 1.22 ohm, 9.90 uA.
+at 1 MHz (bulk on its rf card and MIM) and 4.84 / 2.57 ohm at 100 MHz / 1 GHz, 2.48 uA of
+leakage; its drvdd pair 1.55 nF, 1.62 / 1.22 ohm, 9.90 uA. With the quasi-static bulk and its
+series resistors: 377 pF, 4.94 / 2.57 ohm; 1.51 nF, 1.64 / 1.22 ohm.
 
 ## Trials (step bench, design time)
 

@@ -7,7 +7,8 @@ specification's limits again as its own rows, with the cells of signoff/dac.toml
 `signoff sim ... --corner CASE -j 1`, six runs at once, one run folder a case and bench under
 build/supply_sweep/, and `sizing/crossings.py` copies every figure into the tables below. The
 array is the drawn one, extracted (C only); every other block is its schematic, with the macro's
-own decoupling (spice/dac_decap.sp: 1 um bulk with the kit's rf cards, avdd 369 pF behind 2.5 ohm,
+own decoupling (spice/dac_decap.sp as it stood then: 1 um bulk on the kit's rf cards, since replaced
+by the quasi-static cards with the rf cards' resistance in series, docs/design/supplies.md; avdd 369 pF behind 2.5 ohm,
 drvdd 1.48 nF behind 1.25 ohm; docs/design/supplies.md). The "from" column is signoff's
 values.csv, which says "schematic" for these runs.
 

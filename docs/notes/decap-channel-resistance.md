@@ -15,6 +15,7 @@ resistance goes with L squared over the bank's width.
 
 **Fix:** the bulk is built from 1 um channels, tiles of 10 fingers of 10 x 1 um (300 on avdd, 1200
 on drvdd): the rf card reads 0.11 ohm for avdd's bank at tt and 0.12 ohm at ss 100 C (2 um: 0.15 /
-0.20 ohm for 10 um fingers; 0.5 um: 0.015 / 0.017 ohm). The bulk's instances carry rfmode = 1, so
+0.20 ohm for 10 um fingers; 0.5 um: 0.015 / 0.017 ohm). Every bench carries that resistance, as a
+plain resistor of the rf card's reading (0.11 and 0.03 ohm) in series with the quasi-static bulk, so
 every bench simulates the channel, gate and well with the damping resistor; the resistors were
 sized again with it (docs/notes/decap-damping-window.md, docs/design/supplies.md).
