@@ -13,6 +13,9 @@ save clk outp outn vmp#branch vmn#branch
 option method=gear
 option klu
 option reltol=2e-3
+* charge tolerance under a logic node's charge, so that the step follows the logic's edges
+* (docs/notes/supply-timestep-stop.md)
+option chgtol=1e-15
 tran 50p $&tstop 0 500p
 let clkpin = v(clk)
 let ip = i(vmp)

@@ -11,6 +11,9 @@ save clk avdd_src dvdd_src drvdd_src vref_src vavdd#branch vdvdd#branch vdrvdd#b
 option method=gear
 option klu
 option reltol=2e-3
+* charge tolerance under a logic node's charge, so that the step follows the logic's edges
+* (docs/notes/supply-timestep-stop.md)
+option chgtol=1e-15
 tran 50p $&tstop 0 500p
 * the macro's supplies only: soc and the clock source are the system's
 let pavdd = -v(avdd_src)*i(vavdd)

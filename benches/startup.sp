@@ -58,6 +58,9 @@ rln outnr 0 25
 .nodeset v(xdut.seg0)=0 v(xdut.seg1)=0 v(xdut.seg2)=0 v(xdut.seg3)=0 v(xdut.seg4)=0 v(xdut.seg5)=0 v(xdut.seg6)=0
 .nodeset v(xdut.seg7)=0 v(xdut.seg8)=0 v(xdut.seg9)=0 v(xdut.seg10)=0 v(xdut.seg11)=0 v(xdut.seg12)=0
 .nodeset v(xdut.seg13)=0 v(xdut.seg14)=0 v(xdut.bin0)=0 v(xdut.bin1)=0 v(xdut.bin2)=0 v(xdut.bin3)=0
+* the decoupling banks' nodes, whose one DC path is the damping resistor: without these the
+* operating point at ss 1.08 V 0 C failed with a singular matrix at xdut.xdc.ava
+.nodeset v(xdut.xdc.ava)={vdd} v(xdut.xdc.avb)={vdd} v(xdut.xdc.drva)={dvdd} v(xdut.xdc.drvb)={dvdd}
 
 * MEASUREMENT: the total array current (outp + outn) against the same circuit's operating point
 * (supplies up, vref present, in reset). Orders 1 to 3, vref with the supplies: drvdd before dvdd,
@@ -66,7 +69,9 @@ rln outnr 0 25
 * figure only if the current stays in the band through its last 3 us.
 * 20 ns maximum step, reltol 1e-4: against 5 ns (reltol 1e-4) and 10 ns (1e-3) at tt the figures moved by at
 * most 6 ns; other steps stopped with 'timestep too small' as dvdd passed 0.5 V (docs/notes/startup-maxstep.md).
-.option method=gear klu reltol=1e-4
+* charge tolerance under a logic node's charge: at 1e-14 the run at ss 1.08 V 100 C stopped as dvdd
+* passed 0.45 V in the avdd-last order (docs/notes/supply-timestep-stop.md)
+.option method=gear klu reltol=1e-4 chgtol=1e-15
 .control
 save vmp#branch vmn#branch xdut.xbias.fb vref
 * results live in the constant plot: reset removes the analyses' plots

@@ -12,6 +12,9 @@ set wr_singlescale
 set wr_vecnames
 save clk outp outn dvdd dvss avdd avss drvdd drvss vmp#branch vmn#branch
 option klu
+* charge tolerance under a logic node's charge, so that the step follows the logic's edges
+* (docs/notes/supply-timestep-stop.md)
+option chgtol=1e-15
 tran 50p $&tstop 0 500p
 let clkpin = v(clk)
 let ip = i(vmp)
