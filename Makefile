@@ -192,3 +192,35 @@ supply-sweep: decoder extracted
 
 supply-sweep-doc:
 	$(PYTHON) sizing/crossings.py $(SWEEP_CONFIG) build/supply_sweep docs/design/supply_sweep.md $(SWEEP_RUNS)
+
+# ---- ALTERNATING CODES (outside make check; design review H2): the step deck with codes 255 and 0 in turn
+# every clock (benches/alternating.sp) at the four locked corners, four runs at once, each in
+# build/alternating/CASE/alternating with its log beside it; sizing/crossings.py collects the figures
+# into docs/design/alternating.md
+ALT_CONFIG := sizing/alternating.toml
+ALT_RUNS := $(foreach c,tt_1p20V_27C ss_1p08V_100C ss_1p08V_0C ff_1p32V_0C,$(c)/alternating)
+.PHONY: step-alternating step-alternating-doc
+step-alternating: decoder extracted
+	@printf '%s\n' $(ALT_RUNS) | $(call CASE_RUN,4,$(ALT_CONFIG),build/alternating)
+	$(MAKE) step-alternating-doc
+
+step-alternating-doc:
+	$(PYTHON) sizing/crossings.py $(ALT_CONFIG) build/alternating docs/design/alternating.md $(ALT_RUNS)
+
+# ---- RAMP REFERENCE (outside make check; design review H1): the ramp deck's 20 ps reference
+# (benches/ramp_ref.sp) at the four locked corners and both seeds of the dnl and agreement rows, eight
+# runs on eight cores; sizing/reference.py sets each figure beside the ramp's of signoff/dac.toml's
+# run in the same tree (DECK_RUNS, from make check) in docs/design/ramp_reference.md and fails if one
+# differs by more than 0.005 LSB
+REF_CONFIG := sizing/ramp_ref.toml
+DECK_RUNS ?= build/signoff/dac/spec/ramp
+.PHONY: ramp-reference ramp-reference-doc
+ramp-reference: decoder extracted
+	mkdir -p build
+	$(SIGNOFF) sim $(REF_CONFIG) ramp_ref -j 8 --out build/ramp_ref > build/ramp_ref.log 2>&1; \
+	  rc=$$?; tail -n 30 build/ramp_ref.log; exit $$rc
+	$(MAKE) ramp-reference-doc
+
+ramp-reference-doc:
+	$(PYTHON) sizing/reference.py $(DECK_RUNS) build/ramp_ref/spec/ramp_ref docs/design/ramp_reference.md 0.005 \
+	  dnl_lsb inl_lsb inl_diff_lsb

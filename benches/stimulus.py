@@ -37,6 +37,10 @@ CONVERT = [0, 255, 1, 2, 15, 16, 17, 31, 32, 48, 64, 96, 112, 127, 128, 129, 143
 # however slow the current loop (measure/post.py step).
 STEP_HOLD = 20
 STEP_TAIL = 20
+# alternating: codes 255 and 0 in turn every clock, ALTERNATE pairs (outside CI: make step-alternating),
+# so that each code launches onto the supplies' response to the last: the pattern an integrator's
+# test screen plays, and the one that once stopped the simulator at the avdd package node
+ALTERNATE = 30
 # glitch: each code held two cycles; 127 -> 128 and 128 -> 127 carry through every bit, and
 # 128 -> 129 (bit 0 alone, no carry) times the converter's output delay
 GLITCH = [127] * 6 + [128] * 2 + [127] * 2 + [128] * 2 + [129] * 3
@@ -64,6 +68,7 @@ def sequences():
         "convert": lead + CONVERT,
         "ramp": lead + [255] * READ_HOLD + [0] * READ_HOLD + [0] * (TEST_INDICES + 2) + list(range(256)),
         "step": lead + [255] * STEP_HOLD + [0] * STEP_TAIL,
+        "alternating": lead + [255, 0] * ALTERNATE,
         "glitch": lead + GLITCH,
         "power": lead + [rng.randrange(256) for _ in range(POWER_CODES)],
     }

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the converter's transient benches, from the waveforms their decks write.
 
-    python3 -m measure.post convert|ramp|step|glitch [--dir FOLDER]
+    python3 -m measure.post convert|ramp|step|alternating|glitch [--dir FOLDER]
 
 Reads FOLDER/<bench>.dat (ngspice wrdata, one time column, named vectors; FOLDER defaults to
 $SIGNOFF_DIR, the run's folder), the bench's code sequence from benches/stimulus.py, and prints
@@ -41,6 +41,7 @@ DROOP_WINDOW = 10e-9    # supply droop: lowest pin voltage within this time afte
 HELD_AFTER = 4          # held-code feedthrough: cycles from this many launching edges after a change
 PAIRS = (("dvddpin", "droop_mv"), ("avddpin", "avdd_droop_mv"), ("drvpin", "drv_droop_mv"))
 GROUNDS = ("avssg", "dvssg", "drvssg")   # ground pins against the board ground
+SETTLE_AT = 3e-9        # the settling limit: each alternating code is read this long after its launch
 
 
 def launches(t, clkpin, codes):
@@ -242,6 +243,40 @@ def step(wave, codes):
     return out
 
 
+def alternating(wave, codes):
+    """Codes 255 and 0 in turn every clock: each code's distance from its DC level (the step's levels,
+    from the operating point) SETTLE_AT and READ_AFTER after its launching edge, the worst over the
+    sequence in LSB; the pairs' droop and the grounds' bounce from the first launch to the end."""
+    t = wave["time"]
+    diff = wave["ip"] - wave["in"]
+    launch = launches(t, wave["clkpin"], codes)
+    measured = np.array(codes[stim.LEAD_IN:])
+    if set(measured.tolist()) != {0, 255} or np.any(measured[1:] == measured[:-1]):
+        raise MeasureError("the alternating sequence does not change between 0 and 255 every clock")
+    total = wave["ip"][0] + wave["in"][0]
+    final_zero = diff[0]
+    final_full = total * (1 - 2 / UNITS)
+    lsb = (final_full - final_zero) / 255
+    if not lsb > 0:
+        raise MeasureError("code 255 does not lie above code 0")
+    level = np.where(measured == 255, final_full, final_zero)
+    start = launch[stim.LEAD_IN:]
+    early = (sample(t, diff, start + SETTLE_AT) - level) / lsb
+    late = (sample(t, diff, start + stim.READ_AFTER) - level) / lsb
+    out = {"settle_lsb": float(np.abs(early).max()), "read_lsb": float(np.abs(late).max()),
+           "settle_255_lsb": float(np.abs(early[measured == 255]).max()),
+           "settle_0_lsb": float(np.abs(early[measured == 0]).max()),
+           "codes": float(measured.size), "first_edge_ns": start[0] * 1e9}
+    inside = t >= start[0]
+    for pin, name in PAIRS:
+        before = mean_over(t, wave[pin], start[0] - LEVEL_WINDOW, start[0])
+        out[name] = (before - float(wave[pin][inside].min())) * 1e3
+    for pin in GROUNDS:
+        out[f"{pin[:-1]}_mv"] = float(np.abs(wave[pin][inside]).max()) * 1e3
+    out["ground_mv"] = max(out[f"{pin[:-1]}_mv"] for pin in GROUNDS)
+    return out
+
+
 def glitch(wave, codes, slots=20):
     t = wave["time"]
     diff = wave["ip"] - wave["in"]
@@ -286,6 +321,7 @@ def glitch(wave, codes, slots=20):
 BENCHES = {"convert": (convert, ["clkpin", "ip", "in"]),
            "ramp": (ramp, ["clkpin", "ip", "in"]),
            "step": (step, ["clkpin", "ip", "in"] + [pin for pin, _ in PAIRS] + list(GROUNDS)),
+           "alternating": (alternating, ["clkpin", "ip", "in"] + [pin for pin, _ in PAIRS] + list(GROUNDS)),
            "glitch": (glitch, ["clkpin", "ip", "in"] + [f"cs{k}" for k in range(1, 21)])}
 
 

@@ -382,3 +382,72 @@ def test_post_fails_on_a_short_record(tmp_path):
         for row in zip(*(wave[k][keep] for k in ("time", "clkpin", "ip", "in"))):
             handle.write(" ".join(f"{v:.8e}" for v in row) + "\n")
     assert post.main(["convert", "--dir", str(tmp_path)]) == 1
+
+
+def alternating_record(bumps=()):
+    """255 and 0 in turn, levels as in step_record; bumps: (position j, start after the launch, LSB),
+    each 0.4 ns wide."""
+    codes = stim.sequences()["alternating"]
+
+    def extra(t, launch):
+        out = np.zeros_like(t)
+        for j, after, size in bumps:
+            start = launch[j] + after
+            out += np.where((t >= start) & (t < start + 0.4e-9), size * LSB, 0.0)
+        return out
+
+    wave, launch = synth.record(codes, lambda c: (2 * c - 256) * synth.UNIT, extra=extra, total=256 * synth.UNIT)
+    for pin in ("dvddpin", "avddpin", "drvpin"):
+        wave[pin] = np.full(wave["time"].shape, 1.2)
+    for pin in ("avssg", "dvssg", "drvssg"):
+        wave[pin] = np.zeros(wave["time"].shape)
+    return wave, codes, launch
+
+
+def test_alternating_reads_each_code_at_3_ns_and_at_the_reading_time():
+    first = stim.LEAD_IN                      # code 255
+    wave, codes, _ = alternating_record([(first + 10, 2.8e-9, 0.3), (first + 21, 4.7e-9, -0.2)])
+    got = post.alternating(wave, codes)
+    assert got["settle_lsb"] == pytest.approx(0.3, abs=0.01)
+    assert got["settle_255_lsb"] == pytest.approx(0.3, abs=0.01)
+    assert got["settle_0_lsb"] == pytest.approx(0.0, abs=0.01)
+    assert got["read_lsb"] == pytest.approx(0.2, abs=0.01)
+    assert got["codes"] == 2 * stim.ALTERNATE
+
+
+@pytest.mark.parametrize("at_255,at_0", [(0.45, 0.15), (0.15, 0.45)])
+def test_alternating_takes_the_worse_code_in_both_orders(at_255, at_0):
+    first = stim.LEAD_IN
+    wave, codes, _ = alternating_record([(first + 4, 2.8e-9, at_255), (first + 7, 2.8e-9, -at_0)])
+    got = post.alternating(wave, codes)
+    assert got["settle_lsb"] == pytest.approx(max(at_255, at_0), abs=0.01)
+    assert got["settle_255_lsb"] == pytest.approx(at_255, abs=0.01)
+    assert got["settle_0_lsb"] == pytest.approx(at_0, abs=0.01)
+
+
+def test_alternating_droop_and_bounce():
+    wave, codes, launch = alternating_record()
+    t = wave["time"]
+    mid = launch[stim.LEAD_IN + 30]
+    wave["avddpin"] = wave["avddpin"] - np.where((t > mid + 1e-9) & (t < mid + 1.3e-9), 0.007, 0.0)
+    wave["drvssg"] = wave["drvssg"] - np.where((t > mid + 2e-9) & (t < mid + 2.3e-9), 0.031, 0.0)
+    got = post.alternating(wave, codes)
+    assert got["avdd_droop_mv"] == pytest.approx(7.0, abs=0.1)
+    assert got["droop_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert got["ground_mv"] == pytest.approx(31.0, abs=0.1)
+    assert got["drvss_mv"] == pytest.approx(31.0, abs=0.1)
+
+
+def test_alternating_fails_on_a_sequence_that_holds_a_code():
+    wave, codes, _ = alternating_record()
+    held = codes[:stim.LEAD_IN + 5] + [codes[stim.LEAD_IN + 4]] + codes[stim.LEAD_IN + 6:]
+    with pytest.raises(MeasureError):
+        post.alternating(wave, held)
+
+
+def test_alternating_fails_on_a_short_record():
+    wave, codes, launch = alternating_record()
+    keep = wave["time"] < launch[-1] + 2e-9             # the last code's readings lie past the end
+    short = {name: values[keep] for name, values in wave.items()}
+    with pytest.raises(MeasureError):
+        post.alternating(short, codes)
