@@ -11,9 +11,14 @@ set wr_singlescale
 set wr_vecnames
 save clk outp outn vmp#branch vmn#branch
 option method=gear
-set xtrtol=7
+* truncation tolerance trtol x reltol doubled, checked against the 20 ps reference at every corner
+* and seed (make ramp-reference, docs/design/ramp_reference.md)
+set xtrtol=14
 option klu
-option reltol=1e-3
+option reltol=2e-3
+* charge tolerance under a logic node's charge, so that the step follows the logic's edges
+* (docs/notes/supply-timestep-stop.md)
+option chgtol=1e-15
 tran 50p $&tstop 0 500p
 let clkpin = v(clk)
 let ip = i(vmp)
