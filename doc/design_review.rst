@@ -205,7 +205,7 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
      - The MOS decoupling's channel resistance is in no simulation: the kit's PSP runs quasi-static unless rfmode = 1
      - high
      - measured first (sizing/design/decap_nqs.sp: a 375 pF bank of 10 x 10 um reads 2.93 ohm at 100 MHz at tt and 3.53 ohm at ss 100 C with the rf card, 0.0002 ohm quasi-static, and loses a quarter of its capacitance by 100 MHz); the bulk rebuilt from tiles of 10 fingers of 10 x 1 um (0.11 ohm for avdd's 300 tiles, with gate and well), its resistance in every bench (the trials and the sweep on the rf cards; the committed netlist a 0.11 / 0.03 ohm resistor of the rf cards' reading in series with the quasi-static bulk, after the rf cards' CI run took 52 to 59 minutes or more a ramp), the damping resistors sized with it (docs/design/supplies.md, docs/notes/decap-channel-resistance.md); area with the PCell's outline and nwell, 0.234 mm2, not gate area alone
-     - python3 sizing/sim.py sizing/design/decap_nqs.sp at tt and ss 1.08 V 100 C and sizing/design/decap_cap.sp at tt, 2026-12-24 (schematic); sizing/size.py --check in tests/test_generated.py (tile counts equal sizing/size_decap.py's); CI run named in README.md: every bench with the rebuilt bulk on its rf cards
+     - python3 sizing/sim.py sizing/design/decap_nqs.sp at tt and ss 1.08 V 100 C and sizing/design/decap_cap.sp at tt, 2026-12-24 (schematic); sizing/size.py --check in tests/test_generated.py (tile counts equal sizing/size_decap.py's); CI run named in README.md: every bench with the rebuilt bulk on quasi-static cards and its rf cards' 0.11 / 0.03 ohm in series
    * - H5
      - The damping leans on the package's resistance, which the datasheet lets fall: with none, the first cut's decoupling settled in 5.30 ns at ff 1.32 V 0 C
      - high
