@@ -44,3 +44,9 @@ threshold; the cause is still not found.
 **Fix:** the ramp runs at reltol 1e-3 (benches/ramp.sp), which is tighter, not looser, than the
 2e-3 that docs/notes/sim-cost-step.md compared against its 20 ps reference. It costs about 1.3
 times the ramp's time; the CI run in README.md gives the run times.
+
+**Cause found since:** ngspice's default charge tolerance (chgtol 1e-14 C) lies above a logic
+node's whole charge, so the latches' edges never limit the step and a step can cross all of them
+at once (docs/notes/supply-timestep-stop.md, where the step and start-up decks stopped the same
+way). The ramp runs at reltol 2e-3 again with chgtol 1e-15 (and xtrtol 14), checked against its
+20 ps reference at every corner and seed (docs/design/ramp_reference.md).

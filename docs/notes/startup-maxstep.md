@@ -32,3 +32,8 @@ corners. Against the 5 ns run at reltol 1e-4 (orders 2 and 3) and the 10 ns run 
 (both 3.0001), late_settle_us 2.7268 (10 ns: 2.7273). 4,833 time points and 513 s of one core
 at tt. A change of the netlist can bring the stop back: the order then prints no figure and the
 row fails, and signoff voids a run with an ngspice error.
+
+**Seen again:** in the CI run of 9ce9683 (the bulk on quasi-static cards with series resistance),
+the avdd-last order at ss 1.08 V 100 C stopped at 432 ns as dvdd passed 0.45 V, and the operating
+point at ss 1.08 V 0 C failed. Cause and fix (chgtol 1e-15; the decoupling banks' nodes as
+nodesets): docs/notes/supply-timestep-stop.md.
