@@ -58,6 +58,12 @@ rln outnr 0 25
 .nodeset v(xdut.seg0)=0 v(xdut.seg1)=0 v(xdut.seg2)=0 v(xdut.seg3)=0 v(xdut.seg4)=0 v(xdut.seg5)=0 v(xdut.seg6)=0
 .nodeset v(xdut.seg7)=0 v(xdut.seg8)=0 v(xdut.seg9)=0 v(xdut.seg10)=0 v(xdut.seg11)=0 v(xdut.seg12)=0
 .nodeset v(xdut.seg13)=0 v(xdut.seg14)=0 v(xdut.bin0)=0 v(xdut.bin1)=0 v(xdut.bin2)=0 v(xdut.bin3)=0
+* the latches' stage-3 outputs at their reset levels (q_p high, q_n low): without them the operating
+* point with vref absent failed at ss 1.08 V 0 C with a singular matrix at xdut.xsl_seg4.xl.q_p
+.nodeset v(xdut.xsl_seg0.xl.q_p)={dvdd} v(xdut.xsl_seg0.xl.q_n)=0 v(xdut.xsl_seg1.xl.q_p)={dvdd} v(xdut.xsl_seg1.xl.q_n)=0 v(xdut.xsl_seg2.xl.q_p)={dvdd} v(xdut.xsl_seg2.xl.q_n)=0 v(xdut.xsl_seg3.xl.q_p)={dvdd} v(xdut.xsl_seg3.xl.q_n)=0 v(xdut.xsl_seg4.xl.q_p)={dvdd} v(xdut.xsl_seg4.xl.q_n)=0
+.nodeset v(xdut.xsl_seg5.xl.q_p)={dvdd} v(xdut.xsl_seg5.xl.q_n)=0 v(xdut.xsl_seg6.xl.q_p)={dvdd} v(xdut.xsl_seg6.xl.q_n)=0 v(xdut.xsl_seg7.xl.q_p)={dvdd} v(xdut.xsl_seg7.xl.q_n)=0 v(xdut.xsl_seg8.xl.q_p)={dvdd} v(xdut.xsl_seg8.xl.q_n)=0 v(xdut.xsl_seg9.xl.q_p)={dvdd} v(xdut.xsl_seg9.xl.q_n)=0
+.nodeset v(xdut.xsl_seg10.xl.q_p)={dvdd} v(xdut.xsl_seg10.xl.q_n)=0 v(xdut.xsl_seg11.xl.q_p)={dvdd} v(xdut.xsl_seg11.xl.q_n)=0 v(xdut.xsl_seg12.xl.q_p)={dvdd} v(xdut.xsl_seg12.xl.q_n)=0 v(xdut.xsl_seg13.xl.q_p)={dvdd} v(xdut.xsl_seg13.xl.q_n)=0 v(xdut.xsl_seg14.xl.q_p)={dvdd} v(xdut.xsl_seg14.xl.q_n)=0
+.nodeset v(xdut.xsl_bin0.xl.q_p)={dvdd} v(xdut.xsl_bin0.xl.q_n)=0 v(xdut.xsl_bin1.xl.q_p)={dvdd} v(xdut.xsl_bin1.xl.q_n)=0 v(xdut.xsl_bin2.xl.q_p)={dvdd} v(xdut.xsl_bin2.xl.q_n)=0 v(xdut.xsl_bin3.xl.q_p)={dvdd} v(xdut.xsl_bin3.xl.q_n)=0
 * the decoupling banks' nodes, whose one DC path is the damping resistor: without these the
 * operating point at ss 1.08 V 0 C failed with a singular matrix at xdut.xdc.ava
 .nodeset v(xdut.xdc.ava)={vdd} v(xdut.xdc.avb)={vdd} v(xdut.xdc.drva)={dvdd} v(xdut.xdc.drvb)={dvdd}

@@ -149,7 +149,11 @@ signoff/pending. Outside CI: `make mismatch` (array bench, 30 seeds at tt and ss
 docs/design/mismatch.md), `make crossings` (each block's shortest bench at the crossing
 corners, docs/design/crossings.md), `make min-clock` (test-mode readings with the clock
 slowed and stopped, docs/design/min_clock.md) and `make supply-sweep` (step and glitch at the
-corners of the package window at tt, ss 100 C and ff 0 C, docs/design/supply_sweep.md); while working, `make logic`, `make model` and
+corners of the package window at tt, ss 100 C and ff 0 C, docs/design/supply_sweep.md), `make
+step-alternating` (the step deck with codes 255 and 0 in turn every clock at the four corners,
+docs/design/alternating.md) and `make ramp-reference` (the ramp's 20 ps reference at every corner
+and seed of the dnl and agreement rows against the ramp of `make check` in the same tree,
+docs/design/ramp_reference.md); while working, `make logic`, `make model` and
 `make decoder-flow` run one bench each.
 
 ## Sign-off

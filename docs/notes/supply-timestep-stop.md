@@ -67,3 +67,10 @@ with the nodesets, 5.50164 mA at the operating point (the same with the 1 Gohm r
 junction); at ss 1.08 V 100 C with the nodesets and chgtol 1e-15, every order through, settle 3.418 /
 3.407 / 4.364 us in the three orders. The runs of the fixed decks at every corner: the CI run named in
 README.md (convert, ramp, step, power, start-up) and `make step-alternating` (docs/design/alternating.md).
+
+**Seen next:** in the CI run of 0435863 (the fix above) every run went through but the start-up's
+second operating point at ss 1.08 V 0 C, with vref absent, which failed with a singular matrix at
+the latches' stage-3 nodes (xdut.xsl_seg4.xl.q_p). **Fix:** the 19 latches' q_p and q_n as nodesets
+at their reset levels (q_p high, q_n low), beside the logic's; on a copy of that run's deck both
+operating points then went through (5.50164 mA; fb 7.819 mV with vref absent), where the kit's
+junction on the banks or the deck without chgtol still failed the second.
