@@ -58,12 +58,6 @@ rln outnr 0 25
 .nodeset v(xdut.seg0)=0 v(xdut.seg1)=0 v(xdut.seg2)=0 v(xdut.seg3)=0 v(xdut.seg4)=0 v(xdut.seg5)=0 v(xdut.seg6)=0
 .nodeset v(xdut.seg7)=0 v(xdut.seg8)=0 v(xdut.seg9)=0 v(xdut.seg10)=0 v(xdut.seg11)=0 v(xdut.seg12)=0
 .nodeset v(xdut.seg13)=0 v(xdut.seg14)=0 v(xdut.bin0)=0 v(xdut.bin1)=0 v(xdut.bin2)=0 v(xdut.bin3)=0
-* the latches' stage-3 outputs at their reset levels (q_p high, q_n low): without them the operating
-* point with vref absent failed at ss 1.08 V 0 C with a singular matrix at xdut.xsl_seg4.xl.q_p
-.nodeset v(xdut.xsl_seg0.xl.q_p)={dvdd} v(xdut.xsl_seg0.xl.q_n)=0 v(xdut.xsl_seg1.xl.q_p)={dvdd} v(xdut.xsl_seg1.xl.q_n)=0 v(xdut.xsl_seg2.xl.q_p)={dvdd} v(xdut.xsl_seg2.xl.q_n)=0 v(xdut.xsl_seg3.xl.q_p)={dvdd} v(xdut.xsl_seg3.xl.q_n)=0 v(xdut.xsl_seg4.xl.q_p)={dvdd} v(xdut.xsl_seg4.xl.q_n)=0
-.nodeset v(xdut.xsl_seg5.xl.q_p)={dvdd} v(xdut.xsl_seg5.xl.q_n)=0 v(xdut.xsl_seg6.xl.q_p)={dvdd} v(xdut.xsl_seg6.xl.q_n)=0 v(xdut.xsl_seg7.xl.q_p)={dvdd} v(xdut.xsl_seg7.xl.q_n)=0 v(xdut.xsl_seg8.xl.q_p)={dvdd} v(xdut.xsl_seg8.xl.q_n)=0 v(xdut.xsl_seg9.xl.q_p)={dvdd} v(xdut.xsl_seg9.xl.q_n)=0
-.nodeset v(xdut.xsl_seg10.xl.q_p)={dvdd} v(xdut.xsl_seg10.xl.q_n)=0 v(xdut.xsl_seg11.xl.q_p)={dvdd} v(xdut.xsl_seg11.xl.q_n)=0 v(xdut.xsl_seg12.xl.q_p)={dvdd} v(xdut.xsl_seg12.xl.q_n)=0 v(xdut.xsl_seg13.xl.q_p)={dvdd} v(xdut.xsl_seg13.xl.q_n)=0 v(xdut.xsl_seg14.xl.q_p)={dvdd} v(xdut.xsl_seg14.xl.q_n)=0
-.nodeset v(xdut.xsl_bin0.xl.q_p)={dvdd} v(xdut.xsl_bin0.xl.q_n)=0 v(xdut.xsl_bin1.xl.q_p)={dvdd} v(xdut.xsl_bin1.xl.q_n)=0 v(xdut.xsl_bin2.xl.q_p)={dvdd} v(xdut.xsl_bin2.xl.q_n)=0 v(xdut.xsl_bin3.xl.q_p)={dvdd} v(xdut.xsl_bin3.xl.q_n)=0
 * the decoupling banks' nodes, whose one DC path is the damping resistor: without these the
 * operating point at ss 1.08 V 0 C failed with a singular matrix at xdut.xdc.ava
 .nodeset v(xdut.xdc.ava)={vdd} v(xdut.xdc.avb)={vdd} v(xdut.xdc.drva)={dvdd} v(xdut.xdc.drvb)={dvdd}
@@ -108,12 +102,12 @@ if abs(offs) gt 5e-3
   quit
 end
 echo "op_ma = $&iop_ma"
-* the same with vref absent: where the current goes, however slowly
-alterparam vr = 0
-reset
-op
-let iabs_dc = (i(vmp) + i(vmn)) * 1e3
-let fb_mv = v(xdut.xbias.fb) * 1e3
+* the same with vref absent: where the current goes, however slowly. vref's source is swept from the
+* operating point down to 0 V, each point from the last: a fresh operating point at vref = 0 failed
+* at ss 1.08 V 0 C, and with the latches as nodesets at tt (docs/notes/supply-timestep-stop.md)
+dc vrs 0.5 0 -0.05
+let iabs_dc = (i(vmp)[length(i(vmp)) - 1] + i(vmn)[length(i(vmn)) - 1]) * 1e3
+let fb_mv = v(xdut.xbias.fb)[length(v(xdut.xbias.fb)) - 1] * 1e3
 echo "vref_absent_dc_ma = $&iabs_dc"
 echo "startup: operating point with vref absent: fb $&fb_mv mV"
 alterparam vr = 0.5

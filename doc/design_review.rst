@@ -189,13 +189,13 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
    * - H1
      - The 8-bit alone fills most of CI's time before the 10-bit comes: 62 minutes on a clean clone, the ramp's eight runs 247 of 331 core-minutes at 1.27 s per simulated ns
      - high
-     - not built yet: what sets the ramp's time step, and the cuts that move no figure
-     - open (signoff/pending h1-h2-review, ci-time)
+     - what sets the ramp's step found on one 272.5 ns piece of the deck, one part at a time made ideal (docs/notes/ramp-cost-trials.md): the truncation tolerance trtol x reltol; the package and decoupling cost a fifth but are the specification's supplies; the array's capacitors, the bridges, the maximum step and the device tolerances little or nothing; the ramp at reltol 2e-3 and xtrtol 14 (a third off the piece, readings within 0.19 uA of its 20 ps copy); three attempts recorded (xtrtol 28 and trapezoidal rejected). The charge tolerance that H2 needed costs a quarter back, so CI is not under 40 minutes (signoff/pending ci-time); against the deck before the cut one DNL moved 0.0059 LSB (ff 0 C seed 2), and the 20 ps reference at every corner and seed (make ramp-reference) has not run (signoff/pending h1-h2-review)
+     - piece trials, 2026-12-24 and 25 (schematic with the extracted array, tt seed 1); docs/design/ramp_reference.md: the CI runs of 0435863 and 9ce9683, ramp against ramp at every corner and seed; tests/test_reference.py (a known difference, the worst in both orders, a missing or garbled run fails); CI run named in README.md: the ramp's run times
    * - H2
      - The supply network stops the simulator: the step deck with codes alternating 0 and 255 at ss 1.08 V 0 C stops with 'timestep too small' at the avdd package node; the ramp did at reltol 2e-3
      - high
-     - not built yet; the start-up deck on the whole top meets the same stop at avdd's package node with a 5 or 10 ns maximum step (docs/notes/startup-maxstep.md) and runs at 20 ns with reltol 1e-4
-     - open (signoff/pending h1-h2-review)
+     - the node named is only the first unknown that fails; the cause is ngspice's default charge tolerance (1e-14 C), over a logic node's whole charge, so that one step crossed all 19 latches' or flip-flops' edges (saved waveforms) and Newton did not recover at any smaller step; chgtol 1e-15 in convert, ramp, step, power, the alternating sequence and the start-up; the start-up's operating point with the decoupling banks' nodes as nodesets, and vref's source swept down from it for the vref-absent one (trials with the package nodes loaded, rpk 0, SPARSE, xmu, gear in docs/notes/supply-timestep-stop.md)
+     - copies of the alternating deck at ss 1.08 V 0 C (stops at 45.7 and 60.8 ns; through with chgtol 1e-15) and of the CI run's start-up decks (through at ss 100 C and ss 0 C); the CI run of 6b1f852 (clean clone): convert, ramp, step and power through at every corner and seed, the start-up's vref-absent operating point failed at tt (fixed since); signoff sim signoff/dac.toml startup at four corners, 2026-12-25: met, 2.60 to 4.36 us, every order through; make step-alternating at the four corners (docs/design/alternating.md)
    * - H3
      - The start-up deck is a second copy of the top: a change of spice/dac_top.sp's slots or decoupling does not reach the start-up row
      - high

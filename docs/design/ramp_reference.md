@@ -13,5 +13,62 @@ more than 0.005 LSB. Both come from the schematic with the extracted array (C on
 
 ## Figures
 
+Not run yet: `make ramp-reference` was started twice on 2026-12-25 beside CI runs at the lowest
+priority and stopped both times, after at most 3 of each reference run's 50 or more minutes of one
+core (the 20 ps piece of docs/notes/ramp-cost-trials.md took 1.4 times the analysis time of the deck before the cut),
+for want of time; the block below is empty until it runs.
+
 <!-- REFERENCE: written by sizing/reference.py -->
 <!-- /REFERENCE -->
+
+## Against the deck before its cut
+
+What stands meanwhile: the ramp of the CI run of 0435863 (the cut deck: gear, reltol 2e-3, xtrtol
+14, chgtol 1e-15) against the ramp of the CI run of 9ce9683 (reltol 1e-3, xtrtol 7, the default
+chgtol), both on clean clones with the same netlist (schematic with the extracted array) and the
+rows' seeds, so that each run draws the same mismatch in both. Written by sizing/reference.py
+(`python3 sizing/reference.py CUT/build/signoff/dac/spec/ramp BEFORE/build/signoff/dac/spec/ramp
+DOC 0.005 dnl_lsb inl_lsb inl_diff_lsb`, with the two clones' folders), "reference" here meaning
+the deck before the cut:
+
+| figure | run | deck | reference | difference |
+|---|---|---|---|---|
+| dnl_lsb | ff_1p32V_0C_sample_1 | 0.06591 | 0.06694 | 0.00103 |
+| dnl_lsb | ff_1p32V_0C_sample_2 | 0.04563 | 0.03971 | 0.00592 |
+| dnl_lsb | ss_1p08V_0C_sample_1 | 0.06924 | 0.06803 | 0.00121 |
+| dnl_lsb | ss_1p08V_0C_sample_2 | 0.04274 | 0.04284 | 0.00011 |
+| dnl_lsb | ss_1p08V_100C_sample_1 | 0.05963 | 0.06045 | 0.00082 |
+| dnl_lsb | ss_1p08V_100C_sample_2 | 0.03621 | 0.03602 | 0.00019 |
+| dnl_lsb | tt_1p20V_27C_sample_1 | 0.06376 | 0.06389 | 0.00013 |
+| dnl_lsb | tt_1p20V_27C_sample_2 | 0.04051 | 0.04075 | 0.00023 |
+| inl_lsb | ff_1p32V_0C_sample_1 | 0.07183 | 0.07270 | 0.00087 |
+| inl_lsb | ff_1p32V_0C_sample_2 | 0.07278 | 0.07224 | 0.00054 |
+| inl_lsb | ss_1p08V_0C_sample_1 | 0.07614 | 0.07696 | 0.00082 |
+| inl_lsb | ss_1p08V_0C_sample_2 | 0.07798 | 0.07787 | 0.00011 |
+| inl_lsb | ss_1p08V_100C_sample_1 | 0.06664 | 0.06693 | 0.00029 |
+| inl_lsb | ss_1p08V_100C_sample_2 | 0.06604 | 0.06650 | 0.00046 |
+| inl_lsb | tt_1p20V_27C_sample_1 | 0.07155 | 0.07221 | 0.00066 |
+| inl_lsb | tt_1p20V_27C_sample_2 | 0.07060 | 0.07246 | 0.00186 |
+| inl_diff_lsb | ff_1p32V_0C_sample_1 | 0.00648 | 0.00666 | 0.00018 |
+| inl_diff_lsb | ff_1p32V_0C_sample_2 | 0.00705 | 0.00663 | 0.00041 |
+| inl_diff_lsb | ss_1p08V_0C_sample_1 | 0.00663 | 0.00672 | 0.00009 |
+| inl_diff_lsb | ss_1p08V_0C_sample_2 | 0.00663 | 0.00630 | 0.00033 |
+| inl_diff_lsb | ss_1p08V_100C_sample_1 | 0.00429 | 0.00478 | 0.00049 |
+| inl_diff_lsb | ss_1p08V_100C_sample_2 | 0.00397 | 0.00445 | 0.00048 |
+| inl_diff_lsb | tt_1p20V_27C_sample_1 | 0.00530 | 0.00668 | 0.00137 |
+| inl_diff_lsb | tt_1p20V_27C_sample_2 | 0.00511 | 0.00625 | 0.00114 |
+
+Largest difference of each figure (tolerance 0.005):
+
+| figure | largest difference | run | within |
+|---|---|---|---|
+| dnl_lsb | 0.00592 | ff_1p32V_0C_sample_2 | no |
+| inl_lsb | 0.00186 | tt_1p20V_27C_sample_2 | yes |
+| inl_diff_lsb | 0.00137 | tt_1p20V_27C_sample_1 | yes |
+
+The DNL of ff 1.32 V 0 C, seed 2, moved by 0.0059 LSB, over the 0.005 LSB that design review H1
+asks of a cut; every other figure moved by 0.0019 LSB or less. Which of the two decks lies nearer
+the 20 ps reference is not known until the reference runs: the cut also tightens the charge
+tolerance (docs/notes/supply-timestep-stop.md), which on the tt seed-1 piece of
+docs/notes/ramp-cost-trials.md moved the readings by 0.06 uA alone. The cut is therefore not
+shown to keep every figure (signoff/pending `h1-h2-review`).

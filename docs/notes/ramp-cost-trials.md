@@ -45,3 +45,31 @@ same points), and reltol also sets Newton's convergence. Doubling both (reltol 2
 cuts the time by a third with every reading within 0.21 uA (0.0045 LSB) of the deck and
 0.19 uA (0.0041 LSB) of the 20 ps piece, where the deck itself is 0.11 uA from it; trapezoidal
 integration at the same tolerance rings (3.2 uA).
+
+**Second round** (the same piece from the CI run of 0435863's deck folder at tt seed 1, the netlist
+unchanged, six copies side by side with each other and part of a CI run, 2026-12-25; so the
+seconds are higher than above for the same points, and compare only within this round):
+
+| copy | analysis s | accepted | rejected | vs deck, uA | vs 20 ps, uA |
+|---|---|---|---|---|---|
+| the deck before the cut (reltol 1e-3, xtrtol 7) | 545.6 | 6,144 | 1,778 | 0 | 0.111 |
+| 20 ps reference | 756.7 | 14,707 | 196 | 0.111 | 0 |
+| reltol 2e-3, xtrtol 14 | 343.9 | 3,624 | 596 | 0.210 | 0.191 |
+| reltol 2e-3, xtrtol 28 | 302.0 | 2,866 | 309 | 0.779 | 0.668 |
+| reltol 2e-3, xtrtol 14, chgtol 1e-15 (the deck now) | 428.7 | 4,924 | 1,018 | 0.157 | 0.163 |
+| reltol 1e-3, xtrtol 7, chgtol 1e-15 | 755.1 | 8,744 | 3,040 | 0.062 | 0.106 |
+
+**Attempts at the cut** (design review H1 asks for CI at 40 minutes or less):
+1. reltol 2e-3 with xtrtol 14: a third off the piece, readings within 0.19 uA of the 20 ps piece;
+   taken into the deck.
+2. xtrtol 28 with it: 45% off the piece, but 0.67 uA (0.014 LSB) from the 20 ps piece: not taken.
+3. trapezoidal integration at reltol 2e-3: 31% off the piece, 3.2 uA from the 20 ps piece (the
+   trapezoidal rule rings at the latches' edges): not taken.
+
+The charge tolerance that the timestep stops needed (chgtol 1e-15, docs/notes/supply-timestep-stop.md)
+costs a quarter back on the ramp (the piece above) and 15 to 30% on step, power and start-up,
+nothing on convert (each run's wall time, the CI runs of 9ce9683 and 0435863), so in the CI run of
+0435863 the cut ramp took 1,920 to 2,030 s a run, about what the uncut ramp took in the CI run of
+823028c. Against the ramp before the cut, at every corner and seed, one DNL moved by 0.0059 LSB
+(docs/design/ramp_reference.md); the 20 ps reference at every corner and seed has not run yet.
+CI's time stays over 40 minutes (signoff/pending `ci-time`).

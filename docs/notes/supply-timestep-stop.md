@@ -69,8 +69,14 @@ junction); at ss 1.08 V 100 C with the nodesets and chgtol 1e-15, every order th
 README.md (convert, ramp, step, power, start-up) and `make step-alternating` (docs/design/alternating.md).
 
 **Seen next:** in the CI run of 0435863 (the fix above) every run went through but the start-up's
-second operating point at ss 1.08 V 0 C, with vref absent, which failed with a singular matrix at
-the latches' stage-3 nodes (xdut.xsl_seg4.xl.q_p). **Fix:** the 19 latches' q_p and q_n as nodesets
-at their reset levels (q_p high, q_n low), beside the logic's; on a copy of that run's deck both
-operating points then went through (5.50164 mA; fb 7.819 mV with vref absent), where the kit's
-junction on the banks or the deck without chgtol still failed the second.
+second operating point at ss 1.08 V 0 C, with vref absent (a fresh `op` after `alterparam vr = 0`),
+which failed with a singular matrix at the latches' stage-3 nodes (xdut.xsl_seg4.xl.q_p). The
+latches' q_p and q_n as nodesets at their reset levels let it through on a copy of that deck, but
+in the CI run of 6b1f852 the same operating point then failed at tt_1p20V_27C, where it had gone
+through without them. **Fix:** the nodesets out again; vref's source swept from the operating point
+down to 0 V (`dc vrs 0.5 0 -0.05`), each point from the last, the last point the figure. `signoff sim
+signoff/dac.toml startup` at the four corners (2026-12-25, build/try_startup, schematic with the
+extracted array): both operating points at every corner (5.50164 mA at ss 0 C; fb with vref absent
+4.792 / 4.749 / 7.818 / 5.751 mV at tt / ss 100 C / ss 0 C / ff 0 C, against 7.819 and 5.751 mV from a
+fresh operating point where one went through); the row met at every corner, settle_us 3.000 / 4.364 /
+3.890 / 2.603 us, every order through.
