@@ -78,8 +78,10 @@ def read_values(path, rows):
     return values
 
 
-def read_status(path, rows):
-    """signoff's status of each row from table.md; every row of `rows` must be there."""
+def read_status(path, rows, labels=None):
+    """signoff's status of each row from table.md; every row of `rows` must be there, named by its
+    name or, where the row has one, by its `about` text (labels: {row: about}), which signoff's table
+    shows in the Row column in place of the name."""
     if not path.is_file():
         raise CrossingsError(f"{path}: missing")
     status = {}
@@ -92,10 +94,16 @@ def read_status(path, rows):
         if len(cells) < 2 or not cells[-1]:
             raise CrossingsError(f"{path}: unreadable line '{line}'")
         status[cells[0]] = cells[-1]
-    missing = [row for row in rows if row not in status]
+    found = {}
+    for row in rows:
+        for key in (row, (labels or {}).get(row)):
+            if key is not None and key in status:
+                found[row] = status[key]
+                break
+    missing = [row for row in rows if row not in found]
     if missing:
         raise CrossingsError(f"{path}: no line for {', '.join(missing)}")
-    return status
+    return found
 
 
 def printed(folder):
@@ -137,7 +145,7 @@ def collect(config, runs_dir, plan):
         out = runs_dir / case / bench
         spec_dir = out / "spec"
         values = read_values(spec_dir / "values.csv", rows)
-        status = read_status(spec_dir / "table.md", rows)
+        status = read_status(spec_dir / "table.md", rows, {x["name"]: x["about"] for x in specs if "about" in x})
         run = f"{out}, {start} to {end}" + (f", exit {code}" if code else "")
         for spec in specs:
             got = values.get(spec["name"], [])

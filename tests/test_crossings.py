@@ -166,3 +166,12 @@ def test_limit_text_reads_both_bounds():
     assert crossings.limit_text({"name": "r", "min": 5.1, "max": 6.9, "unit": "mA"}) == ">= 5.1 and <= 6.9 mA"
     with pytest.raises(crossings.CrossingsError):
         crossings.limit_text({"name": "r"})
+
+
+def test_status_found_by_the_rows_about_text(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE + "| Every code within 0.5 LSB | at most 0.5 | 0.14 | LSB | tt | 0.14 | 0.14 | met on the schematic |\n")
+    got = crossings.read_status(path, ["alternating_settle"], {"alternating_settle": "Every code within 0.5 LSB"})
+    assert got == {"alternating_settle": "met on the schematic"}
+    with pytest.raises(crossings.CrossingsError, match="alternating_settle"):
+        crossings.read_status(path, ["alternating_settle"], {"alternating_settle": "another text"})
