@@ -128,8 +128,16 @@ has its kit-cell netlist); KLU in every transient deck; reltol 2e-3 in convert a
 merged and its shorted dummies left out (layout/merge_fingers.py: 512 devices, not 1,296). Two
 were withdrawn: the latches' flip-flops as XSPICE logic in the ramp (design review G3: the
 stand-in moved the DNL by up to 0.033 LSB; the ramp now simulates every latch as transistors),
-and reltol 2e-3 in the ramp (one seed stopped with 'timestep too small'; the ramp runs at 1e-3,
-docs/notes/ramp-timestep-stop.md).
+and reltol 2e-3 in the ramp (one seed stopped with 'timestep too small', docs/notes/ramp-timestep-stop.md).
+
+Since that run: the 'timestep too small' stops have their cause found (ngspice's default charge
+tolerance lies above a logic node's charge, so one step could cross all the latches' edges;
+docs/notes/supply-timestep-stop.md), and every whole-converter deck but the glitch runs with
+chgtol 1e-15; the ramp is back at reltol 2e-3 with xtrtol 14 (docs/notes/ramp-cost-trials.md), not
+yet checked against its 20 ps reference at every seed (docs/design/ramp_reference.md, signoff/pending
+`h1-h2-review`). The CI runs of these decks (0435863, 6b1f852) took 60 to 67 minutes on 8 cores and
+ended SIGNOFF FAIL on the startup row at one corner each, whose deck is repaired since; their
+figures are not in the table above (signoff/pending `ci-time`).
 
 ## Two commands
 
