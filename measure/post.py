@@ -197,6 +197,20 @@ def data_kick(t, diff, launch, codes, lsb):
     return worst
 
 
+def dc_levels(wave, diff):
+    """Codes 0 and 255 and the LSB from the operating point (the record's first point): rst_n low
+    steers all 256 units to outn, so code 0 is that point, and code 255 (every unit but the spare
+    on outp) is the total array current less twice one mean unit. The spare's own mismatch (sigma
+    ~0.6% of a unit) moves it by ~0.006 LSB; the units' output resistance, by far less."""
+    total = wave["ip"][0] + wave["in"][0]
+    final_zero = diff[0]
+    final_full = total * (1 - 2 / UNITS)
+    lsb = (final_full - final_zero) / 255
+    if not lsb > 0:
+        raise MeasureError("code 255 does not lie above code 0")
+    return final_zero, final_full, lsb
+
+
 def step(wave, codes):
     t = wave["time"]
     diff = wave["ip"] - wave["in"]
@@ -206,16 +220,7 @@ def step(wave, codes):
         raise MeasureError("the step sequence is not 0 -> 255 -> 0")
     (up_j, _), (down_j, _) = runs
     up, down = launch[up_j], launch[down_j]
-    # DC levels from the operating point (the record's first point): rst_n low steers all 256
-    # units to outn, so code 0 is that point, and code 255 (every unit but the spare on outp)
-    # is the total array current less twice one mean unit. The spare's own mismatch (sigma
-    # ~0.6% of a unit) moves it by ~0.006 LSB; the units' output resistance, by far less.
-    total = wave["ip"][0] + wave["in"][0]
-    final_zero = diff[0]
-    final_full = total * (1 - 2 / UNITS)
-    lsb = (final_full - final_zero) / 255
-    if not lsb > 0:
-        raise MeasureError("code 255 does not lie above code 0")
+    final_zero, final_full, lsb = dc_levels(wave, diff)
     up_ns = settle_time(t, diff, up, final_full, 0.5 * lsb, down) * 1e9
     down_ns = settle_time(t, diff, down, final_zero, 0.5 * lsb, t[-1]) * 1e9
     held = (mean_over(t, diff, down - LEVEL_WINDOW, down) - final_full) / lsb
@@ -253,12 +258,7 @@ def alternating(wave, codes):
     measured = np.array(codes[stim.LEAD_IN:])
     if set(measured.tolist()) != {0, 255} or np.any(measured[1:] == measured[:-1]):
         raise MeasureError("the alternating sequence does not change between 0 and 255 every clock")
-    total = wave["ip"][0] + wave["in"][0]
-    final_zero = diff[0]
-    final_full = total * (1 - 2 / UNITS)
-    lsb = (final_full - final_zero) / 255
-    if not lsb > 0:
-        raise MeasureError("code 255 does not lie above code 0")
+    final_zero, final_full, lsb = dc_levels(wave, diff)
     level = np.where(measured == 255, final_full, final_zero)
     start = launch[stim.LEAD_IN:]
     early = (sample(t, diff, start + SETTLE_AT) - level) / lsb

@@ -32,10 +32,10 @@ which names the row by its description.
 <!-- CROSSINGS: written by sizing/crossings.py -->
 | case | bench | row | figure | value | limit | signoff's status | from | run |
 |---|---|---|---|---|---|---|---|---|
-| tt_1p20V_27C | alternating | alternating_settle | alternating.settle_lsb | 0.1446 | <= 0.5 LSB | met on the schematic | schematic | /work/ciclone/build/alternating/tt_1p20V_27C/alternating, 2026-12-25T02:29:24Z to 2026-12-25T03:37:33Z |
-| ss_1p08V_100C | alternating | alternating_settle | alternating.settle_lsb | 0.09579 | <= 0.5 LSB | met on the schematic | schematic | /work/ciclone/build/alternating/ss_1p08V_100C/alternating, 2026-12-25T02:29:24Z to 2026-12-25T03:37:40Z |
-| ss_1p08V_0C | alternating | alternating_settle | alternating.settle_lsb | 0.1899 | <= 0.5 LSB | met on the schematic | schematic | /work/ciclone/build/alternating/ss_1p08V_0C/alternating, 2026-12-25T02:29:24Z to 2026-12-25T03:39:08Z |
-| ff_1p32V_0C | alternating | alternating_settle | alternating.settle_lsb | 0.1043 | <= 0.5 LSB | met on the schematic | schematic | /work/ciclone/build/alternating/ff_1p32V_0C/alternating, 2026-12-25T02:29:24Z to 2026-12-25T03:38:15Z |
+| tt_1p20V_27C | alternating | alternating_settle | alternating.settle_lsb | 0.1446 | <= 0.5 LSB | met on the schematic | schematic | build/alternating/tt_1p20V_27C/alternating, 2026-12-25T02:29:24Z to 2026-12-25T03:37:33Z |
+| ss_1p08V_100C | alternating | alternating_settle | alternating.settle_lsb | 0.09579 | <= 0.5 LSB | met on the schematic | schematic | build/alternating/ss_1p08V_100C/alternating, 2026-12-25T02:29:24Z to 2026-12-25T03:37:40Z |
+| ss_1p08V_0C | alternating | alternating_settle | alternating.settle_lsb | 0.1899 | <= 0.5 LSB | met on the schematic | schematic | build/alternating/ss_1p08V_0C/alternating, 2026-12-25T02:29:24Z to 2026-12-25T03:39:08Z |
+| ff_1p32V_0C | alternating | alternating_settle | alternating.settle_lsb | 0.1043 | <= 0.5 LSB | met on the schematic | schematic | build/alternating/ff_1p32V_0C/alternating, 2026-12-25T02:29:24Z to 2026-12-25T03:38:15Z |
 
 Every `name = number` line that each simulation printed (run.log, post.log):
 
