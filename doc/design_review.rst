@@ -189,8 +189,8 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
    * - H1
      - The 8-bit alone fills most of CI's time before the 10-bit comes: 62 minutes on a clean clone, the ramp's eight runs 247 of 331 core-minutes at 1.27 s per simulated ns
      - high
-     - what sets the ramp's step found on one 272.5 ns piece of the deck, one part at a time made ideal (docs/notes/ramp-cost-trials.md): the truncation tolerance trtol x reltol; the package and decoupling cost a fifth but are the specification's supplies; the array's capacitors, the bridges, the maximum step and the device tolerances little or nothing; the ramp at reltol 2e-3 and xtrtol 14 (a third off the piece, readings within 0.19 uA of its 20 ps copy); three attempts recorded (xtrtol 28 and trapezoidal rejected). The charge tolerance that H2 needed costs a quarter back, so CI is not under 40 minutes (signoff/pending ci-time); against the deck before the cut one DNL moved 0.0059 LSB (ff 0 C seed 2), and the 20 ps reference at every corner and seed (make ramp-reference) has not run (signoff/pending h1-h2-review)
-     - piece trials, 2026-12-24 and 25 (schematic with the extracted array, tt seed 1); docs/design/ramp_reference.md: the CI runs of 0435863 and 9ce9683, ramp against ramp at every corner and seed; tests/test_reference.py (a known difference, the worst in both orders, a missing or garbled run fails); CI run named in README.md: the ramp's run times
+     - what sets the ramp's step found on one 272.5 ns piece of the deck, one part at a time made ideal (docs/notes/ramp-cost-trials.md): the truncation tolerance trtol x reltol; the package and decoupling cost a fifth but are the specification's supplies; the array's capacitors, the bridges, the maximum step and the device tolerances little or nothing; the ramp at reltol 2e-3 and xtrtol 14 (a third off the piece, readings within 0.19 uA of its 20 ps copy); three attempts recorded (xtrtol 28 and trapezoidal rejected). The charge tolerance that H2 needed costs a quarter back, so CI is not under 40 minutes (signoff/pending ci-time); against the 20 ps reference at every corner and seed that the dnl and agreement rows run, every DNL, INL and inl_diff of the cut deck lies within 0.0039 LSB (H1 asks 0.005); against the deck before the cut one DNL moved 0.0059 LSB (ff 0 C seed 2), which lies 0.0021 LSB from the reference there
+     - piece trials, 2026-12-24 and 25 (schematic with the extracted array, tt seed 1); make ramp-reference, 2026-12-25 (docs/design/ramp_reference.md, schematic with the extracted array: eight 20 ps runs of 3,241 to 3,530 s against the ramp of the CI run of 6b1f852, the same deck as 8f912ea), and the CI runs of 0435863 and 9ce9683, ramp against ramp at every corner and seed; tests/test_reference.py (a known difference, the worst in both orders, a missing or garbled run fails); CI run named in README.md: the ramp's run times
    * - H2
      - The supply network stops the simulator: the step deck with codes alternating 0 and 255 at ss 1.08 V 0 C stops with 'timestep too small' at the avdd package node; the ramp did at reltol 2e-3
      - high

@@ -13,17 +13,53 @@ more than 0.005 LSB. Both come from the schematic with the extracted array (C on
 
 ## Figures
 
-Not run yet: `make ramp-reference` was started twice on 2026-12-25 beside CI runs at the lowest
-priority and stopped both times, after at most 3 of each reference run's 50 or more minutes of one
-core (the 20 ps piece of docs/notes/ramp-cost-trials.md took 1.4 times the analysis time of the deck before the cut),
-for want of time; the block below is empty until it runs.
+`make ramp-reference` ran on 2026-12-25 in a clone of 8f912ea whose build/signoff/dac/spec/ramp
+holds the ramp of the CI run of 6b1f852 (the same ramp deck, netlist and seeds as 8f912ea: no file
+that the ramp reads changed between the two), its eight reference runs side by side on 8 cores,
+3,241 to 3,530 s each (the cut deck's runs took 1,747 to 1,895 s in that CI run); beside them ran
+only short design decks at the lowest priority. Every figure of the cut deck lies within 0.0039 LSB
+of the reference, inside H1's 0.005 LSB:
 
 <!-- REFERENCE: written by sizing/reference.py -->
+| figure | run | deck | reference | difference |
+|---|---|---|---|---|
+| dnl_lsb | ff_1p32V_0C_sample_1 | 0.06591 | 0.06542 | 0.00049 |
+| dnl_lsb | ff_1p32V_0C_sample_2 | 0.04563 | 0.04177 | 0.00385 |
+| dnl_lsb | ss_1p08V_0C_sample_1 | 0.06924 | 0.06810 | 0.00114 |
+| dnl_lsb | ss_1p08V_0C_sample_2 | 0.04274 | 0.04448 | 0.00174 |
+| dnl_lsb | ss_1p08V_100C_sample_1 | 0.05963 | 0.05980 | 0.00017 |
+| dnl_lsb | ss_1p08V_100C_sample_2 | 0.03621 | 0.03721 | 0.00100 |
+| dnl_lsb | tt_1p20V_27C_sample_1 | 0.06376 | 0.06425 | 0.00049 |
+| dnl_lsb | tt_1p20V_27C_sample_2 | 0.04051 | 0.04118 | 0.00067 |
+| inl_lsb | ff_1p32V_0C_sample_1 | 0.07183 | 0.07273 | 0.00089 |
+| inl_lsb | ff_1p32V_0C_sample_2 | 0.07278 | 0.07268 | 0.00010 |
+| inl_lsb | ss_1p08V_0C_sample_1 | 0.07614 | 0.07670 | 0.00056 |
+| inl_lsb | ss_1p08V_0C_sample_2 | 0.07798 | 0.07769 | 0.00029 |
+| inl_lsb | ss_1p08V_100C_sample_1 | 0.06664 | 0.06677 | 0.00013 |
+| inl_lsb | ss_1p08V_100C_sample_2 | 0.06604 | 0.06632 | 0.00028 |
+| inl_lsb | tt_1p20V_27C_sample_1 | 0.07155 | 0.07173 | 0.00018 |
+| inl_lsb | tt_1p20V_27C_sample_2 | 0.07060 | 0.07196 | 0.00136 |
+| inl_diff_lsb | ff_1p32V_0C_sample_1 | 0.00648 | 0.00567 | 0.00081 |
+| inl_diff_lsb | ff_1p32V_0C_sample_2 | 0.00705 | 0.00574 | 0.00131 |
+| inl_diff_lsb | ss_1p08V_0C_sample_1 | 0.00663 | 0.00677 | 0.00014 |
+| inl_diff_lsb | ss_1p08V_0C_sample_2 | 0.00663 | 0.00491 | 0.00172 |
+| inl_diff_lsb | ss_1p08V_100C_sample_1 | 0.00429 | 0.00612 | 0.00184 |
+| inl_diff_lsb | ss_1p08V_100C_sample_2 | 0.00397 | 0.00434 | 0.00037 |
+| inl_diff_lsb | tt_1p20V_27C_sample_1 | 0.00530 | 0.00705 | 0.00175 |
+| inl_diff_lsb | tt_1p20V_27C_sample_2 | 0.00511 | 0.00742 | 0.00231 |
+
+Largest difference of each figure (tolerance 0.005):
+
+| figure | largest difference | run | within |
+|---|---|---|---|
+| dnl_lsb | 0.00385 | ff_1p32V_0C_sample_2 | yes |
+| inl_lsb | 0.00136 | tt_1p20V_27C_sample_2 | yes |
+| inl_diff_lsb | 0.00231 | tt_1p20V_27C_sample_2 | yes |
 <!-- /REFERENCE -->
 
 ## Against the deck before its cut
 
-What stands meanwhile: the ramp of the CI run of 0435863 (the cut deck: gear, reltol 2e-3, xtrtol
+Before the reference ran, the ramp of the CI run of 0435863 (the cut deck: gear, reltol 2e-3, xtrtol
 14, chgtol 1e-15) against the ramp of the CI run of 9ce9683 (reltol 1e-3, xtrtol 7, the default
 chgtol), both on clean clones with the same netlist (schematic with the extracted array) and the
 rows' seeds, so that each run draws the same mismatch in both. Written by sizing/reference.py
@@ -66,9 +102,8 @@ Largest difference of each figure (tolerance 0.005):
 | inl_lsb | 0.00186 | tt_1p20V_27C_sample_2 | yes |
 | inl_diff_lsb | 0.00137 | tt_1p20V_27C_sample_1 | yes |
 
-The DNL of ff 1.32 V 0 C, seed 2, moved by 0.0059 LSB, over the 0.005 LSB that design review H1
-asks of a cut; every other figure moved by 0.0019 LSB or less. Which of the two decks lies nearer
-the 20 ps reference is not known until the reference runs: the cut also tightens the charge
-tolerance (docs/notes/supply-timestep-stop.md), which on the tt seed-1 piece of
-docs/notes/ramp-cost-trials.md moved the readings by 0.06 uA alone. The cut is therefore not
-shown to keep every figure (signoff/pending `h1-h2-review`).
+The DNL of ff 1.32 V 0 C, seed 2, moved by 0.0059 LSB between the two decks, over the 0.005 LSB
+that design review H1 asks of a cut; every other figure moved by 0.0019 LSB or less. Against the
+20 ps reference above, the same run's DNL is 0.04177 LSB: the cut deck lies 0.0039 LSB from it and
+the deck before the cut 0.0021 LSB, both inside 0.005, so the move is the two decks' errors on
+either side of the reference, not a figure that the cut lost.
