@@ -56,20 +56,20 @@ next clk falling edge (the launching edge); test_en with a 5-bit index steers on
 <!-- RESULTS: written by docs/results.py -->
 | row | limit | figure | from | where | status |
 |---|---|---|---|---|---|
-| convert_tt | <= 0.5 LSB | 0.0867 LSB | schematic | tt_1p20V_27C | met |
-| convert | <= 0.5 LSB | 0.1035 LSB | schematic | ff_1p32V_0C | met |
-| fullscale_tt | >= 5.88 and <= 6.12 mA | 5.997 mA | schematic | tt_1p20V_27C | met |
-| fullscale | >= 5.1 and <= 6.9 mA | 6.686 mA | schematic | ff_1p32V_0C | met |
-| dnl | <= 0.5 LSB | 0.07171 LSB | schematic | ss_1p08V_0C sample 1 | met |
+| convert_tt | <= 0.5 LSB | 0.01341 LSB | schematic | tt_1p20V_27C | met |
+| convert | <= 0.5 LSB | 0.01872 LSB | schematic | ss_1p08V_100C | met |
+| fullscale_tt | >= 5.88 and <= 6.12 mA | 6 mA | schematic | tt_1p20V_27C | met |
+| fullscale | >= 5.1 and <= 6.9 mA | 6.691 mA | schematic | ff_1p32V_0C | met |
+| dnl | <= 0.5 LSB | 0.06924 LSB | schematic | ss_1p08V_0C sample 1 | met |
 | inl_model | <= 0.75 LSB | 0.1906 LSB | model | ss_1p08V_0C sample 1 | met |
-| agreement | <= 0.15 LSB | 0.01082 LSB | schematic | ss_1p08V_100C sample 2 | met |
-| sfdr | >= 50 dBc | 62.31 dBc | model | ss_1p08V_0C sample 2 | met, stretch |
-| settle | <= 3 ns | 2.548 ns | schematic | ss_1p08V_100C | met |
-| glitch | <= 2.5 LSB*ns | 0.6648 LSB*ns | schematic | ss_1p08V_100C | met |
+| agreement | <= 0.15 LSB | 0.007047 LSB | schematic | ff_1p32V_0C sample 2 | met |
+| sfdr | >= 50 dBc | 62.18 dBc | model | ss_1p08V_0C sample 2 | met, stretch |
+| settle | <= 3 ns | 2.432 ns | schematic | ss_1p08V_100C | met |
+| glitch | <= 2.5 LSB*ns | 0.664 LSB*ns | schematic | ss_1p08V_100C | met |
 | rout | >= 2 MOhm | 403.5 MOhm | schematic | ss_1p08V_100C | met |
 | phase_margin | >= 55 deg | 77.71 deg | schematic | ff_1p32V_0C | met |
-| startup | <= 10 us | 3.419 us | schematic | ss_1p08V_100C | met |
-| power | <= 20 mW | 9.823 mW | schematic | tt_1p20V_27C | met |
+| startup | <= 10 us | 4.364 us | schematic | ss_1p08V_100C | met |
+| power | <= 20 mW | 9.811 mW | schematic | tt_1p20V_27C | met |
 | logic_bench | <= 0 failures | 0 failures | configured | tt_1p20V_27C | met |
 | logic_reset | <= 0 outputs | 0 outputs | configured | tt_1p20V_27C | met |
 | flow_setup | >= 0 ns | 2.811 ns | configured | tt_1p20V_27C | met |
@@ -77,46 +77,54 @@ next clk falling edge (the launching edge); test_en with a 5-bit index steers on
 | flow_route | <= 0 violations | 0 violations | configured | tt_1p20V_27C | met |
 | array_dnl | <= 0.5 LSB | 0.1249 LSB | layout | ss_1p08V_0C sample 5 | met |
 
-Run: bash .ci/run on a clean clone of 823028c with an empty HOME, 8 cores, 2026-12-24 (51 minutes in all; the spec check of signoff/dac.toml 2,648 s): signoff run ended SIGNOFF PASS on signoff/dac.toml (18 of 18 rows, 3 planted faults caught) and on signoff/dac_array.toml (DRC zero, LVS match, array_dnl at 4 corners x 8 seeds, the layout fault caught). The whole-converter and bias rows ran on the extracted array (build/extracted/dac_array_sim.spice, C only) with every other block schematic, the 19 latches as transistors in every bench, the ramp included, which signoff's netlist column names 'schematic'; array_dnl's 'layout' is the extracted array alone; inl_model and sfdr come from the model (model/) with block figures from schematic decks at each corner and seed; logic_bench and logic_reset from Icarus; the flow rows from the kit's stock OpenROAD flow. Every figure is the worst over the row's corners and mismatch samples; 'from' says whether it comes from the schematic, an extracted layout or the model.
+Run: bash .ci/run on a clean clone of df8d58f with an empty HOME, 8 cores, 2026-12-25 (58 minutes in all, 3,486 s; the spec check of signoff/dac.toml 3,006 s; short design decks and flow runs of the 10-bit's blocks ran beside it at the lowest priority, with the kernel's automatic process groups off): signoff run ended SIGNOFF PASS on signoff/dac.toml (18 of 18 rows, 3 planted faults caught) and on signoff/dac_array.toml (DRC zero, LVS match, array_dnl at 4 corners x 8 seeds, the layout fault caught). The whole-converter and bias rows ran on the extracted array (build/extracted/dac_array_sim.spice, C only) with every other block schematic, the 19 latches as transistors in every bench, the ramp included, which signoff's netlist column names 'schematic'; array_dnl's 'layout' is the extracted array alone; inl_model and sfdr come from the model (model/) with block figures from schematic decks at each corner and seed; logic_bench and logic_reset from Icarus; the flow rows from the kit's stock OpenROAD flow. Every figure is the worst over the row's corners and mismatch samples; 'from' says whether it comes from the schematic, an extracted layout or the model.
 
 Wall time of each bench's runs (seconds, one per corner and sample, side by side):
 
 | bench | runs | longest s | each run, s |
 |---|---|---|---|
-| dac: convert | 4 | 231 | ff_1p32V_0C 231, ss_1p08V_0C 225, ss_1p08V_100C 203, tt_1p20V_27C 206 |
-| dac: flow | 1 | 70 | tt_1p20V_27C 70 |
-| dac: glitch | 4 | 262 | ff_1p32V_0C 262, ss_1p08V_0C 262, ss_1p08V_100C 252, tt_1p20V_27C 249 |
+| dac: convert | 4 | 377 | ff_1p32V_0C 377, ss_1p08V_0C 363, ss_1p08V_100C 338, tt_1p20V_27C 338 |
+| dac: flow | 1 | 94 | tt_1p20V_27C 94 |
+| dac: glitch | 4 | 410 | ff_1p32V_0C 410, ss_1p08V_0C 390, ss_1p08V_100C 356, tt_1p20V_27C 353 |
 | dac: logic | 1 | 0 | tt_1p20V_27C 0 |
-| dac: loop | 4 | 9 | ff_1p32V_0C 9, ss_1p08V_0C 9, ss_1p08V_100C 7, tt_1p20V_27C 7 |
-| dac: model | 8 | 29 | ff_1p32V_0C s1 24, ff_1p32V_0C s2 29, ss_1p08V_0C s1 28, ss_1p08V_0C s2 25, ss_1p08V_100C s1 25, ss_1p08V_100C s2 28, tt_1p20V_27C s1 25, tt_1p20V_27C s2 25 |
-| dac: power | 1 | 368 | tt_1p20V_27C 368 |
-| dac: ramp | 8 | 1979 | ff_1p32V_0C s1 1795, ff_1p32V_0C s2 1815, ss_1p08V_0C s1 1979, ss_1p08V_0C s2 1966, ss_1p08V_100C s1 1837, ss_1p08V_100C s2 1759, tt_1p20V_27C s1 1822, tt_1p20V_27C s2 1864 |
+| dac: loop | 4 | 13 | ff_1p32V_0C 13, ss_1p08V_0C 9, ss_1p08V_100C 10, tt_1p20V_27C 10 |
+| dac: model | 8 | 30 | ff_1p32V_0C s1 28, ff_1p32V_0C s2 30, ss_1p08V_0C s1 30, ss_1p08V_0C s2 29, ss_1p08V_100C s1 28, ss_1p08V_100C s2 25, tt_1p20V_27C s1 26, tt_1p20V_27C s2 25 |
+| dac: power | 1 | 644 | tt_1p20V_27C 644 |
+| dac: ramp | 8 | 1760 | ff_1p32V_0C s1 1637, ff_1p32V_0C s2 1662, ss_1p08V_0C s1 1760, ss_1p08V_0C s2 1744, ss_1p08V_100C s1 1618, ss_1p08V_100C s2 1602, tt_1p20V_27C s1 1547, tt_1p20V_27C s2 1540 |
 | dac: rout | 1 | 0 | ss_1p08V_100C 0 |
-| dac: startup | 4 | 220 | ff_1p32V_0C 209, ss_1p08V_0C 215, ss_1p08V_100C 207, tt_1p20V_27C 220 |
-| dac: step | 4 | 358 | ff_1p32V_0C 315, ss_1p08V_0C 337, ss_1p08V_100C 321, tt_1p20V_27C 358 |
-| dac_array: array | 32 | 11 | ff_1p32V_0C s1 9, ff_1p32V_0C s2 9, ff_1p32V_0C s3 10, ff_1p32V_0C s4 8, ff_1p32V_0C s5 8, ff_1p32V_0C s6 8, ff_1p32V_0C s7 8, ff_1p32V_0C s8 7, ss_1p08V_0C s1 8, ss_1p08V_0C s2 9, ss_1p08V_0C s3 9, ss_1p08V_0C s4 8, ss_1p08V_0C s5 8, ss_1p08V_0C s6 9, ss_1p08V_0C s7 9, ss_1p08V_0C s8 4, ss_1p08V_100C s1 6, ss_1p08V_100C s2 6, ss_1p08V_100C s3 6, ss_1p08V_100C s4 7, ss_1p08V_100C s5 7, ss_1p08V_100C s6 8, ss_1p08V_100C s7 6, ss_1p08V_100C s8 6, tt_1p20V_27C s1 7, tt_1p20V_27C s2 7, tt_1p20V_27C s3 8, tt_1p20V_27C s4 11, tt_1p20V_27C s5 8, tt_1p20V_27C s6 7, tt_1p20V_27C s7 5, tt_1p20V_27C s8 8 |
+| dac: startup | 4 | 652 | ff_1p32V_0C 652, ss_1p08V_0C 630, ss_1p08V_100C 598, tt_1p20V_27C 634 |
+| dac: step | 4 | 585 | ff_1p32V_0C 473, ss_1p08V_0C 585, ss_1p08V_100C 493, tt_1p20V_27C 453 |
+| dac_array: array | 32 | 17 | ff_1p32V_0C s1 10, ff_1p32V_0C s2 11, ff_1p32V_0C s3 12, ff_1p32V_0C s4 9, ff_1p32V_0C s5 11, ff_1p32V_0C s6 11, ff_1p32V_0C s7 10, ff_1p32V_0C s8 10, ss_1p08V_0C s1 11, ss_1p08V_0C s2 11, ss_1p08V_0C s3 12, ss_1p08V_0C s4 12, ss_1p08V_0C s5 11, ss_1p08V_0C s6 11, ss_1p08V_0C s7 11, ss_1p08V_0C s8 6, ss_1p08V_100C s1 8, ss_1p08V_100C s2 9, ss_1p08V_100C s3 9, ss_1p08V_100C s4 10, ss_1p08V_100C s5 10, ss_1p08V_100C s6 14, ss_1p08V_100C s7 10, ss_1p08V_100C s8 8, tt_1p20V_27C s1 13, tt_1p20V_27C s2 11, tt_1p20V_27C s3 12, tt_1p20V_27C s4 10, tt_1p20V_27C s5 14, tt_1p20V_27C s6 11, tt_1p20V_27C s7 17, tt_1p20V_27C s8 11 |
 
-Sum of the runs: 331 core-minutes.
+Sum of the runs: 365 core-minutes.
 
 <!-- /RESULTS -->
 
 ## Simulation cost
 
-Recorded in the CI run above (8 cores, nothing else running): the runs of `signoff run` on both
-configurations add up to 331 core-minutes, the ramp's eight runs 247 of them (the flow bench is
-counted as one run of 70 s, though it runs OpenROAD on up to 4 threads). The whole CI run took
-51 minutes on 8 cores, within the 75 minutes that CI is planned for there and over its 30-minute
-aim (signoff/pending `ci-time`); the spec check of signoff/dac.toml took 2,648 s of it, one wave
-of the eight ramps (1,759 to 1,979 s each, side by side with each other and the shorter benches)
-and the other benches around it. On a 2-core machine the same run times give 166 minutes of
-simulation, over its 120: an upper estimate, since runs that do not crowd each other go faster,
-but the 2-core machine cannot carry this sign-off; CI is planned for 8 cores (design review G7).
-The ramp at typical took 1,822 and 1,864 s for its 1,447.5 ns (its test-mode readings, then codes
-0 to 255), 1.26 to 1.29 s per simulated ns, against 864 s (0.60 s/ns) in the CI run of 64ac4c1
-with the latches' flip-flops as XSPICE logic, reltol 2e-3 and the earlier supply model: the
-transistor latches cost about 2.0 times (design review G3), reltol 1e-3 about 1.3 times more
-(docs/notes/ramp-timestep-stop.md). The startup bench, now with the 19 latches and three
-transients, took 207 to 220 s a corner (31 s before).
+Recorded in the CI run above (8 cores; beside it only short design decks and flow runs at the
+lowest priority, with the kernel's automatic process groups off so that the priority holds:
+docs/notes/run-priority-autogroup.md): the runs of `signoff run` on both configurations add up to
+365 core-minutes, the ramp's eight runs 219 of them (the flow bench is counted as one run of 94 s,
+though it runs OpenROAD on up to 4 threads). The whole CI run took 58 minutes on 8 cores (3,486 s),
+within the 75 minutes that CI is planned for there and over its 30-minute aim and the 40 minutes
+that design review H1 asks (signoff/pending `ci-time`); the spec check of signoff/dac.toml took
+3,006 s of it, one wave of the eight ramps (1,540 to 1,760 s each, side by side with each other
+and the shorter benches) and the other benches around it. On a 2-core machine the same run times
+give 183 minutes of simulation, over its 120: an upper estimate, since runs that do not crowd
+each other go faster, but the 2-core machine cannot carry this sign-off; CI is planned for 8
+cores (design review G7). The ramp at typical took 1,547 and 1,540 s for its 1,447.5 ns (its
+test-mode readings, then codes 0 to 255), 1.06 to 1.07 s per simulated ns, against 1.26 to 1.29 s
+in the CI run of 823028c: the ramp now runs at reltol 2e-3 and xtrtol 14 with chgtol 1e-15
+(docs/notes/ramp-cost-trials.md), every DNL, INL and inl_diff within 0.0039 LSB of its 20 ps
+reference at every corner and seed (make ramp-reference, docs/design/ramp_reference.md). The
+other benches took longer than in that run: the startup bench 598 to 652 s a corner (207 to 220 s)
+with its three power-up orders of 13 us each (design review H6), the step 453 to 585 s (315 to
+358 s) with chgtol 1e-15, and convert, glitch and power 1.4 to 1.8 times as long, on decks that
+differ from that run's by the rebuilt decoupling (design reviews H4 and H5) and, but for the
+glitch, chgtol 1e-15 (docs/notes/supply-timestep-stop.md). The convert row's figure is 0.013 to
+0.019 LSB in this run and in every CI run since the decoupling was rebuilt (9ce9683 and later),
+against 0.070 to 0.104 LSB in the run of 823028c, whose convert deck was the same.
 
 Reductions applied (docs/notes/sim-cost-step.md, each against a 20 ps reference at typical or
 against the previous deck at every seed): a 500 ps maximum step with gear for convert, ramp and
@@ -128,16 +136,7 @@ has its kit-cell netlist); KLU in every transient deck; reltol 2e-3 in convert a
 merged and its shorted dummies left out (layout/merge_fingers.py: 512 devices, not 1,296). Two
 were withdrawn: the latches' flip-flops as XSPICE logic in the ramp (design review G3: the
 stand-in moved the DNL by up to 0.033 LSB; the ramp now simulates every latch as transistors),
-and reltol 2e-3 in the ramp (one seed stopped with 'timestep too small', docs/notes/ramp-timestep-stop.md).
-
-Since that run: the 'timestep too small' stops have their cause found (ngspice's default charge
-tolerance lies above a logic node's charge, so one step could cross all the latches' edges;
-docs/notes/supply-timestep-stop.md), and every whole-converter deck but the glitch runs with
-chgtol 1e-15; the ramp is back at reltol 2e-3 with xtrtol 14 (docs/notes/ramp-cost-trials.md), not
-yet checked against its 20 ps reference at every seed (docs/design/ramp_reference.md, signoff/pending
-`h1-h2-review`). The CI runs of these decks (0435863, 6b1f852) took 60 to 67 minutes on 8 cores and
-ended SIGNOFF FAIL on the startup row at one corner each, whose deck is repaired since; their
-figures are not in the table above (signoff/pending `ci-time`).
+and reltol 2e-3 in the ramp at the default charge tolerance (one seed stopped with 'timestep too small', docs/notes/ramp-timestep-stop.md), since taken back with chgtol 1e-15 and xtrtol 14, once the stops' cause was found (docs/notes/supply-timestep-stop.md).
 
 ## Two commands
 

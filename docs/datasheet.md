@@ -56,40 +56,42 @@ supplies as the integration requirements below give them.
 <!-- CHARACTERISTICS: written by docs/datasheet.py -->
 | row | limit | tt_1p20V_27C | ss_1p08V_100C | ss_1p08V_0C | ff_1p32V_0C | from |
 |---|---|---|---|---|---|---|
-| convert_tt | <= 0.5 LSB | 0.0867 | - | - | - | schematic, extracted array |
-| convert | <= 0.5 LSB | 0.0867 | 0.08963 | 0.07202 | 0.1035 | schematic, extracted array |
-| fullscale_tt | >= 5.88 and <= 6.12 mA | 5.997 | - | - | - | schematic, extracted array |
-| fullscale | >= 5.1 and <= 6.9 mA | 5.997 | 5.377 | 5.476 | 6.686 | schematic, extracted array |
-| dnl | <= 0.5 LSB | 0.06757 | 0.06441 | 0.07171 | 0.06939 | schematic, extracted array |
+| convert_tt | <= 0.5 LSB | 0.01341 | - | - | - | schematic, extracted array |
+| convert | <= 0.5 LSB | 0.01341 | 0.01872 | 0.01549 | 0.01403 | schematic, extracted array |
+| fullscale_tt | >= 5.88 and <= 6.12 mA | 6 | - | - | - | schematic, extracted array |
+| fullscale | >= 5.1 and <= 6.9 mA | 6 | 5.381 | 5.479 | 6.691 | schematic, extracted array |
+| dnl | <= 0.5 LSB | 0.06376 | 0.05963 | 0.06924 | 0.06591 | schematic, extracted array |
 | inl_model | <= 0.75 LSB | 0.1789 | 0.1664 | 0.1906 | 0.1816 | model (schematic block decks) |
-| agreement | <= 0.15 LSB | 0.007636 | 0.01082 | 0.008326 | 0.009095 | schematic, extracted array |
-| sfdr | >= 50 dBc | 62.6 | 62.62 | 62.31 | 62.57 | model (schematic block decks) |
-| settle | <= 3 ns | 2.222 | 2.548 | 2.375 | 2.507 | schematic, extracted array |
-| glitch | <= 2.5 LSB*ns | 0.4953 | 0.6648 | 0.6531 | 0.4214 | schematic, extracted array |
+| agreement | <= 0.15 LSB | 0.005303 | 0.004286 | 0.006628 | 0.007047 | schematic, extracted array |
+| sfdr | >= 50 dBc | 62.71 | 62.47 | 62.18 | 62.59 | model (schematic block decks) |
+| settle | <= 3 ns | 1.993 | 2.432 | 2.114 | 2.044 | schematic, extracted array |
+| glitch | <= 2.5 LSB*ns | 0.4967 | 0.664 | 0.6514 | 0.4223 | schematic, extracted array |
 | rout | >= 2 MOhm | - | 403.5 | - | - | schematic |
 | phase_margin | >= 55 deg | 78.71 | 79.85 | 78.54 | 77.71 | schematic, extracted array |
-| startup | <= 10 us | 2.238 | 3.419 | 3 | 2.075 | schematic, extracted array |
-| power | <= 20 mW | 9.823 | - | - | - | schematic, extracted array |
+| startup | <= 10 us | 3 | 4.364 | 3.89 | 2.603 | schematic, extracted array |
+| power | <= 20 mW | 9.811 | - | - | - | schematic, extracted array |
 | logic_bench | <= 0 failures | 0 | - | - | - | RTL in Icarus |
 | logic_reset | <= 0 outputs | 0 | - | - | - | RTL in Icarus |
 | flow_setup | >= 0 ns | 2.811 | - | - | - | routed decoder (OpenROAD flow) |
 | flow_hold | >= 0 ns | 0.9545 | - | - | - | routed decoder (OpenROAD flow) |
 | flow_route | <= 0 violations | 0 | - | - | - | routed decoder (OpenROAD flow) |
 
-Run: bash .ci/run on a clean clone of 823028c, 2026-12-24 (README.md). Each cell is the worst figure at that corner over its mismatch samples; '-' where the row is not set at that corner or has no figure yet.
+Run: bash .ci/run on a clean clone of df8d58f, 2026-12-25 (README.md). Each cell is the worst figure at that corner over its mismatch samples; '-' where the row is not set at that corner or has no figure yet.
 <!-- /CHARACTERISTICS -->
 
 Further figures of the same run (step bench, schematic with the extracted array): held-code
-clock feedthrough 0.067 / 0.048 / 0.052 / 0.084 LSB at tt / ss 100 C / ss 0 C / ff 0 C; the
-data pins' kick on a held code 0.144 / 0.095 / 0.104 / 0.208 LSB; droop across each supply pair
-at its pins after a full-scale step, dvdd 14.4 / 9.3 / 9.4 / 21.4 mV, avdd 38.2 / 34.4 / 37.4 /
-36.7 mV, drvdd 80.7 / 49.7 / 48.1 / 131.0 mV (signoff/pending `supply-droop`); the ground pins
-move up to 0.48 V from the board ground for under one cycle after a full-scale step
-(signoff/pending `ground-step`). From the ramp bench's test-mode readings at its eight runs: the
-model's INL from them against the ramp's INL within 0.008 to 0.011 LSB (the agreement row), and the
-production test's INL of outp beside the ramp's own. Full scale with mismatch, 30 seeds (make mismatch, extracted array,
-docs/design/mismatch.md): tt mean 5.992 mA, 3 sigma 5.921 to 6.063 mA; ss 0 C 5.471 mA.
-Untrimmed, the full scale follows the rppd sheet resistance across corners (5.39 to 6.70 mA).
+clock feedthrough 0.066 / 0.049 / 0.052 / 0.085 LSB at tt / ss 100 C / ss 0 C / ff 0 C; the
+data pins' kick on a held code 0.146 / 0.096 / 0.104 / 0.220 LSB; droop across each supply pair
+at its pins after a full-scale step, dvdd 14.4 / 9.3 / 9.4 / 21.8 mV, avdd 57.0 / 54.4 / 57.8 /
+54.8 mV, drvdd 76.2 / 45.0 / 43.3 / 125.7 mV (signoff/pending `supply-droop`); the ground pins
+move up to 0.51 V from the board ground for under one cycle after a full-scale step
+(441 / 254 / 282 / 510 mV; signoff/pending `ground-step`). From the ramp bench's test-mode
+readings at its eight runs: the model's INL from them against the ramp's INL within 0.004 to
+0.007 LSB (the agreement row), and the production test's INL of outp beside the ramp's own. Full
+scale with mismatch, 30 seeds (make mismatch, extracted array, docs/design/mismatch.md): tt mean
+5.992 mA, 3 sigma 5.921 to 6.063 mA; ss 0 C 5.471 mA. Untrimmed, the full scale follows the rppd
+sheet resistance across corners (5.38 to 6.69 mA in the same run: 6.000 / 5.381 / 5.479 /
+6.691 mA).
 
 ## Integration requirements
 
