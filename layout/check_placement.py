@@ -10,20 +10,18 @@ fails unless (a) the 256 units sit on one grid, 16 x 16, each on the cs port tha
 gives it, (b) every unit has all eight neighbours on that grid (dummies count; a dummy has every
 terminal at avdd), (c) each slot's worst error under a 1% linear gradient (across the 16 pitches
 of a side, at any angle) plus a 0.5% quadratic one (centre to corner unit), taken at the drawn
-places, is no worse than what the slot map gives at its ideal places.
+places, is no worse than what the slot map gives at its ideal places (both by
+sizing/array_map.slot_errors, the function the map's own checks use).
 """
-import math
 import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from sizing.array_map import N, expected_units, port_of  # noqa: E402
+from sizing.array_map import N, expected_units, map_errors, port_of, slot_errors  # noqa: E402
 
 UNIT_SP = ROOT / "spice" / "dac_unit.sp"
-LINEAR = 0.01         # across the 16 pitches of a side
-QUADRATIC = 0.005     # at the corner unit's centre
 SLACK = 1e-9          # LSB, arithmetic only
 OFF_GRID = 0.002      # um
 
@@ -237,29 +235,6 @@ def place_on_grid(found):
             continue
         placed[(r, c)] = port
     return placed, nodes, (i_lo, j_hi), (px, py), faults
-
-
-def slot_errors(places):
-    """{port: worst |error| in LSB} for units at {(u, v) in pitches from the centre: port}."""
-    n = len(places)
-    mean_x = sum(u for u, _ in places) / n
-    mean_y = sum(v for _, v in places) / n
-    rho_c2 = 2 * ((N - 1) / 2) ** 2
-    rho2 = {k: ((k[0] - mean_x) ** 2 + (k[1] - mean_y) ** 2) for k in places}
-    mean_rho2 = sum(rho2.values()) / n
-    out = {}
-    for port in sorted(set(places.values())):
-        mine = [k for k, p in places.items() if p == port]
-        a = LINEAR / N * sum(u - mean_x for u, _ in mine)
-        b = LINEAR / N * sum(v - mean_y for _, v in mine)
-        q = QUADRATIC / rho_c2 * sum(rho2[k] - mean_rho2 for k in mine)
-        out[port] = abs(q) + math.hypot(a, b)
-    return out
-
-
-def map_errors():
-    ideal = {(c - (N - 1) / 2, (N - 1) / 2 - r): port_of(r, c) for r in range(N) for c in range(N)}
-    return slot_errors(ideal)
 
 
 def check(gds, sizes=None, out=print):

@@ -6,10 +6,10 @@
 Reads FOLDER/array.dat (ngspice wrdata of one operating point: a column i(vm_<port>) for each
 switch's ammeter; FOLDER defaults to $SIGNOFF_DIR), the switching order from the wiring of
 spice/dac_top.sp (which cs port each segment and each binary bit switches) and the slot weights
-from spice/dac_array.sp (units on each cs port). Each code's output is the sum of the slot
-currents that the code steers to outp; DNL and INL are taken against the endpoint line
-(measure.static). Prints figures as `name = number`; exits non-zero, printing why, when a figure
-can't be measured.
+from spice/dac_array.sp (units on each cs port), both read by netlist/slots.py. Each code's
+output is the sum of the slot currents that the code steers to outp; DNL and INL are taken
+against the endpoint line (measure.static). Prints figures as `name = number`; exits non-zero,
+printing why, when a figure can't be measured.
 """
 import argparse
 import math
@@ -26,78 +26,11 @@ if str(ROOT) not in sys.path:
 
 from measure import MeasureError  # noqa: E402
 from measure.static import FULL, dnl_inl  # noqa: E402
+from netlist import NetlistError, slots  # noqa: E402
 
-TOP = ROOT / "spice" / "dac_top.sp"
-ARRAY = ROOT / "spice" / "dac_array.sp"
-SWITCH = re.compile(r"^x\S*_(seg|bin|spare)(\d*)$", re.I)
+TOP = slots.TOPS[16]
+ARRAY = slots.ARRAYS[16].netlist
 COLUMN = re.compile(r"^i\(vm_(cs\d+)\)$", re.I)
-
-
-def _lines(text):
-    """Netlist lines with comments dropped and '+' continuations joined."""
-    out = []
-    for line in text.split("\n"):
-        code = line.split(";")[0].split("$ ")[0].rstrip()
-        if not code.strip() or code.lstrip().startswith("*"):
-            continue
-        if code.lstrip().startswith("+") and out:
-            out[-1] += " " + code.lstrip()[1:]
-        else:
-            out.append(code.strip())
-    return out
-
-
-def _instances(text, cell):
-    """(instance name, node list) of every instance of `cell` in the netlist text."""
-    found = []
-    for line in _lines(text):
-        words = [w for w in line.split() if "=" not in w]
-        if len(words) >= 2 and words[0][0] in "xX" and words[-1].lower() == cell:
-            found.append((words[0], words[1:-1]))
-    return found
-
-
-def switching_order(top_text):
-    """(segment ports in seg order, bit ports by bit index, spare port) from dac_top's slices and switches."""
-    seg, bit, spare = {}, {}, []
-    # a dac_slice (latch and switch) has its cs port 4th, a bare dac_switch 1st
-    found = [(name, nodes[3:]) for name, nodes in _instances(top_text, "dac_slice")]
-    for name, nodes in found + _instances(top_text, "dac_switch"):
-        match = SWITCH.match(name)
-        if not match:
-            raise MeasureError(f"dac_top: switch {name} is neither a segment, a bit nor the spare")
-        if not nodes or not re.fullmatch(r"cs\d+", nodes[0], re.I):
-            raise MeasureError(f"dac_top: switch {name} has no cs port first ({nodes[:1]})")
-        kind, index, port = match[1].lower(), match[2], nodes[0].lower()
-        if kind == "spare":
-            spare.append(port)
-            continue
-        table = seg if kind == "seg" else bit
-        if not index or int(index) in table:
-            raise MeasureError(f"dac_top: switch {name} has no index or repeats one")
-        table[int(index)] = port
-    for label, table in (("segment", seg), ("bit", bit)):
-        if not table or sorted(table) != list(range(len(table))):
-            raise MeasureError(f"dac_top: the {label} switches are not numbered 0..n-1 ({sorted(table)})")
-    if len(spare) != 1:
-        raise MeasureError(f"dac_top: {len(spare)} spare switches, not one")
-    ports = [seg[i] for i in range(len(seg))] + [bit[j] for j in range(len(bit))] + spare
-    if len(set(ports)) != len(ports):
-        raise MeasureError("dac_top: two switches share a cs port")
-    return [seg[i] for i in range(len(seg))], [bit[j] for j in range(len(bit))], spare[0]
-
-
-def slot_weights(array_text):
-    """{cs port: number of dac_unit instances on it} from dac_array (the drain is the 4th node)."""
-    weights = {}
-    for name, nodes in _instances(array_text, "dac_unit"):
-        if len(nodes) != 4:
-            raise MeasureError(f"dac_array: unit {name} has {len(nodes)} nodes, not 4")
-        port = nodes[3].lower()
-        weights[port] = weights.get(port, 0) + 1
-    if not weights:
-        raise MeasureError("dac_array: no dac_unit instance")
-    return weights
 
 
 def read_currents(path):
@@ -159,8 +92,12 @@ def outputs(currents, segments, bits, weights):
 
 
 def figures(currents, top_text, array_text):
-    segments, bits, spare = switching_order(top_text)
-    codes, out = outputs(currents, segments, bits, slot_weights(array_text))
+    try:
+        segments, bits, _ = slots.switching_order(top_text)
+        weights = slots.slot_weights(array_text)
+    except NetlistError as error:
+        raise MeasureError(f"netlists: {error}") from None
+    codes, out = outputs(currents, segments, bits, weights)
     dnl, inl = dnl_inl(codes, out)
     lsb = (out[-1] - out[0]) / FULL
     return {"dnl_lsb": float(np.abs(dnl).max()), "dnl_worst_code": int(np.abs(dnl).argmax()),

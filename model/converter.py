@@ -5,14 +5,12 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError
-from measure.array import slot_weights, switching_order
 from model import ModelError
-from sizing.array_map import N, read_map
+from netlist import NetlistError, slots
 
-ROOT = Path(__file__).resolve().parent.parent
-TOP = ROOT / "spice" / "dac_top.sp"
-ARRAY = ROOT / "spice" / "dac_array.sp"
+N = 16                       # the array's side
+TOP = slots.TOPS[N]
+ARRAY = slots.ARRAYS[N].netlist
 
 # ---- CONVERTER
 FULL = 255
@@ -21,7 +19,7 @@ R_LOAD = 25.0                # ohm per side
 F_CLOCK = 200e6
 PERIOD_NS = 1e9 / F_CLOCK
 
-# ---- GRADIENTS (the specification's; layout/check_placement.py takes the same)
+# ---- GRADIENTS (the specification's; sizing/array_map.py takes the same for the slot map)
 LINEAR = 0.01                # across the 16 pitches of a side, at any angle
 QUADRATIC = 0.005            # centre to the corner unit's centre, either sign
 ANGLES = 36                  # linear gradient every 10 degrees
@@ -94,19 +92,16 @@ class Converter:
 
     def __init__(self, top_text, array_text):
         try:
-            segments, bits, spare = switching_order(top_text)
-            weights = slot_weights(array_text)
-            places = read_map(array_text)
-        except (MeasureError, ValueError) as error:
+            split = slots.split(top_text, array_text, N)
+        except NetlistError as error:
             raise ModelError(f"can't read the netlists: {error}") from error
-        self.ports = segments + bits + [spare]
-        if sorted(weights) != sorted(self.ports):
-            raise ModelError(f"dac_array's ports {sorted(weights)} are not those dac_top switches {sorted(self.ports)}")
-        self.weights = np.array([weights[p] for p in self.ports])
+        segments, bits, places = split.segments, split.bits, split.places
+        self.ports = list(split.ports)
+        self.weights = np.array([split.weights[p] for p in self.ports])
         # the codes' split follows from the numbers of switches; the slots' weights are what the
         # netlists wire (a slot of the wrong weight is an error of the transfer, not of the model)
-        seg_w = 2 ** len(bits)
-        if self.weights.sum() != UNITS or len(segments) * seg_w + seg_w - 1 != FULL:
+        seg_w = split.segment_units
+        if self.weights.sum() != UNITS or split.full != FULL:
             raise ModelError(f"{len(segments)} segments, {len(bits)} bits and {self.weights.sum()} units do not make "
                              f"codes 0..{FULL} of {UNITS} units")
         # units, row by row: their places in pitches from the centre (x right, y up) and their ports

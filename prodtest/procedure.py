@@ -2,7 +2,8 @@
 
 Test index g (rtl/dac_decoder.sv) steers one group of w_g units to outp and every other group,
 with the spare unit, to the dump outn: g = 0..14 is thermometer segment seg[g] (16 units),
-g = 15..18 is binary bit bin[g - 15] (1, 2, 4, 8 units). In normal mode code c steers to outp
+g = 15..18 is binary bit bin[g - 15] (1, 2, 4, 8 units); groups and units as netlist/slots.py
+reads them from spice/dac_top.sp and spice/dac_array.sp. In normal mode code c steers to outp
 
     S(c) = {seg[i] : i < c >> 4}  +  {bin[j] : bit j of c set}
 
@@ -54,10 +55,13 @@ import numpy as np
 
 from measure import MeasureError
 from measure.static import FULL, dnl_inl
+from netlist import slots
 
-GROUPS = 19                                   # test indices 0..18
-SEGMENTS = 15                                 # indices 0..14: seg[0..14]; 15..18: bin[0..3]
-UNITS = (16,) * SEGMENTS + (1, 2, 4, 8)       # units per group, by test index (dac_top wt=)
+SPLIT = slots.read(16)                        # spice/dac_top.sp and spice/dac_array.sp
+SEGMENTS = len(SPLIT.segments)                # indices 0..14: seg[0..14]
+BITS = len(SPLIT.bits)                        # indices 15..18: bin[0..3]
+GROUPS = SEGMENTS + BITS                      # test indices 0..18
+UNITS = SPLIT.group_units                     # units per group, by test index
 CLOSURE_LSB = 0.1                             # |I(255) - F| allowed, LSB
 REPEAT_LSB = 0.1                              # |zero_end - zero|, |full_end - full| allowed, LSB
 ZERO_SLACK_LSB = 0.01                         # the zero reading may lie this far below 0, LSB
@@ -115,7 +119,7 @@ def groups_on(code):
     """Test indices of the groups that code steers to outp."""
     if not 0 <= code <= FULL:
         raise ValueError(f"code {code} outside 0..{FULL}")
-    return tuple(range(code >> 4)) + tuple(SEGMENTS + j for j in range(4) if code >> j & 1)
+    return tuple(range(code >> BITS)) + tuple(SEGMENTS + j for j in range(BITS) if code >> j & 1)
 
 
 def worst(values):

@@ -5,6 +5,7 @@ import pytest
 
 from measure import MeasureError
 from measure import array
+from netlist import slots
 
 ROOT = Path(__file__).resolve().parent.parent
 UNIT = 23.5e-6
@@ -23,8 +24,8 @@ WEIGHTS = {"cs1": 4, "cs2": 4, "cs3": 4, "cs4": 4, "cs5": 1, "cs6": 2, "cs7": 1}
 
 def array_text(weights):
     lines = [".subckt dac_array avdd vbp vbc " + " ".join(sorted(weights))]
-    for port, count in weights.items():
-        lines += [f"Xu_{port}_{k} avdd vbp vbc {port} dac_unit" for k in range(count)]
+    units = [port for port, count in weights.items() for _ in range(count)]
+    lines += [f"Xu_r{k // 16:02d}_c{k % 16:02d} avdd vbp vbc {port} dac_unit" for k, port in enumerate(units)]
     return "\n".join(lines + [".ends dac_array"])
 
 
@@ -116,8 +117,8 @@ def test_binary_bit_error_known_answer(small):
 # ---- the project's own netlists
 
 def test_project_wiring_and_weights():
-    segments, bits, spare = array.switching_order((ROOT / "spice" / "dac_top.sp").read_text())
-    weights = array.slot_weights((ROOT / "spice" / "dac_array.sp").read_text())
+    segments, bits, spare = slots.switching_order((ROOT / "spice" / "dac_top.sp").read_text())
+    weights = slots.slot_weights((ROOT / "spice" / "dac_array.sp").read_text())
     assert len(segments) == 15 and len(set(segments)) == 15
     assert [weights[p] for p in bits] == [1, 2, 4, 8]
     assert {weights[p] for p in segments} == {16}
@@ -128,7 +129,7 @@ def test_project_wiring_and_weights():
 def test_project_ideal_currents_give_255_units():
     top = (ROOT / "spice" / "dac_top.sp").read_text()
     text = (ROOT / "spice" / "dac_array.sp").read_text()
-    weights = array.slot_weights(text)
+    weights = slots.slot_weights(text)
     got = array.figures({p: w * UNIT for p, w in weights.items()}, top, text)
     assert got["dnl_lsb"] == pytest.approx(0.0, abs=1e-9)
     assert got["fullscale_ma"] == pytest.approx(255 * UNIT * 1e3, rel=1e-12)

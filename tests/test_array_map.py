@@ -1,5 +1,9 @@
-"""dac_array slot map: the generated netlist, its unit counts, centroids and symmetry."""
+"""Slot maps of both arrays: the generated netlists, unit counts, centroids, symmetry and gradient
+errors, and damaged maps that the checks must catch."""
+import hashlib
+import math
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -8,115 +12,88 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from netlist import NetlistError, slots  # noqa: E402
 from sizing import array_map  # noqa: E402
 
+SIDES = (16, 32)
+NAMES = {16: ("dac_array", "dac_unit"), 32: ("dac10_array", "dac10_unit")}
+
+
+@pytest.fixture(scope="module", params=SIDES)
+def side(request):
+    return request.param
+
 
 @pytest.fixture(scope="module")
-def text():
-    return array_map.netlist()
+def text(side):
+    return array_map.netlist(side)
 
 
 @pytest.fixture(scope="module")
-def mapping(text):
-    return array_map.read_map(text)
+def mapping(text, side):
+    return slots.read_map(text, side)
 
 
-def test_committed_netlist_is_what_the_generator_writes(text):
-    assert array_map.NETLIST.exists(), "spice/dac_array.sp is missing"
-    assert array_map.NETLIST.read_text() == text
+def units_of(mapping, port):
+    return [cell for cell, p in mapping.items() if p == port]
 
 
-def test_256_distinct_unit_instances(text):
+# ---- THE GENERATED NETLISTS
+def test_committed_netlist_is_what_the_generator_writes(text, side):
+    path = array_map.ARRAYS[side].netlist
+    assert path.exists(), f"{path.name} is missing"
+    assert path.read_text() == text
+
+
+@pytest.mark.parametrize("args", [[], ["--side", "32"]])
+def test_check_command_passes_on_the_committed_netlists(args):
+    run = subprocess.run([sys.executable, str(ROOT / "sizing" / "array_map.py"), "--check"] + args,
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+
+
+def test_check_command_fails_on_a_changed_netlist(tmp_path, monkeypatch, capsys):
+    for side in SIDES:
+        copy = tmp_path / array_map.ARRAYS[side].netlist.name
+        copy.write_text(array_map.ARRAYS[side].netlist.read_text().replace(" cs1 ", " cs2 ", 1))
+        monkeypatch.setitem(array_map.ARRAYS, side, array_map.ARRAYS[side]._replace(netlist=copy))
+        assert array_map.main(["--check", "--side", str(side)]) == 1
+        copy.unlink()
+        assert array_map.main(["--check", "--side", str(side)]) == 1
+    assert "differs" in capsys.readouterr().err
+
+
+def test_8bit_netlist_unchanged_from_its_signed_form():
+    # the drawn and extracted 8-bit array, its LVS and signed figures rest on this netlist: the
+    # digest of spice/dac_array.sp as in the README's recorded run (823028c)
+    text = array_map.netlist(16)
+    assert hashlib.sha256(text.encode()).hexdigest() == \
+        "3d04286d3bc5b859f167f5c211ab3b099645c3ea65e06d23bc95e0e07520ee15"
+    assert text.split("\n")[2] == ".subckt dac_array avdd vbp vbc " + " ".join(f"cs{p}" for p in range(1, 21))
+    assert "Xu_r07_c03 avdd vbp vbc cs17 dac_unit" in text and "Xu_r08_c08 avdd vbp vbc cs20 dac_unit" in text
+
+
+def test_distinct_unit_instances(text, side):
     names = re.findall(r"^(Xu_\S+)\s", text, re.M)
-    assert len(names) == 256
-    assert len(set(names)) == 256
-    assert not re.search(r"dac_unit.*\bm\s*=", text, re.I), "a unit instance with m would share one mismatch draw"
+    assert len(names) == side * side
+    assert len(set(names)) == side * side
+    assert all(line.split()[-1] == NAMES[side][1] for line in text.split("\n") if line.startswith("Xu_"))
+    assert not re.search(r"unit.*\bm\s*=", text, re.I), "a unit instance with m would share one mismatch draw"
 
 
-def test_subckt_ports_in_order(text):
+def test_subckt_ports_in_order(text, side):
     line = next(l for l in text.split("\n") if l.lower().startswith(".subckt"))
-    assert line.split() == [".subckt", "dac_array", "avdd", "vbp", "vbc"] + [f"cs{i}" for i in range(1, 21)]
+    last = {16: 20, 32: 37}[side]
+    assert line.split() == [".subckt", NAMES[side][0], "avdd", "vbp", "vbc"] + [f"cs{i}" for i in range(1, last + 1)]
+    assert text.rstrip("\n").split("\n")[-1] == f".ends {NAMES[side][0]}"
 
 
-def test_unit_count_per_port(mapping):
-    counts = {}
-    for port in mapping.values():
-        counts[port] = counts.get(port, 0) + 1
-    assert {p: counts.get(p, 0) for p in range(1, 16)} == {p: 16 for p in range(1, 16)}
-    assert [counts.get(p, 0) for p in (16, 17, 18, 19, 20)] == [1, 2, 4, 8, 1]
-    assert set(counts) == set(range(1, 21))
-
-
-def test_port_order_of_the_thermometer_slots(mapping):
-    # cs1..cs7 = slots 0..6, cs8..cs15 = slots 8..15: slot k is the left half of row k
-    for port, slot in list(zip(range(1, 8), range(0, 7))) + list(zip(range(8, 16), range(8, 16))):
-        assert {mapping[(slot, c)] for c in range(8)} == {port}
-        assert {mapping[(15 - slot, c)] for c in range(8, 16)} == {port}
-
-
-def test_thermometer_centroids_at_the_centre(mapping):
-    for port in range(1, 16):
-        units = [cell for cell, p in mapping.items() if p == port]
-        assert sum(r for r, _ in units) / len(units) == pytest.approx(7.5, abs=1e-12)
-        assert sum(c for _, c in units) / len(units) == pytest.approx(7.5, abs=1e-12)
-
-
-def test_binary_bits_point_symmetric_and_in_rows_7_and_8(mapping):
-    mirror = lambda cell: (15 - cell[0], 15 - cell[1])
-    for port in (17, 18, 19):
-        units = {cell for cell, p in mapping.items() if p == port}
-        assert {mirror(u) for u in units} == units
-        assert {r for r, _ in units} == {7, 8}
-    bit0 = [cell for cell, p in mapping.items() if p == 16]
-    spare = [cell for cell, p in mapping.items() if p == 20]
-    assert len(bit0) == 1 and bit0[0][0] == 7 and bit0[0][1] < 8
-    assert spare == [mirror(bit0[0])]
-
-
-def test_sound_map_has_no_faults(mapping):
-    assert array_map.check_map(mapping) == []
-
-
-def _moved(text, cell, port):
-    r, c = cell
-    pattern = re.compile(rf"^(Xu_r{r:02d}_c{c:02d} avdd vbp vbc )cs\d+( dac_unit)$", re.M)
-    damaged, count = pattern.subn(rf"\g<1>cs{port}\g<2>", text)
-    assert count == 1
-    return damaged
-
-
-@pytest.mark.parametrize("cell,port", [((0, 0), 2), ((3, 12), 5), ((7, 7), 17), ((8, 8), 16), ((7, 0), 1)])
-def test_a_unit_moved_to_another_slot_is_caught(text, cell, port):
-    damaged = array_map.read_map(_moved(text, cell, port))
-    assert array_map.check_map(damaged) != []
-
-
-def test_two_units_swapped_between_slots_is_caught(text):
-    # counts stay right; the centroid of both thermometer slots moves
-    damaged = _moved(_moved(text, (0, 0), 2), (1, 3), 1)
-    faults = array_map.check_map(array_map.read_map(damaged))
-    assert any("centroid" in f for f in faults)
-
-
-def test_binary_swap_breaking_symmetry_is_caught(text):
-    # bit 2 and bit 3 trade one left-half unit each: counts stay, symmetry breaks
-    left = {c: p for (r, c), p in array_map.read_map(text).items() if r == 7 and c < 8}
-    b2 = next(c for c, p in left.items() if p == 18)
-    b3 = next(c for c, p in left.items() if p == 19)
-    damaged = _moved(_moved(text, (7, b2), 19), (7, b3), 18)
-    faults = array_map.check_map(array_map.read_map(damaged))
-    assert any("point-symmetric" in f for f in faults)
-
-
-def test_garbled_or_missing_unit_lines_fail(text):
-    with pytest.raises(ValueError):
-        array_map.read_map(text.replace("Xu_r05_c05 avdd vbp vbc", "Xu_r05_c05 avdd vbp", 1))
-    with pytest.raises(ValueError):
-        array_map.read_map(text.replace("Xu_r05_c05 avdd vbp vbc cs6", "Xu_r05_c05 avdd vbp vbc out6", 1))
-    with pytest.raises(ValueError):
-        array_map.read_map("* nothing here\n")
-    dropped = re.sub(r"^Xu_r09_c09 .*\n", "", text, flags=re.M)
-    assert array_map.check_map(array_map.read_map(dropped)) != []
+def test_header_is_a_title_and_the_generated_by_line(text, side):
+    head = text.split(".subckt")[0].strip().split("\n")
+    assert len(head) == 2
+    assert head[0].startswith(f"* {NAMES[side][0]}: the {side} x {side} current-source array")
+    command = "python3 sizing/array_map.py" + ("" if side == 16 else " --side 32")
+    assert head[1] == f"* Generated by sizing/array_map.py ({command}); edit the generator, not this file."
 
 
 def test_no_estimated_wire_loads(text):
@@ -125,8 +102,153 @@ def test_no_estimated_wire_loads(text):
     assert not re.search(r"^XC", text, re.M)
 
 
-def test_header_is_a_title_and_the_generated_by_line(text):
-    head = text.split(".subckt")[0].strip().split("\n")
-    assert len(head) == 2
-    assert head[0].startswith("* dac_array:")
-    assert "Generated by sizing/array_map.py" in head[1]
+# ---- THE MAP
+def test_unit_count_per_port(mapping, side):
+    counts = {}
+    for port in mapping.values():
+        counts[port] = counts.get(port, 0) + 1
+    bits = {16: 4, 32: 5}[side]
+    assert {p: counts.get(p, 0) for p in range(1, side)} == {p: side for p in range(1, side)}
+    assert [counts.get(side + j, 0) for j in range(bits)] == [2 ** j for j in range(bits)]
+    assert counts.get(side + bits) == 1
+    assert set(counts) == set(range(1, side + bits + 1))
+
+
+def test_port_order_of_the_thermometer_slots(mapping, side):
+    # cs1.. = slots 0..N/2-2, then slots N/2..N-1: slot k is the left half of row k plus the right
+    # half of row N-1-k
+    half = side // 2
+    slots_in_order = [k for k in range(side) if k != half - 1]
+    for port, slot in enumerate(slots_in_order, start=1):
+        assert {mapping[(slot, c)] for c in range(half)} == {port}
+        assert {mapping[(side - 1 - slot, c)] for c in range(half, side)} == {port}
+
+
+def test_thermometer_centroids_at_the_centre(mapping, side):
+    for port in range(1, side):
+        units = units_of(mapping, port)
+        assert sum(r for r, _ in units) / len(units) == pytest.approx((side - 1) / 2, abs=1e-12)
+        assert sum(c for _, c in units) / len(units) == pytest.approx((side - 1) / 2, abs=1e-12)
+
+
+def test_binary_bits_point_symmetric_in_the_slot_nearest_the_centre(mapping, side):
+    half, bits = side // 2, {16: 4, 32: 5}[side]
+    mirror = lambda cell: (side - 1 - cell[0], side - 1 - cell[1])
+    for port in range(side + 1, side + bits):
+        units = set(units_of(mapping, port))
+        assert {mirror(u) for u in units} == units
+        assert {r for r, _ in units} == {half - 1, half}
+    bit0, spare = units_of(mapping, side), units_of(mapping, side + bits)
+    assert bit0 == [(half - 1, half - 1)]          # next to the centre: 0.5 pitch off in x and y
+    assert spare == [mirror(bit0[0])]
+
+
+def test_bit_spreads_near_the_thermometer_slots():
+    # mean squared distance from the centre column, pitch^2; the thermometer slots' is (N^2 - 1) / 12
+    want = {16: {1: 20.25, 2: 21.25, 3: 26.75}, 32: {1: 90.25, 2: 84.25, 3: 85.25, 4: 95.5}}
+    for side, spreads in want.items():
+        columns = array_map.bit_columns(side)
+        for bit, spread in spreads.items():
+            mine = [c for c, b in enumerate(columns) if b == bit]
+            assert len(mine) == 2 ** (bit - 1)
+            assert sum((c - (side - 1) / 2) ** 2 for c in mine) / len(mine) == pytest.approx(spread, abs=1e-12)
+    assert array_map.bit_columns(16) == (3, 3, 2, 1, 2, 3, 3, 0)       # the 8-bit's drawn slot 7
+
+
+def test_sound_map_has_no_faults(mapping, side):
+    assert array_map.check_map(mapping, side) == []
+
+
+# ---- GRADIENT ERRORS OF THE MAP
+def test_gradient_errors_known_answer(side):
+    errors = array_map.map_errors(side)
+    centre = (side - 1) / 2
+    rho_c2 = 2 * centre ** 2
+    mean_d2 = (side * side - 1) / 12
+    for port in range(1, side):
+        slot = port - 1 if port < side // 2 else port
+        # no linear part; the quadratic one from the rows alone, side units at d^2, columns cancel
+        assert errors[port] == pytest.approx(abs(0.005 / rho_c2 * side * ((slot - centre) ** 2 - mean_d2)), rel=1e-9)
+    # bit 0: one unit at (-0.5, +0.5) pitches: 1%/N x 0.707 and its own quadratic part
+    rho2 = 0.5 - 2 * mean_d2
+    assert errors[side] == pytest.approx(0.01 / side * math.hypot(0.5, 0.5) + 0.005 / rho_c2 * abs(rho2), rel=1e-9)
+    assert errors[side + {16: 4, 32: 5}[side]] == pytest.approx(errors[side], rel=1e-12)
+
+
+def test_gradient_errors_edge_slot_figures():
+    # slot 0 of each side: 0.005 x N x (d^2 - mean d^2) / (2 x ((N-1)/2)^2)
+    assert array_map.map_errors(16)[1] == pytest.approx(0.005 * 16 * (7.5 ** 2 - 21.25) / 112.5, rel=1e-12)
+    assert array_map.map_errors(32)[1] == pytest.approx(0.005 * 32 * (15.5 ** 2 - 85.25) / 480.5, rel=1e-12)
+    assert array_map.map_errors(16)[1] == pytest.approx(0.02489, abs=1e-5)
+    assert array_map.map_errors(32)[1] == pytest.approx(0.05161, abs=1e-5)
+
+
+def _moved(text, cell, port):
+    r, c = cell
+    pattern = re.compile(rf"^(Xu_r{r:02d}_c{c:02d} avdd vbp vbc )cs\d+( \S+)$", re.M)
+    damaged, count = pattern.subn(rf"\g<1>cs{port}\g<2>", text)
+    assert count == 1
+    return damaged
+
+
+MOVES = {16: [((0, 0), 2), ((3, 12), 5), ((7, 7), 17), ((8, 8), 16), ((7, 0), 1)],
+         32: [((0, 0), 2), ((3, 20), 5), ((15, 15), 33), ((16, 16), 32), ((15, 0), 1), ((31, 31), 36)]}
+
+
+def test_a_unit_moved_to_another_slot_is_caught(text, side):
+    for cell, port in MOVES[side]:
+        damaged = slots.read_map(_moved(text, cell, port), side)
+        assert array_map.check_map(damaged, side) != [], (cell, port)
+
+
+def test_two_units_swapped_between_slots_is_caught(text, side):
+    # counts stay right; the centroid of both thermometer slots moves
+    damaged = _moved(_moved(text, (0, 0), 2), (1, 3), 1)
+    faults = array_map.check_map(slots.read_map(damaged, side), side)
+    assert any("centroid" in f for f in faults)
+
+
+def test_swap_that_keeps_counts_and_centroids_is_caught_by_the_gradient(text, side):
+    # slot 0 gives a mirrored pair of its units to slot 1 for one of slot 1's: counts and centroids
+    # stay, the quadratic error of both moves off what their rows give
+    n = side - 1
+    damaged = _moved(_moved(text, (0, 0), 2), (n, n), 2)
+    damaged = _moved(_moved(damaged, (1, 1), 1), (n - 1, n - 1), 1)
+    faults = array_map.check_map(slots.read_map(damaged, side), side)
+    assert not any("centroid" in f or "holds" in f for f in faults)
+    assert any("quadratic gradient" in f for f in faults)
+
+
+def test_binary_swap_breaking_symmetry_is_caught(text, side, mapping):
+    # two bits trade one left-half unit each: counts stay, symmetry breaks
+    row = side // 2 - 1
+    left = {c: p for (r, c), p in mapping.items() if r == row and c < side // 2}
+    a = next(c for c, p in left.items() if p == side + 2)
+    b = next(c for c, p in left.items() if p == side + 3)
+    damaged = _moved(_moved(text, (row, a), side + 3), (row, b), side + 2)
+    faults = array_map.check_map(slots.read_map(damaged, side), side)
+    assert any("point-symmetric" in f for f in faults)
+    assert any("linear gradient" in f for f in faults)
+
+
+def test_garbled_or_missing_unit_lines_fail(text, side):
+    unit = NAMES[side][1]
+    with pytest.raises(NetlistError):
+        slots.read_map(text.replace("Xu_r05_c05 avdd vbp vbc", "Xu_r05_c05 avdd vbp", 1), side)
+    with pytest.raises(NetlistError):
+        slots.read_map(text.replace("Xu_r05_c05 avdd vbp vbc cs6", "Xu_r05_c05 avdd vbp vbc out6", 1), side)
+    with pytest.raises(NetlistError):
+        slots.read_map(text.replace(f"Xu_r05_c05 avdd vbp vbc cs6 {unit}", "Xu_r05_c05 avdd vbp vbc cs6 other", 1), side)
+    with pytest.raises(NetlistError):
+        slots.read_map("* nothing here\n", side)
+    dropped = re.sub(r"^Xu_r09_c09 .*\n", "", text, flags=re.M)
+    assert array_map.check_map(slots.read_map(dropped, side), side) != []
+
+
+def test_one_side_is_not_read_as_the_other():
+    with pytest.raises(NetlistError):
+        slots.read_map(array_map.netlist(16), 32)
+    with pytest.raises(NetlistError):
+        slots.read_map(array_map.netlist(32), 16)
+    with pytest.raises(ValueError):
+        array_map.netlist(24)

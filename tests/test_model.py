@@ -11,6 +11,7 @@ from model import ModelError
 from model import bench
 from model.converter import (ARRAYS, CYCLES, LINEAR, RECORD, Blocks, Converter, endpoint_inl_dnl,
                              sfdr_dbc, sine_codes)
+from netlist import slots
 from sizing.array_map import slot_map
 
 TYPICAL = dict(sigma_pct=0.6, rout_mohm=400.0, drop_pct_per_mv=0.9, glitch_on_lsb_ns=0.01, glitch_off_lsb_ns=0.03)
@@ -56,7 +57,7 @@ def test_linear_gradient_gives_what_the_slot_map_gives(conv, degrees):
     for port in range(1, 16):
         assert abs(errors[port]) < 1e-12            # every thermometer slot cancels it
     top, arr = measured.TOP.read_text(), measured.ARRAY.read_text()
-    weights = measured.slot_weights(arr)
+    weights = slots.slot_weights(arr)
     currents = {f"cs{p}": weights[f"cs{p}"] + e for p, e in errors.items()}
     want = measured.figures(currents, top, arr)["inl_lsb"]
     got = worst_inl(conv.outputs(1 + conv.gradient(angle, quadratic=0.0), math.inf))

@@ -176,13 +176,14 @@ built yet, which CI prints.
 
 | path | what |
 |---|---|
-| spice/ | the blocks, one subcircuit a file, each size with its reason; dac_array.sp is written by sizing/array_map.py |
+| spice/ | the blocks, one subcircuit a file, each size with its reason; dac_array.sp and the 10-bit's dac10_array.sp are written by sizing/array_map.py (`--side 32` for the second) |
 | rtl/dac_decoder.sv | the thermometer decoder with production test mode |
 | tb/ | the decoder's self-checking bench and reset test in Icarus (tb/run_logic.py, the logic bench) |
 | prodtest/ | the production test procedure: INL and DNL from the 19 test-mode readings, zero and full scale |
 | flow/ | yosys script and the writer of the decoder's kit-cell SPICE netlist (build/decoder/); orfs_decoder.py and orfs/, the decoder through the kit's stock OpenROAD flow (the flow bench) |
 | model/ | the Python model of the converter and its command bench (block decks in benches/model/) |
-| sizing/ | gm/ID and delay sweeps (make tables), size.py and the size_*.py per block, the switching order, design-time decks (sizing/design/, run by sizing/sim.py) |
+| netlist/ | the one reader of the split, slots, weights and switching order from the array and top netlists, which model/, measure/ and prodtest/ import |
+| sizing/ | gm/ID and delay sweeps (make tables), size.py and the size_*.py per block, the slot maps (array_map.py) and the switching order (order.py) of both arrays, design-time decks (sizing/design/, run by sizing/sim.py) |
 | benches/ | sign-off benches: plain ngspice decks; benches/stimulus.py writes their code sequences (benches/stim/) |
 | measure/ | the measurements of the transient benches (DNL, INL, endpoint error, settling, glitch area; the agreement of the model with the ramp, measure/agreement.py; the minimum clock), tested in tests/ |
 | layout/ | the array in gdstk (dac_array.py, kit PCells through KLayout), the placement check, the merge of the extracted fingers for simulation |

@@ -142,13 +142,30 @@ can have); bits 1 to 3 take the other columns so that each bit's mean squared di
 centre column is near the thermometer slots' 21.25 pitch^2 (bit 1 20.25, bit 2 21.25, bit 3 26.75).
 `array_slots.sp` at tt (first cut): every thermometer port carries 16.000 units, cs16..cs19 1, 2,
 4, 8 and cs20 1 (ideal vbp/vbc). `tests/test_array_map.py` checks the counts, the centroids, the
-symmetry, that moved or swapped units are caught, and that `spice/dac_array.sp` is what the
-generator writes now. On the drawn array, `make check-layout` finds every slot's worst gradient
+symmetry, each slot's error under the 1% linear gradient at any angle and the 0.5% quadratic one
+(no linear part but bit 0's and the spare's, each thermometer slot's quadratic part that of its
+rows, which `sizing/order.py` cancels), that moved or swapped units are caught, and that
+`spice/dac_array.sp` is what the generator writes now and unchanged from the netlist the drawn
+array was signed against (its digest). On the drawn array, `make check-layout` finds every slot's worst gradient
 error equal to the slot map's (`docs/design/layout.md`, placement check).
 
 The 68 dummy cells of the ring (rows -1 and 16, columns -1 and 16) have every terminal at avdd,
 carry no current and are left out of the simulated netlist (`sizing/array_map.py`); the layout
 draws them (`docs/design/layout.md`).
+
+The 10-bit's slot map comes from the same rule (`python3 sizing/array_map.py --side 32` writes
+`spice/dac10_array.sp`): 32 x 32 units of dac10_unit, subcircuit dac10_array with ports avdd
+vbp vbc cs1 .. cs37, cs1..cs31 the thermometer slots 0..14 and 16..31, cs32..cs36 bits 0..4
+(1, 2, 4, 8, 16 units), cs37 the spare, the bits in slot 15 (row 15 left, row 16 right). The
+same rule for the bits' columns gives, on row 15's left half (row 16 the mirror, column c ->
+31-c), mean squared distances from the centre column against the thermometer slots' 85.25
+pitch^2 of bit 1 90.25, bit 2 84.25, bit 3 85.25, bit 4 95.5:
+
+| row 15, column | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| bit | 3 | 4 | 4 | 2 | 4 | 4 | 1 | 4 | 3 | 3 | 4 | 4 | 2 | 4 | 3 | 0 |
+
+The same checks run on it in `tests/test_array_map.py`; it is neither drawn nor simulated yet.
 
 ## Floor plan and cs capacitance (drawn)
 

@@ -16,9 +16,10 @@ y up), row r_i, column c_i, in units of the mean unit current:
     g_drop,i = -k_drop [D_h (2 s_i - s_i^2) + D_r (2 w_i - w_i^2)]   avdd drop, uniform draw along a line fed at one end
                s_i = distance from the fed end of the height / 16 pitches, w_i = |c_i - 7.5| / 8
 
-Each slot's current is the sum of its units (slot map and weights read from `spice/dac_array.sp`,
-`sizing/array_map.read_map` and `measure/array.slot_weights`). Code 16 s + m steers the first s
-segments of the switching order (read from `spice/dac_top.sp`, `measure/array.switching_order`)
+Each slot's current is the sum of its units (slot map and weights read from `spice/dac_array.sp`
+by `netlist/slots.py`, the reader that the measurements and the production test use too). Code
+16 s + m steers the first s segments of the switching order (read from `spice/dac_top.sp` by the
+same reader)
 and the bits of m to outp; the rest and the spare go to outn. With S_p the current of the n units
 on outp and S the total, each side is its 25 ohm load against the output conductance of the
 units on it:

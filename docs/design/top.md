@@ -20,9 +20,11 @@ pre-layout junction areas, estimated wire loads), from `signoff sim` runs named 
   ff 0 C, with dac_din by 0.22 LSB. rst_n is buffered by one sg13g2_buf_2. The small input cells keep the pins' charge
   small: it returns through the package to the board, which moves the whole macro against the
   loads' ground (docs/notes/top-pin-charge.md).
-- Switching order: sizing/order.py searches all orders of the 15 thermometer slots (2^15
-  subsets) for the one whose running sum of quadratic (centre-to-edge) errors stays nearest its
-  straight line; worst residue 17.2 (rows^2 units) against 60.8 in plain slot order. The order
+- Switching order: sizing/order.py searches all orders of the 15 thermometer slots for the one
+  whose running sum of quadratic (centre-to-edge) errors stays nearest its straight line, exactly,
+  over the counts of switched slots at each distance from the centre (2 x 3^7 states; the same
+  order as the earlier search over the 2^15 subsets, tests/test_order.py); worst residue 17.2
+  (rows^2 units) against 60.8 in plain slot order. The order
   (seg0 first): slots 2, 3, 4, 1, 5, 12, 13, 6, 0, 8, 11, 14, 9, 15, 10. tests/test_generated.py
   checks that dac_top wires exactly this order.
 - The spare unit (cs20) has its switch gates tied to dvdd (outp side off) and dvss (outn side
