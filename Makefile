@@ -6,9 +6,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT := tt_1p20V_27C
 
-.PHONY: all tables sizes decoder decoder-check latch-design stimulus test check signoff pending convert clean
+.PHONY: all tables sizes decoder decoder10 decoder-check latch-design latch-setup stimulus test check signoff pending convert clean
 
-all: tables decoder
+all: tables decoder decoder10
 
 # gm/ID tables of sg13_lv nmos and pmos at the four locked corners, and the delay table
 tables: build/tables/$(TT)/pmos.csv build/tables/$(TT)/delay.csv
@@ -27,13 +27,25 @@ sizes: tables
 decoder: build/decoder/dac_decoder.sp build/decoder/dac_decoder.vvp
 
 build/decoder/dac_decoder.sp: rtl/dac_decoder.sv flow/synth_decoder.ys flow/decoder_spice.py
-	yosys -q -c flow/synth_decoder.ys
+	DECODER=dac_decoder yosys -q -c flow/synth_decoder.ys
 	$(PYTHON) flow/decoder_spice.py
 
 # the same RTL compiled for d_cosim (Icarus), played by the ramp bench in place of the kit cells
 build/decoder/dac_decoder.vvp: rtl/dac_decoder.sv benches/decoder_cosim.v
 	@mkdir -p build/decoder
 	iverilog -g2012 -o $@ benches/decoder_cosim.v rtl/dac_decoder.sv
+
+# the 10-bit's decoder: the same RTL at the 5 + 5 split, its kit-cell netlist and its d_cosim model
+# (benches/dac10_decoder_cosim.inc)
+decoder10: build/decoder/dac10_decoder.sp build/decoder/dac10_decoder.vvp
+
+build/decoder/dac10_decoder.sp: rtl/dac_decoder.sv flow/synth_decoder.ys flow/decoder_spice.py
+	DECODER=dac10_decoder yosys -q -c flow/synth_decoder.ys
+	$(PYTHON) flow/decoder_spice.py --top dac10_decoder
+
+build/decoder/dac10_decoder.vvp: rtl/dac_decoder.sv benches/decoder_cosim.v
+	@mkdir -p build/decoder
+	iverilog -g2012 -P dac_decoder_cosim.SEG_BITS=5 -P dac_decoder_cosim.BIN_BITS=5 -o $@ benches/decoder_cosim.v rtl/dac_decoder.sv
 
 # the decoder's logic bench and reset test in Icarus (the logic bench of signoff/dac.toml), once
 .PHONY: logic
@@ -44,6 +56,12 @@ logic:
 decoder-check: decoder
 	sh flow/decoder_gate_check.sh
 	$(PYTHON) flow/decoder_spice_check.py --corner $(TT)
+
+# the latch's setup and hold time against clk falling (the decoder's output constraints,
+# flow/orfs/constraint.sdc; docs/design/latch.md)
+latch-setup:
+	$(PYTHON) sizing/sim.py sizing/design/latch_setup.sp --corner ss_1p08V_0C
+	$(PYTHON) sizing/sim.py sizing/design/latch_setup.sp --corner ss_1p08V_100C
 
 latch-design: tables
 	$(PYTHON) sizing/size.py --check

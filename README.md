@@ -161,7 +161,8 @@ step-alternating` (the step deck with codes 255 and 0 in turn every clock at the
 docs/design/alternating.md) and `make ramp-reference` (the ramp's 20 ps reference at every corner
 and seed of the dnl and agreement rows against the ramp of `make check` in the same tree,
 docs/design/ramp_reference.md); while working, `make logic`, `make model` and
-`make decoder-flow` run one bench each.
+`make decoder-flow` run one bench each, and `make latch-setup` the latch's setup and hold time
+that the flow's constraints take (docs/design/latch.md).
 
 ## Sign-off
 
@@ -177,10 +178,10 @@ built yet, which CI prints.
 | path | what |
 |---|---|
 | spice/ | the blocks, one subcircuit a file, each size with its reason; dac_array.sp and the 10-bit's dac10_array.sp are written by sizing/array_map.py (`--side 32` for the second) |
-| rtl/dac_decoder.sv | the thermometer decoder with production test mode |
+| rtl/dac_decoder.sv | the thermometer decoder with production test mode, its split a parameter: the 8-bit's 4 + 4 (the default) and the 10-bit's 5 + 5 |
 | tb/ | the decoder's self-checking bench and reset test in Icarus (tb/run_logic.py, the logic bench) |
 | prodtest/ | the production test procedure: INL and DNL from the 19 test-mode readings, zero and full scale |
-| flow/ | yosys script and the writer of the decoder's kit-cell SPICE netlist (build/decoder/); orfs_decoder.py and orfs/, the decoder through the kit's stock OpenROAD flow (the flow bench) |
+| flow/ | yosys script and the writer of the decoders' kit-cell SPICE netlists (build/decoder/dac_decoder.sp, make decoder; build/decoder/dac10_decoder.sp, make decoder10); orfs_decoder.py and orfs/, the 8-bit's decoder through the kit's stock OpenROAD flow (the flow bench), timed from clk falling on both sides |
 | model/ | the Python model of the converter and its command bench (block decks in benches/model/) |
 | netlist/ | the one reader of the split, slots, weights and switching order from the array and top netlists, which model/, measure/ and prodtest/ import |
 | sizing/ | gm/ID and delay sweeps (make tables), size.py and the size_*.py per block, the slot maps (array_map.py) and the switching order (order.py) of both arrays, design-time decks (sizing/design/, run by sizing/sim.py) |

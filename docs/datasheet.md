@@ -123,6 +123,32 @@ sheet resistance across corners (5.38 to 6.69 mA in the same run: 6.000 / 5.381 
 - **Clock.** 200 MHz, driven through 50 ohm with 50 ps edges in the benches; the clk pin is one
   sg13g2_buf_2 input. d is sampled at clk rising and reaches the output after the next clk
   falling edge (the launching edge); change d at clk falling.
+- **Pin timing.** Change d, test_en and test_idx at clk falling; the decoder takes them at the
+  next clk rising, half a period later. Each must be stable from its setup time before clk
+  rising until its hold time after it:
+
+  | pins | setup before clk rising | hold after clk rising | latest change after clk falling |
+  |---|---|---|---|
+  | d0 .. d7 | 1.001 ns | 0.040 ns | 1.499 ns |
+  | test_en | 0.929 ns | -0.048 ns | 1.571 ns |
+  | test_idx0 .. test_idx4 | 0.844 ns | -0.017 ns | 1.656 ns |
+
+  From the flow bench's run of 2026-12-25 (`python3 flow/orfs_decoder.py --out build/flow`: the
+  decoder through the kit's stock OpenROAD flow, routed, OpenSTA with the extracted SPEF at the
+  slow, 1.08 V 125 C, and fast, 1.32 V -40 C, Liberty with a 5% derate; the worse corner of
+  each figure) and its constraints (flow/orfs/constraint.sdc): the inputs change 0 to 1.0 ns
+  after clk falling, so that setup = 2.5 ns - 1.0 ns - the group's worst setup slack (d 0.499
+  ns, test_en 0.571, test_idx 0.656, all at slow) and hold = 2.5 ns + 0 ns - its worst hold
+  slack (d 2.460 ns at slow, test_en 2.548 and test_idx 2.517 at fast). Any change inside the
+  last column's time after clk falling, as early as the falling edge itself, meets both. The
+  outputs are timed against clk falling with the latch's setup time, 0.221 ns, and hold time,
+  0.166 ns (sizing/design/latch_setup.sp, schematic latch at ss 1.08 V 0 C and 100 C,
+  docs/design/latch.md); their worst slacks are 1.542 ns (setup, slow) and 2.607 ns (hold,
+  fast). The figures are at the decoder's ports of the flow's own routed decoder: the macro's
+  clock buffers (sg13g2_buf_2, sg13g2_buf_16) and data receivers (dac_din) lie outside it, so
+  at the macro's pins the clock buffers' delay takes from the setup and adds to the hold, and
+  the receiver's delay on d does the opposite; neither was timed here. rst_n is timed from clk
+  falling too (recovery and removal at the decoder's registers) and is not in the table.
 - **Reset.** rst_n low steers every group to outn; release it between clock edges. The
   decoder's outputs are known from the first reset edge, whatever its inputs (the reset test,
   tb/dac_decoder_reset_tb.sv).

@@ -129,6 +129,39 @@ codes switch about 93 units a cycle (5.3 segments of 16 and half the binary weig
 the plan's 4 mW (switch gates) + 1 mW (latches and drivers). This is an extrapolation from the
 five-latch deck, not a run of the converter.
 
+## Setup and hold against clk falling (the decoder's output constraints)
+
+`sizing/design/latch_setup.sp` (`make latch-setup`): ten latches of weight 1, each on its
+dac_switch pair, on one clock net from a kit sg13g2_buf_4, each d through a kit sg13g2_buf_1 (as
+from a decoder output cell). For each data direction it bisects the data edge against the clk
+edge under test, in 8 runs between 0.6 ns before it (passes) and 0.3 ns after it (fails), 3.5 ps
+a step, by two rules: **capture**, the latch holds the new state (gp and gn within 10% of their
+rails) 2.5 ns after the edge, when the decoder next moves its outputs; and **push-out**, it does
+so with its gp/gn crossing at most 10% later than with d moved 2.2 ns before the edge (as the
+decoder's registers move it). Hold likewise: d set 3 ns before the edge and returned after it,
+the latch must keep the state of before the edge. A last run, one step past each passing end,
+measures the data edge at the latch's d pin against clk at its clk pin (both 50%), so that a
+figure lies within about 7 ps over the boundary (tests/test_latch_setup.py checks the bisection
+on an ideal flip-flop of known setup and hold). Runs of
+2026-12-25, `python3 sizing/sim.py sizing/design/latch_setup.sp --corner NAME`, schematic,
+the two side by side, 158 and 142 s; every case passed in the last run and every failing end
+was simulated (final_wrong = 0, unbracketed = 0):
+
+| corner | crossing after clk, d early (rise / fall) | setup, capture (d rises / falls) | setup, push-out | hold, capture (d returns high / low) | hold, push-out |
+|---|---|---|---|---|---|
+| ss_1p08V_0C | 553.5 / 554.2 ps | 193.4 / 203.8 ps | 207.3 / 217.9 ps | 152.3 / 117.1 ps | 165.8 / 135.6 ps |
+| ss_1p08V_100C | 548.6 / 549.4 ps | 187.2 / 198.4 ps | 200.7 / 220.0 ps | 147.4 / 110.7 ps | 161.6 / 114.6 ps |
+
+The latch's setup time is 220 ps (push-out, d falling, ss 100 C) and its hold time 166 ps
+(push-out, d returning high, ss 0 C): the worse of the two slow corners for each, which
+flow/orfs/constraint.sdc takes as the outputs' delay against clk falling (0.221 ns and minus
+0.166 ns). A positive hold time is what the clock gate leads one to expect (ck = NAND(clk, rst_n)
+rises a gate delay after clk falls, and stage 1 takes d until ck is high); the deck reads the
+pins only and did not trace it to a node. The decoder's outputs next move after clk rising,
+half a period after the latches' edge, so the hold side has about 2.5 ns. A falling d needs 10
+to 19 ps more setup than a rising one. The deck ties drvdd/drvss to dvdd/dvss (one pair); tt and
+ff were not run, nor mismatch: the setup and hold times are taken at the slow corners only.
+
 ## Delay table and clock buffers
 
 `sizing/delay.py` writes `build/tables/<corner>/delay.csv` (kit sg13g2_inv_1..16 and
