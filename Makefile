@@ -10,11 +10,15 @@ TT := tt_1p20V_27C
 
 all: tables decoder decoder10
 
-# gm/ID tables of sg13_lv nmos and pmos at the four locked corners, and the delay table
-tables: build/tables/$(TT)/pmos.csv build/tables/$(TT)/delay.csv
+# gm/ID tables of sg13_lv nmos and pmos at the four locked corners (and pmos at dac10_switch's own
+# 1.45 um fingers), and the delay table
+tables: build/tables/$(TT)/pmos.csv build/tables/$(TT)/pmos_f1.45.csv build/tables/$(TT)/delay.csv
 
 build/tables/$(TT)/pmos.csv: sizing/sweep.py signoff/dac.limits.toml
 	$(PYTHON) sizing/sweep.py
+
+build/tables/$(TT)/pmos_f1.45.csv: sizing/sweep.py signoff/dac.limits.toml
+	$(PYTHON) sizing/sweep.py --fingers-only
 
 build/tables/$(TT)/delay.csv: sizing/delay.py sizing/design/delay_cells.sp signoff/dac.limits.toml
 	$(PYTHON) sizing/delay.py
@@ -69,6 +73,24 @@ latch-design: tables
 	$(PYTHON) sizing/sim.py sizing/design/latch_op.sp --corner ss_1p08V_0C
 	$(PYTHON) sizing/sim.py sizing/design/latch_tran.sp --corner $(TT)
 	$(PYTHON) sizing/sim.py sizing/design/latch_tran.sp --corner ss_1p08V_0C
+
+# the 10-bit's array and bias blocks (docs/design/dac10_blocks.md): sizes against the netlists, then their
+# design decks at the locked corners and at the R1 corner ss_bcs_1p08V_100C (a few minutes)
+R1_CASE := --corners sizing/crossings.toml --corner ss_bcs_1p08V_100C
+.PHONY: dac10-blocks
+dac10-blocks: tables
+	$(PYTHON) sizing/size.py --check
+	$(PYTHON) sizing/size_bias10.py --check
+	$(PYTHON) sizing/sim.py sizing/design/unit10_headroom.sp $(R1_CASE)
+	$(PYTHON) sizing/sim.py sizing/design/bias10_op.sp $(R1_CASE)
+	$(PYTHON) sizing/sim.py benches/loop10.sp $(R1_CASE)
+	@for c in tt_1p20V_27C ss_1p08V_100C ss_1p08V_0C ff_1p32V_0C; do \
+	  $(PYTHON) sizing/sim.py sizing/design/unit10_headroom.sp --corner $$c || exit 1; \
+	  $(PYTHON) sizing/sim.py sizing/design/bias10_op.sp --corner $$c || exit 1; \
+	  $(PYTHON) sizing/sim.py sizing/design/array10_load.sp --corner $$c || exit 1; \
+	  $(PYTHON) sizing/sim.py benches/loop10.sp --corner $$c || exit 1; done
+	$(PYTHON) sizing/sim.py sizing/design/array10_sigma.sp --corner $(TT) --seed 1
+	$(PYTHON) sizing/sim.py sizing/design/array10_sigma.sp --corner ss_1p08V_0C --seed 1
 
 # the decoder through the kit's stock OpenROAD flow ($FLOW_HOME, ihp-sg13g2), timed at the slow and
 # fast Liberty corners with a 5% derate: prints setup_slack_ns, hold_slack_ns, route_violations

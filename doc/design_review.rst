@@ -2,8 +2,8 @@ Design review table
 ===================
 
 Each finding of the plan's review (R1 to R13), of its second reading (C1 to C3), of the review
-of the first circuit (D1 to D11), of the review of the signed 8-bit (G1 to G7) and of the review of
-the 8-bit on an SoC's supplies (H1 to H6), with its failing case, its severity, the fix or the reason for
+of the first circuit (D1 to D11), of the review of the signed 8-bit (G1 to G7), of the review of
+the 8-bit on an SoC's supplies (H1 to H6) and of the review of the 10-bit plan (T1 to T5), with its failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. Figures name their run and whether they come from the
 schematic, an extracted layout or the model; open items stand in signoff/pending.
 
@@ -216,3 +216,28 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
      - high
      - each order runs 13 us, 3 us past the 10 us limit, and prints its figure only if outp + outn stays in the 1% band for its last 3 us; three orders (drvdd before dvdd, drvdd after dvdd, avdd last), settle_us the worst and only with all three; the vref-late case runs 13 us from vref's start in the worst order. The ss 0 C 3.00 us was a kick at reset release (out of the band for 22 ps at -1.42%; the loop itself entered at 2.929 us, build/startup_work/explore_ss0); the datasheet asks the integrator to hold rst_n low through power-up (docs/notes/startup-band-at-end.md)
      - tests/cases/startup_check.sp with tests/test_startup_check.py (a current entering the band 2.89 us before the end gives no figure, 3.09 us before gives 16.908; the worst of three at each position, in rising and falling orders; a 12.9 us run gives no figure); signoff sim startup, 2026-12-24: settle_us 3.000 / 4.364 / 3.891 / 2.600 at tt / ss 100 C / ss 0 C / ff 0 C, avdd last the worst order at every corner; CI run named in README.md: the startup row at every corner
+   * - T1
+     - CI cannot carry the 10-bit's rows at every corner on the old budget, and dropping rows to make targets would leave its DNL, settle and glitch unsigned at ss and ff
+     - high
+     - every 10-bit row at its corners in CI, the runs cut and not the rows (one transient per corner and seed for carry10, agreement10 and the readings; the decoder as d_cosim where only its logic acts: benches/dac10_decoder_cosim.inc, make decoder10); the 10-bit's seconds per simulated ns measured at tt before its configuration is written
+     - open: the 10-bit's configuration is not written yet (signoff/pending ten-bit, ten-bit-review); tests/test_decoder_cosim.py: the 5 + 5 decoder under d_cosim bit for bit against the RTL's codes and test indices
+   * - T2
+     - settle10 would fail on the data kick and the clock feedthrough: 0.89 and 0.36 LSB10 of the 8-bit's, about 3 x the 0.5 LSB10 band together
+     - high
+     - a mechanism that keeps the pins' gate charge and the clock's edge current out of the outputs' reference, every disturbance of a held code within 0.25 LSB10
+     - open (signoff/pending ten-bit-review)
+   * - T3
+     - the plan's 8-bit numbers were the first cut's; vbp carries about 1.55 x the 8-bit array's gate, and the 8-bit op-amp's output pole falls under 2.5 x crossover; the order searches 31 slots, not 30
+     - medium
+     - dac10_opamp: the 8-bit's bias and first stage, the second stage re-sized (XM6 37.84/0.5 um, 62 uA) for the 10-bit's vbp, 77 pF in simulation with the 20 pF MIM; the order over the 31 thermometer slots by an exact search over the counts of switched slots at each distance from the centre (sizing/order.py --side 32: worst residue 76.19 rows^2, 505.81 in plain slot order)
+     - benches/loop10.sp at the four corners and the R1 corner, 2026-12-25 (docs/design/dac10_blocks.md, schematic, the array as two dac10_unit m=512): phase margin 75.5 to 81.3 deg (78.6 at tt), output pole at least 2.67 x crossover; the 8-bit's op-amp in the same loop: 2.2 x; tests/test_order.py (the exact search against the subset search on sides 6 to 16, the 8-bit's order pinned)
+   * - T4
+     - the 8-bit's gm/ID already misses rule R1 at ss, bcs, 1.08 V, 100 C with the loop's current; a 10-bit unit at the same density inherits it, and the quarter-width switch has 1.45 um fingers
+     - high
+     - dac10_unit M1 5.26/1.2 um (WL 6.31 um2) at gm/ID 10.5, sized from the tables with the loop's own current at that corner (sizing/size_array10.py); dac10_switch 2.9/0.3 um in 1.45 um fingers, its Vsg from tables swept at that finger width (sizing/sweep.py, pmos_f1.45)
+     - sizing/design/unit10_headroom.sp at the R1 corner, 2026-12-25 (docs/design/dac10_blocks.md, schematic): margin 66.8 mV (60 mV) with the loop's 6.423 uA; sizing/design/array10_sigma.sp seed 1: sigma(I)/I 0.911% at tt, 0.953% at ss 0 C (1.0%); sizing/size.py --check in tests/test_generated.py
+   * - T5
+     - the minimum clock was planned at ss 100 C, where G2 does not fail, and the start-up deck had no latches and no drvdd
+     - medium
+     - the minimum clock at ff 1.32 V 100 C and the start-up decks with the latches, rst_n and the clock stopped, in every power-up order, for both converters
+     - the 8-bit's: make min-clock (docs/design/min_clock.md) and benches/startup.sp in CI (README.md); the 10-bit's: open (signoff/pending ten-bit-review)

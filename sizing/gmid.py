@@ -6,7 +6,8 @@
 
 All voltages and currents are magnitudes; per-um figures are per um of gate width. L between
 swept lengths is interpolated linearly; vds and vsb must be swept values. A target outside the
-table raises ValueError: no figure is extrapolated.
+table raises ValueError: no figure is extrapolated. Table("pmos", corner, finger_um=1.45) reads
+the device swept at that finger width (sizing/sweep.py FINGERS), per um of its total width.
 """
 import csv
 import functools
@@ -18,8 +19,9 @@ COLUMNS = ("vgs", "id_per_um", "gds_per_um", "cgg_per_um", "vth", "vdsat", "ft_g
 
 
 @functools.lru_cache(maxsize=None)
-def _load(dev, corner):
-    path = TABLES / corner / f"{dev}.csv"
+def _load(dev, corner, finger_um=None):
+    name = dev if finger_um is None else f"{dev}_f{finger_um:g}"
+    path = TABLES / corner / f"{name}.csv"
     if not path.exists():
         raise FileNotFoundError(f"{path} is missing: run 'make tables' first")
     curves = {}
@@ -35,11 +37,11 @@ def _load(dev, corner):
 
 
 class Table:
-    def __init__(self, dev, corner, vds=0.3, vsb=0.0):
+    def __init__(self, dev, corner, vds=0.3, vsb=0.0, finger_um=None):
         if dev not in ("nmos", "pmos"):
             raise ValueError(f"device {dev!r} is not nmos or pmos")
-        self.dev, self.corner, self.vds, self.vsb = dev, corner, vds, vsb
-        curves = _load(dev, corner)
+        self.dev, self.corner, self.vds, self.vsb, self.finger_um = dev, corner, vds, vsb, finger_um
+        curves = _load(dev, corner, finger_um)
         self.lengths = sorted({l for (l, d, s) in curves if d == vds and s == vsb})
         if not self.lengths:
             raise ValueError(f"no sweep at vds={vds} vsb={vsb} in {dev} {corner}")

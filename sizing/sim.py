@@ -7,8 +7,10 @@ parameters vdd and dvdd in front of it, runs ngspice in build/design/<deck>/<cor
 prints its output. Exit status is non-zero when ngspice fails or reports an error.
 
     python3 sizing/sim.py sizing/design/unit_op.sp --corner ss_1p08V_0C [--seed N]
+    python3 sizing/sim.py DECK --corners sizing/crossings.toml --corner ss_bcs_1p08V_100C
 
---seed N loads the kit's mismatch sections and draws sample N (fixed seed).
+--seed N loads the kit's mismatch sections and draws sample N (fixed seed). --corners names the
+file whose [[corner]] entries the corner comes from (default: the locked corners).
 """
 import argparse
 import os
@@ -24,12 +26,12 @@ ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simula
                     r"Unable to open input file|Too (few|many) parameters", re.M)
 
 
-def corner(name):
-    with open(ROOT / "signoff" / "dac.limits.toml", "rb") as handle:
-        for entry in tomllib.load(handle)["corner"]:
+def corner(name, path=ROOT / "signoff" / "dac.limits.toml"):
+    with open(path, "rb") as handle:
+        for entry in tomllib.load(handle).get("corner", []):
             if entry["name"] == name:
                 return entry
-    raise SystemExit(f"no corner named {name} in signoff/dac.limits.toml")
+    raise SystemExit(f"no corner named {name} in {path}")
 
 
 def header(entry, seed=None):
@@ -56,6 +58,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt_1p20V_27C")
+    parser.add_argument("--corners", default=str(ROOT / "signoff" / "dac.limits.toml"),
+                        help="the file whose [[corner]] entries hold --corner")
     parser.add_argument("--seed", type=int)
     parser.add_argument("--minutes", type=float, default=30)
     args = parser.parse_args()
@@ -80,7 +84,7 @@ def run(args, folder, text):
     title, _, body = text.partition("\n")
     (folder / ".spiceinit").write_text(spiceinit())
     job = folder / deck.name
-    job.write_text(f"{title}\n{header(corner(args.corner), args.seed)}{body}")
+    job.write_text(f"{title}\n{header(corner(args.corner, Path(args.corners)), args.seed)}{body}")
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", ROOT=str(ROOT))
     done = subprocess.run(["ngspice", "-b", job.name], cwd=folder, capture_output=True, text=True, env=env,
                           timeout=args.minutes * 60)

@@ -29,6 +29,18 @@ def test_check_deck_copies_equal_the_bench(deck, swap):
         assert block in text, f"{deck}: a marked block differs from {bench}"
 
 
+def measurement(bench):
+    """The control block of a loop bench, from its MEASUREMENT comment to the end."""
+    text = (ROOT / bench).read_text()
+    assert "* MEASUREMENT" in text, f"{bench} has no MEASUREMENT section"
+    return text[text.index("* MEASUREMENT"):]
+
+
+def test_loop10_measures_as_the_loop_bench():
+    """benches/loop10.sp (the 10-bit's loop) runs the arithmetic of benches/loop.sp, which the check deck covers."""
+    assert measurement("benches/loop10.sp") == measurement("benches/loop.sp")
+
+
 def simulate(deck):
     """Run a check deck at typical; its figures by case (a case's lines follow its "case N:" line)."""
     done = subprocess.run([sys.executable, "sizing/sim.py", str(deck), "--corner", "tt_1p20V_27C"], cwd=ROOT,

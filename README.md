@@ -158,11 +158,13 @@ corners, docs/design/crossings.md), `make min-clock` (test-mode readings with th
 slowed and stopped, docs/design/min_clock.md) and `make supply-sweep` (step and glitch at the
 corners of the package window at tt, ss 100 C and ff 0 C, docs/design/supply_sweep.md), `make
 step-alternating` (the step deck with codes 255 and 0 in turn every clock at the four corners,
-docs/design/alternating.md) and `make ramp-reference` (the ramp's 20 ps reference at every corner
+docs/design/alternating.md), `make ramp-reference` (the ramp's 20 ps reference at every corner
 and seed of the dnl and agreement rows against the ramp of `make check` in the same tree,
-docs/design/ramp_reference.md); while working, `make logic`, `make model` and
-`make decoder-flow` run one bench each, and `make latch-setup` the latch's setup and hold time
-that the flow's constraints take (docs/design/latch.md).
+docs/design/ramp_reference.md) and `make dac10-blocks` (the 10-bit's array and bias blocks: sizes against the
+netlists, their design decks at the locked corners and the R1 corner, docs/design/dac10_blocks.md);
+while working, `make logic`, `make model` and `make decoder-flow` run one bench each, and
+`make latch-setup` the latch's setup and hold time that the flow's constraints take
+(docs/design/latch.md).
 
 ## Sign-off
 
