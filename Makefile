@@ -143,6 +143,11 @@ pending:
 # the README's test command: unit tests, then sign-off, then the open items
 check: test check-layout signoff pending
 
+# the 10-bit converter's convert10 bench at typical, outside CI (sizing/convert10.toml; docs/design/dac10_top.md)
+.PHONY: convert10
+convert10: all
+	$(SIGNOFF) sim sizing/convert10.toml convert10 --corner $(TT) -j 1 --out build/convert10
+
 # the main job: the whole converter's convert bench at the typical corner, printing its figures
 convert: all
 	$(SIGNOFF) sim signoff/dac.toml convert --corner $(TT)

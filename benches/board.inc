@@ -1,5 +1,5 @@
-* board: the system around the macro, but for its clock and test pins (benches/harness.inc, benches/min_clock.inc)
-.include spice/dac_top.sp
+* board: the system around the macro, but for its clock and test pins (benches/harness.inc, benches/min_clock.inc,
+* benches/harness10.inc); the includer brings the macro's netlist
 .include benches/supplies.inc
 
 * SUPPLIES: each pair through the package, the core grid's decoupling across dvdd/dvss alone; the drivers'

@@ -1,4 +1,5 @@
 * harness: the whole converter as its system drives it (convert, ramp, step, glitch, power)
+.include spice/dac_top.sp
 .include benches/board.inc
 
 * CLOCK: 200 MHz, 50 ohm source, 50 ps edges; launching edge clk falling at the pin

@@ -1,4 +1,5 @@
 * min_clock: the macro in test mode on the board, its clock and test pins from the case's plan (benches/min_clock.py)
+.include spice/dac_top.sp
 .include benches/board.inc
 .include build/decoder/dac_decoder.sp
 .include spice/dac_slice.sp

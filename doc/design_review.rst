@@ -220,7 +220,7 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
      - CI cannot carry the 10-bit's rows at every corner on the old budget, and dropping rows to make targets would leave its DNL, settle and glitch unsigned at ss and ff
      - high
      - every 10-bit row at its corners in CI, the runs cut and not the rows (one transient per corner and seed for carry10, agreement10 and the readings; the decoder as d_cosim where only its logic acts: benches/dac10_decoder_cosim.inc, make decoder10); the 10-bit's seconds per simulated ns measured at tt before its configuration is written
-     - open: the 10-bit's configuration is not written yet (signoff/pending ten-bit, ten-bit-review); tests/test_decoder_cosim.py: the 5 + 5 decoder under d_cosim bit for bit against the RTL's codes and test indices
+     - open: the 10-bit's configuration is not written yet (signoff/pending ten-bit, ten-bit-review); make convert10 at tt, 2026-12-25 (docs/design/dac10_top.md, schematic, the decoder as d_cosim): 7.62 s per simulated ns, 3.3 times the 8-bit's convert run in the same minutes (2.30 s/ns), over the plan's 2.5; tests/test_decoder_cosim.py: the 5 + 5 decoder under d_cosim bit for bit against the RTL's codes and test indices
    * - T2
      - settle10 would fail on the data kick and the clock feedthrough: 0.89 and 0.36 LSB10 of the 8-bit's, about 3 x the 0.5 LSB10 band together
      - high

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the converter's transient benches, from the waveforms their decks write.
 
-    python3 -m measure.post convert|ramp|step|alternating|glitch [--dir FOLDER]
+    python3 -m measure.post convert|convert10|ramp|step|alternating|glitch [--dir FOLDER]
 
 Reads FOLDER/<bench>.dat (ngspice wrdata, one time column, named vectors; FOLDER defaults to
 $SIGNOFF_DIR, the run's folder), the bench's code sequence from benches/stimulus.py, and prints
@@ -28,7 +28,7 @@ from benches import stimulus as stim  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.dynamic import glitch_area, output_delay, settle_time  # noqa: E402
 from measure.edges import launching_edges  # noqa: E402
-from measure.static import dnl_inl, drift, endpoint_error  # noqa: E402
+from measure.static import dnl_inl, drift, endpoint_error, levels, step_dnl  # noqa: E402
 from measure.wave import mean_over, read, sample, window  # noqa: E402
 from measure import agreement  # noqa: E402
 from model import bench  # noqa: E402
@@ -72,6 +72,35 @@ def convert(wave, codes):
     full = ip[code == 255].mean()
     return {"error_lsb": error, "fullscale_ma": full * 1e3, "drift_lsb": drift(code, diff, lsb),
             "lsb_ua": lsb / 2 * 1e6, "launch_edge_ns": launch[stim.LEAD_IN] * 1e9}
+
+
+FULL10 = 1023
+LSB10 = 6e-3 / FULL10    # A per side: the 10-bit's ideal LSB, 6 mA full scale over 1023 codes
+
+
+def convert10(wave, codes):
+    """The 10-bit's convert bench: error from the endpoint line through the readings of 0 and 1023 (in
+    that line's LSB) as convert's; each code's level against that line and against the ideal (code x
+    6 mA / 1023 per side from code 0's level, in that LSB10), and the DNL of every step between two
+    adjacent codes read, in both LSBs."""
+    code, diff, ip, launch = readings(wave, codes)
+    error, lsb = endpoint_error(code, diff, FULL10)
+    ideal = 2 * LSB10                       # the differential output moves two LSB10 a code
+    figures = {"error_lsb": error, "fullscale_ma": ip[code == FULL10].mean() * 1e3,
+               "drift_lsb": drift(code, diff, lsb), "lsb_ua": lsb / 2 * 1e6,
+               "launch_edge_ns": launch[stim.LEAD_IN] * 1e9}
+    inl, off = levels(code, diff, lsb, FULL10), levels(code, diff, ideal, FULL10)
+    dnl, dnl_ideal = step_dnl(code, diff, lsb, FULL10), step_dnl(code, diff, ideal, FULL10)
+    figures["dnl_lsb"] = max(abs(v) for v in dnl.values())
+    figures["inl_ideal_lsb"] = max(abs(v) for v in off.values())
+    figures["dnl_ideal_lsb"] = max(abs(v) for v in dnl_ideal.values())
+    for c in sorted(inl):
+        figures[f"inl_{c}_lsb"] = inl[c]
+        figures[f"ideal_{c}_lsb"] = off[c]
+    for k in sorted(dnl):
+        figures[f"dnl_{k}_lsb"] = dnl[k]
+        figures[f"dnl_ideal_{k}_lsb"] = dnl_ideal[k]
+    return figures
 
 
 def ramp(wave, codes, blocks):
@@ -319,6 +348,7 @@ def glitch(wave, codes, slots=20):
 
 
 BENCHES = {"convert": (convert, ["clkpin", "ip", "in"]),
+           "convert10": (convert10, ["clkpin", "ip", "in"]),
            "ramp": (ramp, ["clkpin", "ip", "in"]),
            "step": (step, ["clkpin", "ip", "in"] + [pin for pin, _ in PAIRS] + list(GROUNDS)),
            "alternating": (alternating, ["clkpin", "ip", "in"] + [pin for pin, _ in PAIRS] + list(GROUNDS)),

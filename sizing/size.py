@@ -24,8 +24,8 @@ DEVICE = re.compile(r"^\s*(x\S+)\s+(?:\S+\s+){4}(sg13_lv_(?:nmos|pmos))\b(.*)$",
 class Device:
     block: str        # subcircuit name, also its file spice/<block>.sp
     name: str         # instance name in that subcircuit, as written (XM1 ...)
-    w_um: float
-    l_um: float
+    w_um: object      # um, or a brace expression of the instance's parameters ("{3.55u*sout}")
+    l_um: object      # um, or a brace expression as w_um ("{lp1}")
     ng: int = 1
     m: object = 1     # a count, or a parameter expression such as "{wt}" for a cell scaled per instance
     reason: str = ""
@@ -52,6 +52,9 @@ def gather():
 
 
 def _number(text):
+    """A size in um, or a brace expression kept as written ({3.55u*sout}: a width scaled per instance)."""
+    if text.startswith("{") and text.endswith("}"):
+        return text
     scale = {"u": 1.0, "n": 1e-3, "m": 1e3, "p": 1e-6}
     match = re.fullmatch(r"([-+0-9.eE]+)([unmp]?)", text.strip("'\""))
     if not match:
@@ -124,7 +127,9 @@ def main():
     rows = gather()
     print(f"{'block':<14}{'device':<10}{'W um':>9}{'L um':>8}{'ng':>4}{'m':>5}  reason")
     for r in rows:
-        print(f"{r.block:<14}{r.name:<10}{r.w_um:>9.2f}{r.l_um:>8.2f}{r.ng:>4}{str(r.m):>5}  {r.reason}")
+        w = f"{r.w_um:>9.2f}" if not isinstance(r.w_um, str) else f"{r.w_um:>9}"
+        l = f"{r.l_um:>8.2f}" if not isinstance(r.l_um, str) else f"{r.l_um:>8}"
+        print(f"{r.block:<14}{r.name:<10}{w}{l}{r.ng:>4}{str(r.m):>5}  {r.reason}")
     if args.check:
         diff = differences(rows, netlist_devices())
         for line in diff:

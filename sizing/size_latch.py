@@ -25,9 +25,21 @@ Structure (names as in spice/dac_latch.sp):
                flip-flop output (p_y, n_y), so that the latch holds with the clock stopped at
                either level; each is at most KEEP_SHARE of the stage it fights, and both sit
                before the stages that scale with the weight.
+
+The 10-bit's loads (ten_bit()): the same latch, its three driver stages scaled per instance by the
+parameters wt (copies), sp1, sp2 and sout (width scales of pre-driver 1, pre-driver 2 and the
+output stage) and lp1 (pre-driver 1's length); their defaults (1, 1, 1, 1, 0.13 um) are the
+8-bit's devices. A 10-bit latch drives n dac10_switch units (a quarter of dac_switch's gate each)
+and its wire. Its drive is the 8-bit's weight-1 drive times C(n) / C(4), C(n) = C10_FIXED_FF +
+n x C10_UNIT_FF the load that sizing/design/latch10_tran.sp's edges give (4 units are one
+dac_switch: the 8-bit's weight 1 exactly), in whole copies from 1.5 up: the same edges at every
+load. The fixed inverter, which all loads share, is slower into a larger first pre-driver, so a
+lighter latch would cross earlier: pre-driver 1 of each lighter latch is lengthened (LP1_UM, from
+the same deck's crossing against that length) until it crosses with a segment.
 """
 import csv
 import functools
+import re
 import sys
 from pathlib import Path
 
@@ -55,6 +67,24 @@ DIFFUSION = 1.5       # a flip-flop node's capacitance over the gate capacitance
 N_STACK = 2           # devices in series in the clocked stacks of the flip-flop
 KEEP_SHARE = 0.1      # a keeper's on-current over that of the stage it fights (ss 0 C, |Vds| 0.6 V)
 VDS_ON = 0.6          # V, the tables' largest swept |Vds|: a node halfway through its swing
+SCALES = ("sp1", "sp2", "sout")  # dac_latch's width scales of pre-driver 1, pre-driver 2 and the output stage
+
+# ---- THE 10-BIT'S LOADS (spice/dac10_slice.sp)
+TEN_UNITS = (1, 2, 4, 8, 16, 32)   # units on a 10-bit latch: bits 0..4, a segment
+TEN_REF_UNITS = 4                  # one dac_switch of gate: the 8-bit's weight-1 drive (scale 1)
+# Load per output of a 10-bit latch. sizing/design/latch10_tran.sp at tt with every stage scaled by
+# (n x 7.35 fF + 10 fF) / 39.4 fF (the switch gate at the 8-bit's MILLER, and the wire) gave edges that fell
+# from 32 to 26 ps (fall) and 45 to 35 ps (rise) from 1 to 32 units; with the edges' change per drive
+# (a copy of the deck at 1.2 x, not kept) they meet the 4-unit latch's at C10_FIXED_FF + n x C10_UNIT_FF. The unit term is 1.12 x
+# the table's Cgg of one unit's switch (the output holds its drain), the fixed term the wire, the stage's
+# own drains and the narrow devices' loss of drive per um in the light latches.
+C10_FIXED_FF = 17.2
+C10_UNIT_FF = 5.37
+COPY_FROM = 1.5                    # drive scales from here are whole copies (m) of a scale near 1
+# pre-driver 1's length by load, on the 10 nm grid: the length at which each lighter latch crosses with the
+# 32-unit one in sizing/design/latch10_tran.sp's six loads at tt (about 0.5 ps per nm of length there;
+# 17.8 ps between 1 and 32 units at 0.13 um)
+LP1_UM = {1: 0.16, 2: 0.16, 4: 0.15, 8: 0.15, 16: 0.14, 32: 0.13}
 
 
 @functools.lru_cache(maxsize=None)
@@ -135,6 +165,12 @@ def width(c_ff, t_ps, edge, stack=1):
 def inv(block, name_n, name_p, wn, wp, m, why):
     return [Device(block, name_n, wn, L_DIG, 1, m, f"{why}: pull-down"),
             Device(block, name_p, wp, L_DIG, 1, m, f"{why}: pull-up")]
+
+
+def scaled(w_um, scale):
+    """The netlist's width of a driver device: the 8-bit's per-weight width times the instance's scale
+    parameter (1 by default: the 8-bit's device)."""
+    return f"{{{w_um:g}u*{scale}}}"
 
 
 def size():
@@ -223,11 +259,13 @@ def size():
         rows += inv(b, f"XM{chain}1", f"XM{chain}2", wn_fix, wp_fix, 1,
                     f"fixed inverter to {out}: weight 1..16 moves its delay by {SKEW_FIXED_PS:.0f} ps ({c_fix:.1f} fF)")
         for k, (wn, wp, c_load) in enumerate(pre):
-            rows += inv(b, f"XM{chain}{3 + 2 * k}", f"XM{chain}{4 + 2 * k}", wn, wp, "{wt}",
-                        f"pre-driver {k + 1} to {out}: fanout {FANOUT:g} into {c_load:.1f} fF per weight, equal edges")
-        rows += [Device(b, f"XM{chain}7", wn_out, L_DIG, 1, "{wt}",
+            why = f"pre-driver {k + 1} to {out}: fanout {FANOUT:g} into {c_load:.1f} fF per weight, equal edges"
+            length = "{lp1}" if k == 0 else L_DIG
+            rows += [Device(b, f"XM{chain}{3 + 2 * k}", scaled(wn, SCALES[k]), length, 1, "{wt}", f"{why}: pull-down"),
+                     Device(b, f"XM{chain}{4 + 2 * k}", scaled(wp, SCALES[k]), length, 1, "{wt}", f"{why}: pull-up")]
+        rows += [Device(b, f"XM{chain}7", scaled(wn_out, SCALES[2]), L_DIG, 1, "{wt}",
                         f"{out} pull-down: {c_out:.1f} fF per weight (one dac_switch gate, {w_sw:g}/{l_sw:g} um ng {size_array.NG_SW}, x{MILLER:g}, + wire) in {T_OUT_FALL_PS:.0f} ps"),
-                 Device(b, f"XM{chain}8", wp_out, L_DIG, 1, "{wt}",
+                 Device(b, f"XM{chain}8", scaled(wp_out, SCALES[2]), L_DIG, 1, "{wt}",
                         f"{out} pull-up: rise {RISE_OVER_FALL:g}x slower than the fall, crossing low")]
     # data pin receiver: the least gate on the pin, whose charge returns through the package
     rows += [Device("dac_din", "XMN", W_MIN, L_DIG, 1, 1, "minimum width: the pin's gate charge returns through the package"),
@@ -235,6 +273,38 @@ def size():
     return rows
 
 
+def ten_bit():
+    """{units: {"load_ff", "scale", "wt", "sp1", "lp1_um", "sp2", "sout"}}: the dac_latch parameters of
+    each 10-bit load (spice/dac10_slice.sp)."""
+    ref = C10_FIXED_FF + TEN_REF_UNITS * C10_UNIT_FF
+    narrowest = min(_narrowest())
+    out = {}
+    for n in TEN_UNITS:
+        load = C10_FIXED_FF + n * C10_UNIT_FF
+        scale = load / ref
+        copies = max(1, round(scale)) if scale >= COPY_FROM else 1
+        each = round(scale / copies, 3)
+        if narrowest * each < W_MIN - 1e-9:
+            raise ValueError(f"the {n}-unit latch's scale {each} takes a driver device under {W_MIN} um")
+        out[n] = {"load_ff": load, "scale": scale, "wt": copies, "sp1": each, "lp1_um": LP1_UM[n],
+                  "sp2": each, "sout": each}
+    return out
+
+
+def _narrowest():
+    """Widths (um) of the scaled driver devices at scale 1 (the 8-bit's XMA3..8, XMB3..8)."""
+    bases = [re.fullmatch(r"\{([0-9.]+)u\*\w+\}", r.w_um) for r in size() if isinstance(r.w_um, str)]
+    if not bases or not all(bases):
+        raise ValueError("the latch's scaled driver widths can't be read")
+    return [float(b[1]) for b in bases]
+
+
 if __name__ == "__main__":
     for r in size():
-        print(f"{r.name:<7}{r.w_um:>7.2f}{r.l_um:>6.2f} m={r.m}  {r.reason}")
+        w = r.w_um if isinstance(r.w_um, str) else f"{r.w_um:.2f}"
+        l = r.l_um if isinstance(r.l_um, str) else f"{r.l_um:.2f}"
+        print(f"{r.name:<7}{w:>14}{l:>7} m={r.m}  {r.reason}")
+    print("10-bit loads (spice/dac10_slice.sp):")
+    for n, d in ten_bit().items():
+        print(f"  {n:>2} units: load {d['load_ff']:.1f} fF, scale {d['scale']:.3f}: wt={d['wt']} sp1={d['sp1']:g} "
+              f"lp1={d['lp1_um']:g}u sp2={d['sp2']:g} sout={d['sout']:g}")

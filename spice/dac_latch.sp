@@ -1,5 +1,5 @@
 * dac_latch: TSPC flip-flop with asynchronous reset and crossing-point driver for one dac_switch pair
-.subckt dac_latch d clk rst_n gp gn dvdd dvss drvdd drvss wt=1
+.subckt dac_latch d clk rst_n gp gn dvdd dvss drvdd drvss wt=1 sp1=1 lp1=0.13u sp2=1 sout=1
 * CLOCK GATE: ck = NAND(clk, rst_n); sizes from sizing/size_latch.py, junctions from the kit's pre-layout formula
 XMC1 ck clk dvdd dvdd sg13_lv_pmos w=1.8u l=0.13u ng=1 m=1 ; clock gate pull-up on clk: 6.8 fF of clock load in 20 ps
 XMC2 ck rst_n dvdd dvdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 ; clock gate: holds ck high in reset, static only
@@ -50,21 +50,21 @@ XMN17 n_y q_n dvdd dvdd sg13_lv_pmos w=0.15u l=0.18u ng=1 m=1 ; flip-flop on db 
 * DRIVER TO gp: fixed inverter, pre-driver 1, pre-driver 2 (dvdd), output stage (drvdd)
 XMA1 a_1 q_p dvss dvss sg13_lv_nmos w=1.96u l=0.13u ng=1 m=1 ; fixed inverter to gp: weight 1..16 moves its delay by 8 ps (5.8 fF): pull-down
 XMA2 a_1 q_p dvdd dvdd sg13_lv_pmos w=3.8u l=0.13u ng=1 m=1 ; fixed inverter to gp: weight 1..16 moves its delay by 8 ps (5.8 fF): pull-up
-XMA3 a_2 a_1 dvss dvss sg13_lv_nmos w=0.26u l=0.13u ng=1 m={wt} ; pre-driver 1 to gp: fanout 4 into 1.6 fF per weight, equal edges: pull-down
-XMA4 a_2 a_1 dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m={wt} ; pre-driver 1 to gp: fanout 4 into 1.6 fF per weight, equal edges: pull-up
-XMA5 a_3 a_2 dvss dvss sg13_lv_nmos w=1.06u l=0.13u ng=1 m={wt} ; pre-driver 2 to gp: fanout 4 into 6.3 fF per weight, equal edges: pull-down
-XMA6 a_3 a_2 dvdd dvdd sg13_lv_pmos w=2.05u l=0.13u ng=1 m={wt} ; pre-driver 2 to gp: fanout 4 into 6.3 fF per weight, equal edges: pull-up
-XMA7 gp a_3 drvss drvss sg13_lv_nmos w=3.55u l=0.13u ng=1 m={wt} ; gp pull-down: 39.4 fF per weight (one dac_switch gate, 11.6/0.3 um ng 2, x1.5, + wire) in 30 ps
-XMA8 gp a_3 drvdd drvdd sg13_lv_pmos w=4.58u l=0.13u ng=1 m={wt} ; gp pull-up: rise 1.5x slower than the fall, crossing low
+XMA3 a_2 a_1 dvss dvss sg13_lv_nmos w={0.26u*sp1} l={lp1} ng=1 m={wt} ; pre-driver 1 to gp: fanout 4 into 1.6 fF per weight, equal edges: pull-down
+XMA4 a_2 a_1 dvdd dvdd sg13_lv_pmos w={0.5u*sp1} l={lp1} ng=1 m={wt} ; pre-driver 1 to gp: fanout 4 into 1.6 fF per weight, equal edges: pull-up
+XMA5 a_3 a_2 dvss dvss sg13_lv_nmos w={1.06u*sp2} l=0.13u ng=1 m={wt} ; pre-driver 2 to gp: fanout 4 into 6.3 fF per weight, equal edges: pull-down
+XMA6 a_3 a_2 dvdd dvdd sg13_lv_pmos w={2.05u*sp2} l=0.13u ng=1 m={wt} ; pre-driver 2 to gp: fanout 4 into 6.3 fF per weight, equal edges: pull-up
+XMA7 gp a_3 drvss drvss sg13_lv_nmos w={3.55u*sout} l=0.13u ng=1 m={wt} ; gp pull-down: 39.4 fF per weight (one dac_switch gate, 11.6/0.3 um ng 2, x1.5, + wire) in 30 ps
+XMA8 gp a_3 drvdd drvdd sg13_lv_pmos w={4.58u*sout} l=0.13u ng=1 m={wt} ; gp pull-up: rise 1.5x slower than the fall, crossing low
 * DRIVER TO gn: fixed inverter, pre-driver 1, pre-driver 2 (dvdd), output stage (drvdd)
 XMB1 b_1 q_n dvss dvss sg13_lv_nmos w=1.96u l=0.13u ng=1 m=1 ; fixed inverter to gn: weight 1..16 moves its delay by 8 ps (5.8 fF): pull-down
 XMB2 b_1 q_n dvdd dvdd sg13_lv_pmos w=3.8u l=0.13u ng=1 m=1 ; fixed inverter to gn: weight 1..16 moves its delay by 8 ps (5.8 fF): pull-up
-XMB3 b_2 b_1 dvss dvss sg13_lv_nmos w=0.26u l=0.13u ng=1 m={wt} ; pre-driver 1 to gn: fanout 4 into 1.6 fF per weight, equal edges: pull-down
-XMB4 b_2 b_1 dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m={wt} ; pre-driver 1 to gn: fanout 4 into 1.6 fF per weight, equal edges: pull-up
-XMB5 b_3 b_2 dvss dvss sg13_lv_nmos w=1.06u l=0.13u ng=1 m={wt} ; pre-driver 2 to gn: fanout 4 into 6.3 fF per weight, equal edges: pull-down
-XMB6 b_3 b_2 dvdd dvdd sg13_lv_pmos w=2.05u l=0.13u ng=1 m={wt} ; pre-driver 2 to gn: fanout 4 into 6.3 fF per weight, equal edges: pull-up
-XMB7 gn b_3 drvss drvss sg13_lv_nmos w=3.55u l=0.13u ng=1 m={wt} ; gn pull-down: 39.4 fF per weight (one dac_switch gate, 11.6/0.3 um ng 2, x1.5, + wire) in 30 ps
-XMB8 gn b_3 drvdd drvdd sg13_lv_pmos w=4.58u l=0.13u ng=1 m={wt} ; gn pull-up: rise 1.5x slower than the fall, crossing low
+XMB3 b_2 b_1 dvss dvss sg13_lv_nmos w={0.26u*sp1} l={lp1} ng=1 m={wt} ; pre-driver 1 to gn: fanout 4 into 1.6 fF per weight, equal edges: pull-down
+XMB4 b_2 b_1 dvdd dvdd sg13_lv_pmos w={0.5u*sp1} l={lp1} ng=1 m={wt} ; pre-driver 1 to gn: fanout 4 into 1.6 fF per weight, equal edges: pull-up
+XMB5 b_3 b_2 dvss dvss sg13_lv_nmos w={1.06u*sp2} l=0.13u ng=1 m={wt} ; pre-driver 2 to gn: fanout 4 into 6.3 fF per weight, equal edges: pull-down
+XMB6 b_3 b_2 dvdd dvdd sg13_lv_pmos w={2.05u*sp2} l=0.13u ng=1 m={wt} ; pre-driver 2 to gn: fanout 4 into 6.3 fF per weight, equal edges: pull-up
+XMB7 gn b_3 drvss drvss sg13_lv_nmos w={3.55u*sout} l=0.13u ng=1 m={wt} ; gn pull-down: 39.4 fF per weight (one dac_switch gate, 11.6/0.3 um ng 2, x1.5, + wire) in 30 ps
+XMB8 gn b_3 drvdd drvdd sg13_lv_pmos w={4.58u*sout} l=0.13u ng=1 m={wt} ; gn pull-up: rise 1.5x slower than the fall, crossing low
 * SWITCH-GATE WIRE
 XCwp gp drvss cparasitic c=10f ; estimate: about 50 um of latch-to-switch wire on M2/M3
 XCwn gn drvss cparasitic c=10f ; estimate: about 50 um of latch-to-switch wire on M2/M3

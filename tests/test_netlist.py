@@ -1,7 +1,7 @@
 """The netlist reader (netlist/slots.py): both converters' split, slots, weights and switching order;
 missing and garbled netlists fail; the model, the measurements and the production test take their
-slot data from it. The 10-bit's top is tests/cases/dac10_top_slices.sp until spice/dac10_top.sp
-exists."""
+slot data from it. Beside spice/dac10_top.sp, tests/cases/dac10_top_slices.sp holds the 10-bit
+top's segment, bit and spare lines alone, for the cases that alter them."""
 import subprocess
 import sys
 from pathlib import Path
@@ -22,8 +22,8 @@ ARRAY8 = (ROOT / "spice" / "dac_array.sp").read_text()
 def top10_text():
     """The 10-bit top fixture: its segment, bit and spare lines as the 8-bit's, wt=32 a segment."""
     lines = ["* dac10_top's segment, bit and spare lines: a test input written by top10_text() in",
-             "* tests/test_netlist.py (python3 tests/test_netlist.py rewrites it) until spice/dac10_top.sp",
-             "* exists; not the 10-bit's top. Segments in the order of python3 sizing/order.py --side 32.",
+             "* tests/test_netlist.py (python3 tests/test_netlist.py rewrites it) for the reader's cases",
+             "* beside spice/dac10_top.sp; not the 10-bit's top. Segments in the order of python3 sizing/order.py --side 32.",
              "* SEGMENTS"]
     for i, slot in enumerate(order.best_order(32)[0]):
         lines.append(f"Xsl_seg{i} seg{i} clkb rstb {order.cs_port(slot, 32)} outp outn dvdd dvss drvdd drvss "
@@ -66,14 +66,10 @@ def test_top_fixture_is_what_the_tests_write():
     assert "test input" in head[0] and "tests/test_netlist.py" in head[1]
 
 
-def test_10bit_top_is_read_from_spice_when_it_exists():
-    if slots.TOPS[32].exists():
-        split = slots.read(32)
-        assert split.full == 1023 and len(split.segments) == 31
-        assert split.segments == tuple(order.cs_port(k, 32) for k in order.best_order(32)[0])
-    else:
-        with pytest.raises(NetlistError, match="dac10_top.sp"):
-            slots.read(32)
+def test_10bit_top_is_read_from_spice():
+    split = slots.read(32)
+    assert split.full == 1023 and len(split.segments) == 31
+    assert split.segments == tuple(order.cs_port(k, 32) for k in order.best_order(32)[0])
 
 
 def test_8bit_top_is_not_the_10bit_s():

@@ -1,6 +1,6 @@
 * dac10_top's segment, bit and spare lines: a test input written by top10_text() in
-* tests/test_netlist.py (python3 tests/test_netlist.py rewrites it) until spice/dac10_top.sp
-* exists; not the 10-bit's top. Segments in the order of python3 sizing/order.py --side 32.
+* tests/test_netlist.py (python3 tests/test_netlist.py rewrites it) for the reader's cases
+* beside spice/dac10_top.sp; not the 10-bit's top. Segments in the order of python3 sizing/order.py --side 32.
 * SEGMENTS
 Xsl_seg0 seg0 clkb rstb cs4 outp outn dvdd dvss drvdd drvss dac_slice wt=32 ; slot 3
 Xsl_seg1 seg1 clkb rstb cs7 outp outn dvdd dvss drvdd drvss dac_slice wt=32 ; slot 6

@@ -162,6 +162,78 @@ half a period after the latches' edge, so the hold side has about 2.5 ns. A fall
 to 19 ps more setup than a rising one. The deck ties drvdd/drvss to dvdd/dvss (one pair); tt and
 ff were not run, nor mismatch: the setup and hold times are taken at the slow corners only.
 
+## The 10-bit's loads (spice/dac10_slice.sp)
+
+The 10-bit uses dac_latch itself. Its three driver stages take per-instance parameters: `wt`
+(copies, m), `sp1`, `sp2`, `sout` (width scales of pre-driver 1, pre-driver 2 and the output
+stage) and `lp1` (pre-driver 1's length). The defaults, `wt=1 sp1=1 lp1=0.13u sp2=1 sout=1`, are the
+8-bit's devices: `python3 sizing/sim.py sizing/design/latch_tran.sp --corner tt_1p20V_27C` on the
+parameterised netlist printed the same 121 figures, to every printed digit, as on the netlist
+before (runs of 2026-12-25, schematic). `sizing/size.py --check` reads the scaled widths as the
+expressions they are (`{3.55u*sout}`), and sizing/size_latch.py's `ten_bit()` gives the
+parameters of each 10-bit load, which spice/dac10_slice.sp holds as a table by weight (a weight
+with no entry fails; tests/test_dac10_top.py compares the two).
+
+A 10-bit latch drives n dac10_switch units (a quarter of dac_switch's gate each) and its 10 fF wire
+estimate: a 32-unit segment is 8 of the 8-bit's units of gate, bits 4, 3, 2 are 4, 2, 1, bits 1 and
+0 a half and a quarter. The rule:
+
+- drive: the 8-bit's weight-1 stage times C(n) / C(4), with C(n) = 17.2 fF + n x 5.37 fF per output,
+  in whole copies from 1.5 up. Four units are one dac_switch of gate, so bit 2 has the 8-bit's
+  weight-1 stage exactly. C(n) is the load that the deck's edges give: the first cut took the
+  table's switch gate x 1.5 (7.35 fF a unit) and 10 fF of wire, and its edges ran from 32 ps (1 unit)
+  to 26 ps (32 units); the unit term is 1.12 x the table's Cgg (the output holds the switch's
+  drain), the fixed term takes the wire, the stage's own drains and the narrow devices' smaller
+  drive per um (docs/notes/latch10-load-skew.md).
+- delay: the fixed inverter, shared by every load, is slower into a larger first pre-driver, so with
+  equal edges a 1-unit latch crossed 17.8 ps before a segment. Pre-driver 1 of each lighter latch is
+  lengthened on the 10 nm grid to cross with the segment (about 0.5 ps per nm at tt); pre-driver 2
+  restores its edge.
+
+| load | C(n) | copies x scale | pre-driver 1 (nmos / pmos, L) | output stage (nmos / pmos) | role |
+|---|---|---|---|---|---|
+| 32 units | 189.0 fF | 5 x 0.977 | 0.254 / 0.488 um, 0.13 um | 5 x 3.47 / 4.47 um | segment |
+| 16 units | 103.1 fF | 3 x 0.889 | 0.231 / 0.445 um, 0.14 um | 3 x 3.16 / 4.07 um | bit 4 |
+| 8 units | 60.2 fF | 2 x 0.778 | 0.202 / 0.389 um, 0.15 um | 2 x 2.76 / 3.56 um | bit 3 |
+| 4 units | 38.7 fF | 1 x 1 | 0.26 / 0.5 um, 0.15 um | 3.55 / 4.58 um | bit 2 (the 8-bit's weight 1 but for pre-driver 1's length) |
+| 2 units | 27.9 fF | 1 x 0.722 | 0.188 / 0.361 um, 0.16 um | 2.56 / 3.31 um | bit 1 |
+| 1 unit | 22.6 fF | 1 x 0.584 | 0.152 / 0.292 um, 0.16 um | 2.07 / 2.67 um | bit 0 |
+
+`sizing/design/latch10_tran.sp`: six dac10_slice (1, 2, 4, 8, 16 and 32 units) on one clock net from
+a kit sg13g2_buf_4, each driving its dac10_switch; cs fed by n x 5.865 uA with 3.75 fF per unit;
+outputs at 0.1 V; clock, reset and data as latch_tran.sp (four transitions, two launching edges
+with unchanged data); the drivers' pair tied to dvdd/dvss. Run of 2026-12-25,
+`nice -n 19 python3 sizing/sim.py sizing/design/latch10_tran.sp --corner tt_1p20V_27C`, schematic:
+
+| load | gp/gn crossing after clk (4 transitions) | crossing voltage | on-going gate at dvdd/2 | off-going gate at dvdd/2 | on-going fall 80-20% | off-going rise 20-80% | cs lift | unchanged data, gp/gn peak-to-peak |
+|---|---|---|---|---|---|---|---|---|
+| 1 unit | 345.5 .. 346.1 ps | 2.5 .. 2.6 mV | 282 ps | 386 ps | 28.4 ps | 40.1 ps | 41.7 mV | 2.0 uV |
+| 2 units | 347.4 .. 348.0 ps | 4.4 .. 4.5 mV | 292 ps | 387 ps | 28.7 ps | 40.3 ps | 39.6 mV | 2.1 uV |
+| 4 units | 344.8 .. 345.4 ps | 8.7 .. 9.0 mV | 298 ps | 382 ps | 28.8 ps | 40.1 ps | 36.5 mV | 2.0 uV |
+| 8 units | 346.2 .. 346.7 ps | 8.2 .. 8.4 mV | 295 ps | 384 ps | 28.9 ps | 40.4 ps | 38.1 mV | 1.9 uV |
+| 16 units | 345.4 .. 345.9 ps | 13.0 .. 13.4 mV | 301 ps | 381 ps | 29.0 ps | 40.0 ps | 35.7 mV | 1.8 uV |
+| 32 units | 346.6 .. 347.1 ps | 20.4 .. 21.0 mV | 307 ps | 379 ps | 29.0 ps | 39.5 ps | 33.4 mV | 1.6 uV |
+
+The crossings of the six loads lie within 2.6 ps of each other at each of the four transitions
+(1, 2, 16 and 32 units: within 2.0 ps), the edges within 0.6 ps (fall) and 0.9 ps (rise), the gates
+cross low (both switches on), and unchanged data moves no gate. The on-going and off-going gates'
+mid-swings still differ by up to 25 ps between loads (the light latches' gates part wider about the
+same crossing): the current changes sides where the two gates cross. The six latches draw 0.150 mA
+from dvdd with two transitions in 20 ns. The first cut (the table's load, every length 0.13 um)
+crossed at 320 .. 346 ps (26.5 ps apart) with edges of 26 to 32 ps (fall) and 35 to 45 ps (rise) in
+the same deck.
+
+The same deck at ss_1p08V_0C, the 8-bit's sizing corner (run of 2026-12-25, `--corner
+ss_1p08V_0C`, schematic), with the lengths set at tt: crossings 543.7 .. 550.5 ps, within 5.9 to 6.2 ps
+of each other at each transition (1, 2, 16 and 32 units: within 2.8 to 3.5 ps), the 32-unit latch the
+latest; on-going fall 42.3 .. 43.2 ps, off-going rise 56.8 .. 60.7 ps (the lightest the slowest);
+crossing voltage 1.9 .. 14.8 mV; cs lift 42 .. 53 mV (R3: at most 100 mV); unchanged data under 2 uV;
+0.132 mA from dvdd.
+
+Not done for the 10-bit's loads: the corners ss_1p08V_100C and ff_1p32V_0C, the hold and operating-point decks (latch_hold.sp, latch_op.sp)
+with the new parameters, mismatch. The scaled widths are not on the 10 nm grid (0.152 um for bit 0's
+pre-driver 1 nmos); drawing rounds them by at most 5 nm. The 10 fF wire is the 8-bit's estimate.
+
 ## Delay table and clock buffers
 
 `sizing/delay.py` writes `build/tables/<corner>/delay.csv` (kit sg13g2_inv_1..16 and
