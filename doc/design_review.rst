@@ -185,7 +185,7 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
      - CI's size: the sign-off pinned to 2 cores took 96 minutes
      - medium
      - CI planned for 8 cores, at most 75 minutes there; the README gives the sum of run times, the wall time and the 2-core projection; long characterisation (make min-clock, make supply-sweep, make crossings, make mismatch) outside CI with recorded results
-     - CI run of 823028c: 51 minutes on 8 cores, the runs 331 core-minutes (166 minutes on 2 cores, over a 2-core machine's 120); CI run of df8d58f (README.md): 58 minutes, 365 core-minutes (183 on 2 cores); ci-time stays pending while over 30 minutes
+     - CI run of 823028c: 51 minutes on 8 cores, the runs 331 core-minutes (166 minutes on 2 cores, over a 2-core machine's 120); CI run of 7228898 (README.md): 57 minutes, 338 core-minutes (169 on 2 cores); ci-time stays pending while over 30 minutes
    * - H1
      - The 8-bit alone fills most of CI's time before the 10-bit comes: 62 minutes on a clean clone, the ramp's eight runs 247 of 331 core-minutes at 1.27 s per simulated ns
      - high
@@ -195,7 +195,7 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
      - The supply network stops the simulator: the step deck with codes alternating 0 and 255 at ss 1.08 V 0 C stops with 'timestep too small' at the avdd package node; the ramp did at reltol 2e-3
      - high
      - the node named is only the first unknown that fails; the cause is ngspice's default charge tolerance (1e-14 C), over a logic node's whole charge, so that one step crossed all 19 latches' or flip-flops' edges (saved waveforms) and Newton did not recover at any smaller step; chgtol 1e-15 in convert, ramp, step, power, the alternating sequence and the start-up; the start-up's operating point with the decoupling banks' nodes as nodesets, and vref's source swept down from it for the vref-absent one (trials with the package nodes loaded, rpk 0, SPARSE, xmu, gear in docs/notes/supply-timestep-stop.md)
-     - copies of the alternating deck at ss 1.08 V 0 C (stops at 45.7 and 60.8 ns; through with chgtol 1e-15) and of the CI run's start-up decks (through at ss 100 C and ss 0 C); the CI run of 6b1f852 (clean clone): convert, ramp, step and power through at every corner and seed, the start-up's vref-absent operating point failed at tt (fixed since); signoff sim signoff/dac.toml startup at four corners, 2026-12-25: met, 2.60 to 4.36 us, every order through; make step-alternating at the four corners, 2026-12-25 (docs/design/alternating.md, schematic with the extracted array): every run through, every code within 0.096 to 0.190 LSB of its level 3 ns after its edge; CI run of df8d58f (README.md, clean clone): every bench through at every corner and seed, the start-up met at every corner (2.60 to 4.36 us)
+     - copies of the alternating deck at ss 1.08 V 0 C (stops at 45.7 and 60.8 ns; through with chgtol 1e-15) and of the CI run's start-up decks (through at ss 100 C and ss 0 C); the CI run of 6b1f852 (clean clone): convert, ramp, step and power through at every corner and seed, the start-up's vref-absent operating point failed at tt (fixed since); signoff sim signoff/dac.toml startup at four corners, 2026-12-25: met, 2.60 to 4.36 us, every order through; make step-alternating at the four corners, 2026-12-25 (docs/design/alternating.md, schematic with the extracted array): every run through, every code within 0.096 to 0.190 LSB of its level 3 ns after its edge; CI runs of df8d58f and 7228898 (README.md, clean clones): every bench through at every corner and seed, the start-up met at every corner (2.60 to 4.36 us)
    * - H3
      - The start-up deck is a second copy of the top: a change of spice/dac_top.sp's slots or decoupling does not reach the start-up row
      - high

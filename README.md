@@ -51,6 +51,29 @@ supply model (benches/supplies.inc). rst_n is held low through power-up. d is sa
 next clk falling edge (the launching edge); test_en with a 5-bit index steers one segment
 (0..14) or one binary bit (15..18) to outp and the rest to outn.
 
+## The 10-bit version (being built)
+
+The specification's 10-bit version, for the same socket: 200 MS/s, 6 mA full scale per side into
+25 ohm, 1 LSB10 = 5.865 uA; segmentation 5 + 5 (31 segments of 32 units, bits of 1 to 16 units, one
+spare), 1,024 units in a 32 x 32 array with the 8-bit's slot rule, from the same generators and
+blocks (docs/design/dac10_blocks.md, docs/design/dac10_top.md). Built so far, on transistors, at
+block level or at typical only, none of it in CI's configurations yet:
+
+- the slot map (`python3 sizing/array_map.py --side 32` writes spice/dac10_array.sp) and the
+  switching order of its 31 slots (`python3 sizing/order.py`, an exact search: worst quadratic
+  residue 76.19 rows^2 against 505.81 in slot order), read by the one reader netlist/slots.py;
+- the decoder at the 5 + 5 split (`make decoder10`: kit cells and its d_cosim model);
+- dac10_unit, dac10_switch, dac10_ref, dac10_casbias, dac10_opamp and dac10_bias
+  (docs/design/dac10_blocks.md, schematic: R1 margin 66.8 mV at ss, bcs, 1.08 V, 100 C; sigma(I)/I
+  0.91 to 0.95%; phase margin 75.5 to 81.3 deg);
+- the latches for its loads (dac_latch's driver stages scaled by parameters), dac10_slice and
+  spice/dac10_top.sp, and its convert10 bench at typical (`make convert10`, docs/design/dac10_top.md,
+  schematic array: endpoint error 0.044 LSB10, full scale 6.001 mA, 7.62 s per simulated ns).
+
+Not built yet, each under its key in signoff/pending: the configuration signoff/dac10.toml and its
+other benches, the drawn array, the model, the production test, the logic bench and flow at 5 + 5,
+the datasheet's section, and the held-code mechanism of design review T2.
+
 ## Results
 
 <!-- RESULTS: written by docs/results.py -->
@@ -72,59 +95,62 @@ next clk falling edge (the launching edge); test_en with a 5-bit index steers on
 | power | <= 20 mW | 9.811 mW | schematic | tt_1p20V_27C | met |
 | logic_bench | <= 0 failures | 0 failures | configured | tt_1p20V_27C | met |
 | logic_reset | <= 0 outputs | 0 outputs | configured | tt_1p20V_27C | met |
-| flow_setup | >= 0 ns | 2.811 ns | configured | tt_1p20V_27C | met |
-| flow_hold | >= 0 ns | 0.9545 ns | configured | tt_1p20V_27C | met |
+| flow_setup | >= 0 ns | 0.4988 ns | configured | tt_1p20V_27C | met |
+| flow_hold | >= 0 ns | 2.46 ns | configured | tt_1p20V_27C | met |
 | flow_route | <= 0 violations | 0 violations | configured | tt_1p20V_27C | met |
 | array_dnl | <= 0.5 LSB | 0.1249 LSB | layout | ss_1p08V_0C sample 5 | met |
 
-Run: bash .ci/run on a clean clone of df8d58f with an empty HOME, 8 cores, 2026-12-25 (58 minutes in all, 3,486 s; the spec check of signoff/dac.toml 3,006 s; short design decks and flow runs of the 10-bit's blocks ran beside it at the lowest priority, with the kernel's automatic process groups off): signoff run ended SIGNOFF PASS on signoff/dac.toml (18 of 18 rows, 3 planted faults caught) and on signoff/dac_array.toml (DRC zero, LVS match, array_dnl at 4 corners x 8 seeds, the layout fault caught). The whole-converter and bias rows ran on the extracted array (build/extracted/dac_array_sim.spice, C only) with every other block schematic, the 19 latches as transistors in every bench, the ramp included, which signoff's netlist column names 'schematic'; array_dnl's 'layout' is the extracted array alone; inl_model and sfdr come from the model (model/) with block figures from schematic decks at each corner and seed; logic_bench and logic_reset from Icarus; the flow rows from the kit's stock OpenROAD flow. Every figure is the worst over the row's corners and mismatch samples; 'from' says whether it comes from the schematic, an extracted layout or the model.
+Run: bash .ci/run on a clean clone of 7228898 with an empty HOME, 8 cores, 2026-12-25 (57 minutes in all, 3,421 s; the spec check of signoff/dac.toml 2,902 s; beside it only design decks of the 10-bit at the lowest priority, with the kernel's automatic process groups off): signoff run ended SIGNOFF PASS on signoff/dac.toml (18 of 18 rows, 3 planted faults caught) and on signoff/dac_array.toml (DRC zero, LVS match, array_dnl at 4 corners x 8 seeds, the layout fault caught). The whole-converter and bias rows ran on the extracted array (build/extracted/dac_array_sim.spice, C only) with every other block schematic, the 19 latches as transistors in every bench, the ramp included, which signoff's netlist column names 'schematic'; array_dnl's 'layout' is the extracted array alone; inl_model and sfdr come from the model (model/) with block figures from schematic decks at each corner and seed; logic_bench and logic_reset from Icarus; the flow rows from the kit's stock OpenROAD flow, its constraints on clk falling (design review G4). Every figure is the worst over the row's corners and mismatch samples; 'from' says whether it comes from the schematic, an extracted layout or the model.
 
 Wall time of each bench's runs (seconds, one per corner and sample, side by side):
 
 | bench | runs | longest s | each run, s |
 |---|---|---|---|
-| dac: convert | 4 | 377 | ff_1p32V_0C 377, ss_1p08V_0C 363, ss_1p08V_100C 338, tt_1p20V_27C 338 |
-| dac: flow | 1 | 94 | tt_1p20V_27C 94 |
-| dac: glitch | 4 | 410 | ff_1p32V_0C 410, ss_1p08V_0C 390, ss_1p08V_100C 356, tt_1p20V_27C 353 |
+| dac: convert | 4 | 333 | ff_1p32V_0C 333, ss_1p08V_0C 319, ss_1p08V_100C 293, tt_1p20V_27C 296 |
+| dac: flow | 1 | 107 | tt_1p20V_27C 107 |
+| dac: glitch | 4 | 385 | ff_1p32V_0C 385, ss_1p08V_0C 371, ss_1p08V_100C 321, tt_1p20V_27C 317 |
 | dac: logic | 1 | 0 | tt_1p20V_27C 0 |
-| dac: loop | 4 | 13 | ff_1p32V_0C 13, ss_1p08V_0C 9, ss_1p08V_100C 10, tt_1p20V_27C 10 |
-| dac: model | 8 | 30 | ff_1p32V_0C s1 28, ff_1p32V_0C s2 30, ss_1p08V_0C s1 30, ss_1p08V_0C s2 29, ss_1p08V_100C s1 28, ss_1p08V_100C s2 25, tt_1p20V_27C s1 26, tt_1p20V_27C s2 25 |
-| dac: power | 1 | 644 | tt_1p20V_27C 644 |
-| dac: ramp | 8 | 1760 | ff_1p32V_0C s1 1637, ff_1p32V_0C s2 1662, ss_1p08V_0C s1 1760, ss_1p08V_0C s2 1744, ss_1p08V_100C s1 1618, ss_1p08V_100C s2 1602, tt_1p20V_27C s1 1547, tt_1p20V_27C s2 1540 |
+| dac: loop | 4 | 12 | ff_1p32V_0C 12, ss_1p08V_0C 9, ss_1p08V_100C 9, tt_1p20V_27C 9 |
+| dac: model | 8 | 23 | ff_1p32V_0C s1 23, ff_1p32V_0C s2 23, ss_1p08V_0C s1 22, ss_1p08V_0C s2 21, ss_1p08V_100C s1 22, ss_1p08V_100C s2 20, tt_1p20V_27C s1 23, tt_1p20V_27C s2 22 |
+| dac: power | 1 | 822 | tt_1p20V_27C 822 |
+| dac: ramp | 8 | 1552 | ff_1p32V_0C s1 1436, ff_1p32V_0C s2 1429, ss_1p08V_0C s1 1552, ss_1p08V_0C s2 1530, ss_1p08V_100C s1 1411, ss_1p08V_100C s2 1395, tt_1p20V_27C s1 1348, tt_1p20V_27C s2 1305 |
 | dac: rout | 1 | 0 | ss_1p08V_100C 0 |
-| dac: startup | 4 | 652 | ff_1p32V_0C 652, ss_1p08V_0C 630, ss_1p08V_100C 598, tt_1p20V_27C 634 |
-| dac: step | 4 | 585 | ff_1p32V_0C 473, ss_1p08V_0C 585, ss_1p08V_100C 493, tt_1p20V_27C 453 |
-| dac_array: array | 32 | 17 | ff_1p32V_0C s1 10, ff_1p32V_0C s2 11, ff_1p32V_0C s3 12, ff_1p32V_0C s4 9, ff_1p32V_0C s5 11, ff_1p32V_0C s6 11, ff_1p32V_0C s7 10, ff_1p32V_0C s8 10, ss_1p08V_0C s1 11, ss_1p08V_0C s2 11, ss_1p08V_0C s3 12, ss_1p08V_0C s4 12, ss_1p08V_0C s5 11, ss_1p08V_0C s6 11, ss_1p08V_0C s7 11, ss_1p08V_0C s8 6, ss_1p08V_100C s1 8, ss_1p08V_100C s2 9, ss_1p08V_100C s3 9, ss_1p08V_100C s4 10, ss_1p08V_100C s5 10, ss_1p08V_100C s6 14, ss_1p08V_100C s7 10, ss_1p08V_100C s8 8, tt_1p20V_27C s1 13, tt_1p20V_27C s2 11, tt_1p20V_27C s3 12, tt_1p20V_27C s4 10, tt_1p20V_27C s5 14, tt_1p20V_27C s6 11, tt_1p20V_27C s7 17, tt_1p20V_27C s8 11 |
+| dac: startup | 4 | 794 | ff_1p32V_0C 794, ss_1p08V_0C 715, ss_1p08V_100C 669, tt_1p20V_27C 739 |
+| dac: step | 4 | 504 | ff_1p32V_0C 419, ss_1p08V_0C 504, ss_1p08V_100C 438, tt_1p20V_27C 401 |
+| dac_array: array | 32 | 20 | ff_1p32V_0C s1 13, ff_1p32V_0C s2 12, ff_1p32V_0C s3 11, ff_1p32V_0C s4 12, ff_1p32V_0C s5 11, ff_1p32V_0C s6 14, ff_1p32V_0C s7 12, ff_1p32V_0C s8 12, ss_1p08V_0C s1 12, ss_1p08V_0C s2 13, ss_1p08V_0C s3 14, ss_1p08V_0C s4 15, ss_1p08V_0C s5 12, ss_1p08V_0C s6 13, ss_1p08V_0C s7 12, ss_1p08V_0C s8 5, ss_1p08V_100C s1 10, ss_1p08V_100C s2 10, ss_1p08V_100C s3 11, ss_1p08V_100C s4 10, ss_1p08V_100C s5 12, ss_1p08V_100C s6 16, ss_1p08V_100C s7 10, ss_1p08V_100C s8 11, tt_1p20V_27C s1 14, tt_1p20V_27C s2 12, tt_1p20V_27C s3 14, tt_1p20V_27C s4 11, tt_1p20V_27C s5 14, tt_1p20V_27C s6 12, tt_1p20V_27C s7 10, tt_1p20V_27C s8 20 |
 
-Sum of the runs: 365 core-minutes.
+Sum of the runs: 338 core-minutes.
 
 <!-- /RESULTS -->
 
 ## Simulation cost
 
-Recorded in the CI run above (8 cores; beside it only short design decks and flow runs at the
-lowest priority, with the kernel's automatic process groups off so that the priority holds:
+Recorded in the CI run above (8 cores; beside it only design decks of the 10-bit at the lowest
+priority, with the kernel's automatic process groups off so that the priority holds:
 docs/notes/run-priority-autogroup.md): the runs of `signoff run` on both configurations add up to
-365 core-minutes, the ramp's eight runs 219 of them (the flow bench is counted as one run of 94 s,
-though it runs OpenROAD on up to 4 threads). The whole CI run took 58 minutes on 8 cores (3,486 s),
+338 core-minutes, the ramp's eight runs 190 of them (the flow bench is counted as one run of 107 s,
+though it runs OpenROAD on up to 4 threads). The whole CI run took 57 minutes on 8 cores (3,421 s),
 within the 75 minutes that CI is planned for there and over its 30-minute aim and the 40 minutes
 that design review H1 asks (signoff/pending `ci-time`); the spec check of signoff/dac.toml took
-3,006 s of it, one wave of the eight ramps (1,540 to 1,760 s each, side by side with each other
+2,902 s of it, one wave of the eight ramps (1,305 to 1,552 s each, side by side with each other
 and the shorter benches) and the other benches around it. On a 2-core machine the same run times
-give 183 minutes of simulation, over its 120: an upper estimate, since runs that do not crowd
+give 169 minutes of simulation, over its 120: an upper estimate, since runs that do not crowd
 each other go faster, but the 2-core machine cannot carry this sign-off; CI is planned for 8
-cores (design review G7). The ramp at typical took 1,547 and 1,540 s for its 1,447.5 ns (its
-test-mode readings, then codes 0 to 255), 1.06 to 1.07 s per simulated ns, against 1.26 to 1.29 s
-in the CI run of 823028c: the ramp now runs at reltol 2e-3 and xtrtol 14 with chgtol 1e-15
+cores (design review G7). The ramp at typical took 1,348 and 1,305 s for its 1,447.5 ns (its
+test-mode readings, then codes 0 to 255), 0.90 to 0.93 s per simulated ns, against 1.26 to 1.29 s
+in the CI run of 823028c and 1.06 to 1.07 s in that of df8d58f (the same deck, with more beside
+it): the ramp now runs at reltol 2e-3 and xtrtol 14 with chgtol 1e-15
 (docs/notes/ramp-cost-trials.md), every DNL, INL and inl_diff within 0.0039 LSB of its 20 ps
 reference at every corner and seed (make ramp-reference, docs/design/ramp_reference.md). The
-other benches took longer than in that run: the startup bench 598 to 652 s a corner (207 to 220 s)
-with its three power-up orders of 13 us each (design review H6), the step 453 to 585 s (315 to
-358 s) with chgtol 1e-15, and convert, glitch and power 1.4 to 1.8 times as long, on decks that
-differ from that run's by the rebuilt decoupling (design reviews H4 and H5) and, but for the
-glitch, chgtol 1e-15 (docs/notes/supply-timestep-stop.md). The convert row's figure is 0.013 to
-0.019 LSB in this run and in every CI run since the decoupling was rebuilt (9ce9683 and later),
-against 0.070 to 0.104 LSB in the run of 823028c, whose convert deck was the same.
+other benches took longer than in the run of 823028c: the startup bench 669 to 794 s a corner
+(207 to 220 s) with its three power-up orders of 13 us each (design review H6), the step 401 to
+504 s (315 to 358 s) with chgtol 1e-15, convert and glitch 1.3 to 1.5 times as long and power 2.2
+times, on decks that differ from that run's by the rebuilt decoupling (design reviews H4 and H5)
+and, but for the glitch, chgtol 1e-15 (docs/notes/supply-timestep-stop.md). The convert row's
+figure is 0.013 to 0.019 LSB in this run and in every CI run since the decoupling was rebuilt
+(9ce9683 and later), against 0.070 to 0.104 LSB in the run of 823028c, whose convert deck was the
+same. Every analog figure of this run equals that of the run of df8d58f to the printed digit; the
+flow rows changed with the constraints of design review G4.
 
 Reductions applied (docs/notes/sim-cost-step.md, each against a 20 ps reference at typical or
 against the previous deck at every seed): a 500 ps maximum step with gear for convert, ramp and

@@ -72,11 +72,11 @@ supplies as the integration requirements below give them.
 | power | <= 20 mW | 9.811 | - | - | - | schematic, extracted array |
 | logic_bench | <= 0 failures | 0 | - | - | - | RTL in Icarus |
 | logic_reset | <= 0 outputs | 0 | - | - | - | RTL in Icarus |
-| flow_setup | >= 0 ns | 2.811 | - | - | - | routed decoder (OpenROAD flow) |
-| flow_hold | >= 0 ns | 0.9545 | - | - | - | routed decoder (OpenROAD flow) |
+| flow_setup | >= 0 ns | 0.4988 | - | - | - | routed decoder (OpenROAD flow) |
+| flow_hold | >= 0 ns | 2.46 | - | - | - | routed decoder (OpenROAD flow) |
 | flow_route | <= 0 violations | 0 | - | - | - | routed decoder (OpenROAD flow) |
 
-Run: bash .ci/run on a clean clone of df8d58f, 2026-12-25 (README.md). Each cell is the worst figure at that corner over its mismatch samples; '-' where the row is not set at that corner or has no figure yet.
+Run: bash .ci/run on a clean clone of 7228898, 2026-12-25 (README.md). Each cell is the worst figure at that corner over its mismatch samples; '-' where the row is not set at that corner or has no figure yet.
 <!-- /CHARACTERISTICS -->
 
 Further figures of the same run (step bench, schematic with the extracted array): held-code
