@@ -252,6 +252,13 @@ step-alternating: decoder extracted
 step-alternating-doc:
 	$(PYTHON) sizing/crossings.py $(ALT_CONFIG) build/alternating docs/design/alternating.md $(ALT_RUNS)
 
+# ---- HELD CODE (outside make check; design review T2): the step bench on dac_top and on its variant
+# with the data and clock receivers on their own pair (sizing/design/dac_top_rx.sp) at ff 1.32 V 0 C and
+# typical, two runs at once (sizing/held_code.toml); figures in docs/design/held_code10.md
+.PHONY: held-code
+held-code: decoder extracted
+	$(SIGNOFF) sim sizing/held_code.toml step step_rx -j 2 --out build/held_code
+
 # ---- RAMP REFERENCE (outside make check; design review H1): the ramp deck's 20 ps reference
 # (benches/ramp_ref.sp) at the four locked corners and both seeds of the dnl and agreement rows, eight
 # runs on eight cores; sizing/reference.py sets each figure beside the ramp's of signoff/dac.toml's

@@ -224,8 +224,8 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
    * - T2
      - settle10 would fail on the data kick and the clock feedthrough: 0.89 and 0.36 LSB10 of the 8-bit's, about 3 x the 0.5 LSB10 band together
      - high
-     - a mechanism that keeps the pins' gate charge and the clock's edge current out of the outputs' reference, every disturbance of a held code within 0.25 LSB10
-     - open (signoff/pending ten-bit-review)
+     - a mechanism that keeps the pins' gate charge and the clock's edge current out of the outputs' reference, every disturbance of a held code within 0.25 LSB10; tried: the data and clock receivers on their own pair, rxvdd/rxvss, crossing to dvdd through equal gates on opposite edges (spice/dac_rx.sp, spice/dac_rxclk.sp, the variant top sizing/design/dac_top_rx.sp; two pins, 3.7 pF of MIM)
+     - open (signoff/pending ten-bit-review): signoff sim sizing/held_code.toml step_rx, 2026-12-25, schematic with the extracted array: data kick 0.418 / 0.414 LSB10 at ff 0 C / tt (0.884 / 0.586 on dac_top), clock feedthrough 0.181 / 0.176 (0.341 / 0.264); the kick unmet after three recorded attempts, and worse than dac_top with the receivers' ground tied to dvss by 10 ohm (docs/notes/held-code-receivers-pair.md, docs/design/held_code10.md)
    * - T3
      - the plan's 8-bit numbers were the first cut's; vbp carries about 1.55 x the 8-bit array's gate, and the 8-bit op-amp's output pole falls under 2.5 x crossover; the order searches 31 slots, not 30
      - medium

@@ -16,7 +16,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-GROUPS = ["size_bias", "size_array", "size_latch", "size_decap", "size_array10", "size_bias10"]
+GROUPS = ["size_bias", "size_array", "size_latch", "size_rx", "size_decap", "size_array10", "size_bias10"]
 DEVICE = re.compile(r"^\s*(x\S+)\s+(?:\S+\s+){4}(sg13_lv_(?:nmos|pmos))\b(.*)$", re.I)
 
 

@@ -72,7 +72,10 @@ block level or at typical only, none of it in CI's configurations yet:
 
 Not built yet, each under its key in signoff/pending: the configuration signoff/dac10.toml and its
 other benches, the drawn array, the model, the production test, the logic bench and flow at 5 + 5,
-the datasheet's section, and the held-code mechanism of design review T2.
+the datasheet's section; and design review T2's budget for a held code: with the data and clock
+receivers on their own pair (a variant top, `make held-code`, docs/design/held_code10.md, schematic
+with the extracted array) the clock feedthrough meets 0.25 LSB10 (0.181 at ff 1.32 V 0 C) and the
+data kick misses it (0.418 LSB10, 0.884 without the pair).
 
 ## Results
 
