@@ -170,7 +170,7 @@ schematic, an extracted layout or the model; open items stand in signoff/pending
      - The decoder's timing rows use the wrong edges
      - high
      - flow/orfs/constraint.sdc: the inputs' delays from clk falling (set_input_delay -clock_fall, 0 to 1.0 ns, the system register's clock-to-output), the outputs against clk falling with the latch's setup time, 0.221 ns, and minus its hold time, 0.166 ns (set_output_delay -clock_fall), from sizing/design/latch_setup.sp, the worse of ss 1.08 V 0 C and 100 C (schematic, 2026-12-25, docs/design/latch.md); each side now has half a period; flow/orfs_decoder.py refuses constraints whose delays are not on clk falling and prints each input group's slack with the pin setup and hold that follow (docs/datasheet.md, pin timing); rtl/dac_decoder.sv takes its split as parameters (4 + 4, the default, and the 10-bit's 5 + 5), the 8-bit's mapped netlist and kit-cell netlist byte for byte those of the RTL before; docs/notes/decoder-timing-edges.md
-     - flow bench, 2026-12-25 (python3 flow/orfs_decoder.py --out build/flow, routed, slow and fast Liberty, 5% derate; signoff sim signoff/dac.toml flow gave the same): setup slack 0.499 ns (slow; fast 1.101), hold slack 2.460 ns (slow; fast 2.482), 0 route violations, flow_setup, flow_hold and flow_route met, against 2.811 and 0.955 ns on the old edges; the worst setup path from d at both corners, the outputs' worst slacks 1.542 ns (setup) and 2.607 ns (hold); pin setup / hold at the decoder's ports d 1.001 / 0.040 ns, test_en 0.929 / -0.048, test_idx 0.844 / -0.017; tests/test_orfs_decoder.py (known group slacks, setup and hold from known slacks and constraints, the worst of two corners in both orders, constraints on clk rising, off their variables or garbled fail); tests/test_latch_setup.py (the bisection on an ideal flip-flop of known setup and hold, the worse direction in both orders, a boundary outside the bracket flagged, a latch that never switches fails); the logic bench on the parameterised RTL: 0 failures, 0 reset unknowns
+     - flow bench, 2026-12-25 (python3 flow/orfs_decoder.py --out build/flow, routed, slow and fast Liberty, 5% derate; signoff sim signoff/dac.toml flow gave the same): setup slack 0.499 ns (slow; fast 1.101), hold slack 2.460 ns (slow; fast 2.482), 0 route violations, flow_setup, flow_hold and flow_route met, against 2.811 and 0.955 ns on the old edges; the worst setup path from d at both corners, the outputs' worst slacks 1.542 ns (setup) and 2.607 ns (hold); pin setup / hold at the decoder's ports d 1.001 / 0.040 ns, test_en 0.929 / -0.048, test_idx 0.844 / -0.017; tests/test_orfs_decoder.py (known group slacks, setup and hold from known slacks and constraints, the worst of two corners in both orders, constraints on clk rising, off their variables or garbled fail); tests/test_latch_setup.py (the bisection on an ideal flip-flop of known setup and hold, the worse direction in both orders, a boundary outside the bracket flagged, a latch that never switches fails); the logic bench on the parameterised RTL: 0 failures, 0 reset unknowns; CI run of 7228898 (README.md): flow_setup 0.4988 ns, flow_hold 2.460 ns, flow_route 0, the planted decoder fault caught
    * - G5
      - Start-up is judged against wherever the loop ends; drvdd before dvdd never runs
      - high
