@@ -41,7 +41,8 @@ The datasheet: [docs/datasheet.md](docs/datasheet.md).
 ```
 
 Ports of the macro (spice/dac_top.sp): avdd avss dvdd dvss drvdd drvss vref clk rst_n d0..d7
-test_en test_idx0..test_idx4 outp outn. drvdd/drvss, the switch drivers' own pair, sits at dvdd's
+test_en test_idx0..test_idx4 outp outn (complementary current outputs, taken differentially,
+outp - outn; outn is the dump). drvdd/drvss, the switch drivers' own pair, sits at dvdd's
 level. Each pair comes through the package, 0 to 0.5 ohm and 0.5 to 1 nH on every supply and
 ground pin (the benches: 0.5 ohm + 1 nH; `make supply-sweep` runs the window's corners);
 dvdd/dvss, the SoC's core grid, needs 2 nF + 0.2 ohm of the grid's decoupling across it beside

@@ -42,7 +42,7 @@ vref across an rppd resistor; a high-swing cascode bias holds the cascodes.
 | rst_n | in | asynchronous, active low: every group to outn |
 | d0 .. d7 | in | the code, sampled at clk rising |
 | test_en, test_idx0 .. test_idx4 | in | production test mode |
-| outp, outn | out | current outputs; outn is the dump |
+| outp, outn | out | complementary current outputs, taken differentially (outp - outn); outn is the dump |
 
 ## Electrical characteristics
 
@@ -51,7 +51,8 @@ whole-converter and bias rows simulate every block as transistors, the 19 latche
 drivers included, with the array as extracted from its layout (capacitance only); the decoder is
 kit cells, except in the ramp (dnl and agreement), where it is its own RTL under d_cosim, a
 logic simulation of the same SystemVerilog (docs/notes/sim-cost-step.md). Every bench takes its
-supplies as the integration requirements below give them.
+supplies as the integration requirements below give them. dnl, settle and glitch are figures of
+the differential output outp - outn, in its LSB of 1.18 mV.
 
 <!-- CHARACTERISTICS: written by docs/datasheet.py -->
 | row | limit | tt_1p20V_27C | ss_1p08V_100C | ss_1p08V_0C | ff_1p32V_0C | from |
@@ -100,10 +101,11 @@ sheet resistance across corners (5.38 to 6.69 mA in the same run: 6.000 / 5.381 
   figures above assume:
   - every supply pin and every ground pin reaches the board through a package inside the window
     0 to 0.5 ohm and 0.5 to 1 nH a pin (the benches: 0.5 ohm + 1 nH). At the window's four
-    corners the full-scale step settles in 1.87 to 2.57 ns and the glitch stays within 0.40 to
-    0.67 LSB*ns at tt, ss 1.08 V 100 C and ff 1.32 V 0 C; with 2 nH a pin it settles in 3.89 ns
-    at tt, over the 3 ns limit (make supply-sweep, 2026-12-24, schematic with the extracted
-    array, docs/design/supply_sweep.md);
+    corners the full-scale step settles in 1.87 to 2.57 ns (outp - outn; outp alone, against its
+    own 0.59 mV LSB, fails the 3 ns with a package of no resistance, 0 ohm with 0.5 or 1 nH a
+    pin) and the glitch stays within 0.40 to 0.67 LSB*ns at tt, ss 1.08 V 100 C and ff 1.32 V
+    0 C; with 2 nH a pin it settles in 3.89 ns at tt, over the 3 ns limit (make supply-sweep,
+    2026-12-24, schematic with the extracted array, docs/design/supply_sweep.md);
   - dvdd/dvss is the SoC's core grid and needs 2 nF with at most 0.2 ohm of its on-die
     decoupling across it beside the macro (1 nF and 0.5 nF moved only dvdd's droop with the
     first cut's decoupling: docs/design/supply_sweep.md's history);
